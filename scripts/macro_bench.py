@@ -1,0 +1,194 @@
+#!/usr/bin/env python3
+"""Macro bench: stimulus, expected data and the deck that runs it."""
+
+import random
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "macro.sp"
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 10.0
+INPUT_LEAD_NS = 2.5
+EDGE_NS = 0.1
+RESET_RELEASE_NS = 22.5
+EARLY_CYCLES = 8
+SETTLE_READS = 3
+ROWS = 16
+WORDS = 4
+BITS = 4
+PRESET_SEED = 2026
+STEP_PS = 20
+
+
+def edge_ns(cycle):
+    return FIRST_EDGE_NS + PERIOD_NS * cycle
+
+
+def preset():
+    """Array contents at power-up, cell[row][column]."""
+    generator = random.Random(PRESET_SEED)
+    return [[generator.randint(0, 1) for _ in range(ROWS)] for _ in range(ROWS)]
+
+
+def word_of(cells, row, word):
+    return [cells[row][4 * bit + word] for bit in range(BITS)]
+
+
+def address(row, word):
+    return (row << 2) | word
+
+
+def checkerboard(row, word):
+    return [(row + word) % 2] * BITS
+
+
+def cycles():
+    """Every clock cycle of the run, in order."""
+    sequence = []
+    cells = preset()
+
+    # attempt writes and reads before calibration is done
+    early_targets = [(0, 0), (7, 1), (8, 2), (15, 3)]
+    for index in range(EARLY_CYCLES):
+        row, word = early_targets[index % len(early_targets)]
+        if index % 2 == 0:
+            inverse = [1 - value for value in word_of(cells, row, word)]
+            sequence.append(dict(phase="early", we=1, addr=address(row, word), din=inverse, expect=None))
+        else:
+            sequence.append(dict(phase="early", we=0, addr=address(row, word), din=[0] * BITS, expect=None))
+
+    # read address 0 while calibration ends
+    for _ in range(SETTLE_READS):
+        sequence.append(dict(phase="settle", we=0, addr=0, din=[0] * BITS, expect=None))
+
+    # write the checkerboard everywhere
+    for row in range(ROWS):
+        for word in range(WORDS):
+            sequence.append(dict(phase="fill", we=1, addr=address(row, word),
+                                 din=checkerboard(row, word), expect=None))
+
+    # read each word and write its inverse, ascending
+    for row in range(ROWS):
+        for word in range(WORDS):
+            data = checkerboard(row, word)
+            sequence.append(dict(phase="alternate", we=0, addr=address(row, word),
+                                 din=[0] * BITS, expect=data))
+            sequence.append(dict(phase="alternate", we=1, addr=address(row, word),
+                                 din=[1 - value for value in data], expect=None))
+
+    # read the inverse back
+    for row in range(ROWS):
+        for word in range(WORDS):
+            data = [1 - value for value in checkerboard(row, word)]
+            sequence.append(dict(phase="inverse", we=0, addr=address(row, word),
+                                 din=[0] * BITS, expect=data))
+
+    # one-hot words catch swapped data bits
+    one_hot = [((0, 1), [1, 0, 0, 0]), ((5, 2), [0, 1, 0, 0]),
+               ((10, 3), [0, 0, 1, 0]), ((15, 0), [0, 0, 0, 1])]
+    for (row, word), data in one_hot:
+        sequence.append(dict(phase="one_hot", we=1, addr=address(row, word), din=data, expect=None))
+    for (row, word), data in one_hot:
+        sequence.append(dict(phase="one_hot", we=0, addr=address(row, word), din=[0] * BITS, expect=data))
+
+    for index, cycle in enumerate(sequence):
+        cycle["index"] = index
+        cycle["edge_ns"] = edge_ns(index)
+    return sequence
+
+
+def pwl(levels):
+    """PWL points for a logic input that changes ahead of each rising edge."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            start = edge_ns(index) - INPUT_LEAD_NS
+            points.append((start, levels[index - 1]))
+            points.append((start + EDGE_NS, levels[index]))
+    return " ".join(f"{time:g}n {{vdd*{level}}}" for time, level in points)
+
+
+def deck_text():
+    sequence = cycles()
+    stop_ns = edge_ns(len(sequence)) + 1.0
+    check_ns = edge_ns(EARLY_CYCLES + SETTLE_READS) - 1.0
+    lines = ["kabru-bank macro bench, typed out by scripts/macro_bench.py", ""]
+    lines += [".include $ROOT/circuits/array.spice", ".include $ROOT/circuits/kabru_core.spice", ""]
+
+    # supply, clock and reset
+    lines += ["vsupply vdd 0 {vdd}",
+              f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+              f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)",
+              "rclk clk_source clk 50",
+              f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + EDGE_NS:g}n {{vdd}})", ""]
+
+    # address, data and write enable through 500 ohm
+    inputs = {f"addr{bit}": [(cycle["addr"] >> bit) & 1 for cycle in sequence] for bit in range(6)}
+    inputs.update({f"din{bit}": [cycle["din"][bit] for cycle in sequence] for bit in range(BITS)})
+    inputs["we"] = [cycle["we"] for cycle in sequence]
+    for name, levels in inputs.items():
+        lines.append(f"v{name} {name}_source 0 pwl({pwl(levels)})")
+        lines.append(f"r{name} {name}_source {name} 500")
+    lines.append("")
+
+    # controller in Icarus, outputs through kit buffers
+    trims = " ".join(f"trim_digital{bit}" for bit in reversed(range(16)))
+    lines += ["aclock_in [clk rst_n dout3 dout2 dout1 dout0] "
+              "[clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] bridge_in",
+              ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+              "acontroller [clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] "
+              f"[cal_mode_digital {trims} cal_done_digital] controller",
+              '.model controller d_cosim simulation="ivlng" '
+              'sim_args=["$ROOT/build/cosim/calibration_controller.vvp"] delay=1p',
+              f"aclock_out [cal_mode_digital {trims} cal_done_digital] "
+              "[cal_mode_gate " + " ".join(f"trim_gate{bit}" for bit in reversed(range(16)))
+              + " cal_done_gate] bridge_out",
+              ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
+              "t_rise=100p t_fall=100p", ""]
+    lines.append("xbuffer_cal cal_mode_gate 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_2")
+    lines.append("xbuffer_done cal_done_gate 0 0 vdd vdd access_en sky130_fd_sc_hd__buf_2")
+    for bit in range(16):
+        lines.append(f"xbuffer_trim{bit} trim_gate{bit} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2")
+    lines.append("")
+
+    # macro and output pins
+    lines += ["xcore clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we",
+              "+ dout0 dout1 dout2 dout3 access_en cal_mode",
+              "+ " + " ".join(f"trim{bit}" for bit in range(16)),
+              "+ vdd 0 kabru_core"]
+    lines += [f"cout{bit} dout{bit} 0 20f" for bit in range(BITS)]
+    lines.append("")
+
+    # power-up contents
+    cells = preset()
+    for row in range(ROWS):
+        lines.append(".ic " + " ".join(
+            f"v(xcore.xarray.xr{row}c{column}.q)={{vdd*{cells[row][column]}}} "
+            f"v(xcore.xarray.xr{row}c{column}.qb)={{vdd*{1 - cells[row][column]}}}"
+            for column in range(ROWS)))
+    lines.append("")
+
+    # contents after the early accesses
+    for row in range(ROWS):
+        for column in range(ROWS):
+            lines.append(f".meas tran cell_r{row}c{column} find v(xcore.xarray.xr{row}c{column}.q) at={check_ns:g}n")
+    lines.append("")
+
+    saved = ["v(clk)", "v(access_en)", "v(cal_mode)", "v(xcore.sae)", "i(vsupply)"]
+    saved += [f"v(dout{bit})" for bit in range(BITS)]
+    saved += [f"v(xcore.xsense{bit}.sa_in) v(xcore.xsense{bit}.sa_inb)" for bit in range(BITS)]
+    lines += [".control", "set num_threads=1", "save " + " ".join(saved),
+              f"tran {STEP_PS}p {stop_ns:g}n", "set filetype=binary",
+              "write macro.raw " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    DECK.write_text(deck_text())
+    print(f"wrote {DECK.relative_to(ROOT)} with {len(cycles())} cycles")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
