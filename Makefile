@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: all generated cosim check-generated test signoff check macro-tt bench dr5 clean
+.PHONY: all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift clean
 
 all: generated cosim
 
@@ -43,6 +43,31 @@ bench: all
 
 macro-tt: all
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
+
+# time a short macro run, same stimulus cut after CYCLES cycles
+CYCLES ?= 10
+macro-short: all
+	$(PYTHON) scripts/macro_bench.py --cycles $(CYCLES) --out build/short/benches/macro.sp
+	mkdir -p build/short/signoff
+	sed 's|benches/macro.sp|build/short/benches/macro.sp|' $(CONFIG) > build/short/signoff/macro_short.toml
+	sed -i '1a name = "macro_short"' build/short/signoff/macro_short.toml
+	/usr/bin/time -v $(SIGNOFF) sim build/short/signoff/macro_short.toml macro --corner tt 2>&1 | tee build/short/macro.log
+
+# trim bit order and sign reversed on copies, run once at tt outside CI
+DR5_PATCHES := trim_bits_reversed trim_sign_reversed
+dr5: all
+	@for fault in $(DR5_PATCHES); do \
+		copy=build/dr5/$$fault; rm -rf $$copy; mkdir -p $$copy; \
+		rsync -a --exclude build --exclude .git --exclude work ./ $$copy/; \
+		patch -p1 -d $$copy < tests/faults/$$fault.patch || exit 1; \
+		$(MAKE) -C $$copy cosim || exit 1; \
+		echo "== $$fault"; \
+		(cd $$copy && $(SIGNOFF) sim $(CONFIG) trim --corner tt) 2>&1 | tee build/dr5/$$fault.log; \
+	done
+
+# trim code frozen from the opposite supply and temperature extreme, outside CI
+trim-drift: all
+	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
 
 clean:
 	rm -rf build

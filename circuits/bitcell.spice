@@ -15,6 +15,7 @@ xwlr  wblb wl  nb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.063 pd=
 xwwlr nb   wwl qb vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.063 as=0.174 pd=0.81 ps=1.78
 
 * read stacks, data device gated by the opposite storage node
+* rbl falls when q = 0 and rblb falls when q = 1
 xrwll  rbl   rwl readl vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.0525 pd=1.58 ps=0.71
 xreadl readl qb  vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.0525 as=0.145 pd=0.71 ps=1.58
 xrwlr  rblb  rwl readr vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.0525 pd=1.58 ps=0.71

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Macro bench: stimulus, expected data and the deck that runs it."""
 
+import argparse
 import random
 import sys
 from pathlib import Path
@@ -110,12 +111,13 @@ def pwl(levels):
     return " ".join(f"{time:g}n {{vdd*{level}}}" for time, level in points)
 
 
-def deck_text():
-    sequence = cycles()
+def deck_text(limit=None):
+    sequence = cycles()[:limit]
     stop_ns = edge_ns(len(sequence)) + 1.0
     check_ns = edge_ns(EARLY_CYCLES + SETTLE_READS) - 1.0
     lines = ["kabru-bank macro bench, typed out by scripts/macro_bench.py", ""]
-    lines += [".include $ROOT/circuits/array.spice", ".include $ROOT/circuits/kabru_core.spice", ""]
+    lines += [".include $ROOT/circuits/array.spice", ".include $ROOT/circuits/sense_column.spice",
+              ".include $ROOT/circuits/kabru_core.spice", ""]
 
     # supply, clock and reset
     lines += ["vsupply vdd 0 {vdd}",
@@ -186,8 +188,15 @@ def deck_text():
 
 
 def main():
-    DECK.write_text(deck_text())
-    print(f"wrote {DECK.relative_to(ROOT)} with {len(cycles())} cycles")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cycles", type=int, help="cut the run after this many cycles, for timing only")
+    parser.add_argument("--out", type=Path, default=DECK)
+    options = parser.parse_args()
+    text = deck_text(options.cycles)
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(text)
+    count = len(cycles()[:options.cycles])
+    print(f"wrote {options.out} with {count} cycles")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,471 @@
+#!/usr/bin/env python3
+"""Trim bench: calibration by the controller, then input offset by bisection."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from rawfile import read_raw, sample  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+TEMPLATE = ROOT / "benches" / "trim_template.sp"
+SENSE_COLUMN = ROOT / "circuits" / "sense_column.spice"
+CONTROLLER = ROOT / "build" / "cosim" / "calibration_controller.vvp"
+
+# Only the selected column carries its 16 cells, so a sample fits its CPU budget. The other
+# columns sit behind mux devices that are off.
+ROWS = 16
+LOADED_COLUMNS = 1
+MAGNITUDE_MAX = 7
+
+# Calibration clock and phases (ns). The clock runs at 200 MHz to save CPU time. Precharge stays on
+# through calibration, so the decisions do not depend on the rate. Reset is released after the
+# first falling edge because the controller's asynchronous reset only acts on an edge.
+PERIOD_NS = 5.0
+FIRST_RISE_NS = 1.0
+RESET_RELEASE_NS = 4.5
+SAE_DELAY_NS = 0.5
+CALIBRATION_CYCLES = 9
+
+# Measurement cycles (ns). The reset phase must bring an integrating node back from either rail
+# to within a few microvolts, or each decision shifts the next one.
+MEASURE_START_NS = 1.0
+MEASURE_PERIOD_NS = 4.0
+MEASURE_SAE_NS = 1.6
+MEASURE_SAE_WIDTH_NS = 2.2
+MEASURE_SAMPLE_NS = 3.75
+EDGE_NS = 0.1
+TRAN_STEP_PS = 100
+
+# searches
+RESOLUTION_MV = 0.1
+AFTER_RESOLUTION_MV = 0.05
+POINTS = 3
+MAX_ROUNDS = 8
+MAX_WIDENINGS = 2
+MAX_RUNS = 16
+BEFORE_SPAN_MV = 60.0
+AFTER_SPAN_MV = 15.0
+STEP_GUESS_MV = 4.0
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# Measurement functions
+
+def decision(level, vdd, allow_undecided=False):
+    """0 or 1 from a settled output level, None for a level between the rails where allowed."""
+    if not np.isfinite(level):
+        raise BenchError(f"output level {level} is not a number")
+    if level > 0.8 * vdd:
+        return 1
+    if level < 0.2 * vdd:
+        return 0
+    if allow_undecided:
+        return None
+    raise BenchError(f"output at {level:.3f} V is undecided")
+
+
+def code_bits(levels, vdd):
+    """Trim code (sign, magnitude) from the levels of trim3, trim2, trim1, trim0."""
+    bits = [decision(level, vdd) for level in levels]
+    return bits[0], 4 * bits[1] + 2 * bits[2] + bits[3]
+
+
+class Search:
+    """Search for the input differential at which the decision turns from 0 to 1.
+
+    The decision rises with the differential. The first round also tries both bracket ends,
+    low must decide 0 and high 1, and a bracket that misses is moved outward, at most
+    MAX_WIDENINGS times. Each round then tries POINTS evenly spaced differentials inside the
+    bracket and keeps the interval where the decision turns. A search still wider than its
+    resolution after MAX_ROUNDS rounds has failed.
+    """
+
+    def __init__(self, name, sign, magnitude, round_en, low_mv, high_mv, resolution_mv=RESOLUTION_MV):
+        if not high_mv > low_mv:
+            raise BenchError(f"{name}: empty bracket {low_mv} to {high_mv} mV")
+        self.name = name
+        self.sign = sign
+        self.magnitude = magnitude
+        self.round_en = round_en
+        self.low = low_mv
+        self.high = high_mv
+        self.resolution = resolution_mv
+        self.checked = False
+        self.widenings = 0
+        self.rounds = 0
+
+    @property
+    def done(self):
+        return self.checked and self.high - self.low <= self.resolution
+
+    def probes(self):
+        """Differentials (mV) to try in the next round."""
+        if self.done:
+            return []
+        if self.rounds >= MAX_ROUNDS:
+            raise BenchError(f"{self.name}: bracket still {self.high - self.low:.3f} mV after {self.rounds} rounds")
+        inner = list(np.linspace(self.low, self.high, POINTS + 2)[1:-1])
+        return inner if self.checked else [self.low, *inner, self.high]
+
+    def record(self, results):
+        """Take one round's (differential_mv, decision) pairs."""
+        self.rounds += 1
+        results = sorted(results)
+        for value, decided in results:
+            if decided not in (0, 1, None):
+                raise BenchError(f"{self.name}: decision {decided!r} at {value} mV")
+            if not self.low <= value <= self.high:
+                raise BenchError(f"{self.name}: probe {value} mV outside the bracket")
+        if not self.checked:
+            (low, low_decision), (high, high_decision) = results[0], results[-1]
+            if low != self.low or high != self.high:
+                raise BenchError(f"{self.name}: bracket ends were not tried")
+            if low_decision is None or high_decision is None:
+                raise BenchError(f"{self.name}: no decision at a bracket end")
+            span = high - low
+            if low_decision == 1:
+                self._widen(low - 2 * span, low)
+                return
+            if high_decision == 0:
+                self._widen(high, high + 2 * span)
+                return
+            self.checked = True
+        low, high = self.low, self.high
+        for value, decided in results:
+            if decided is None:
+                # An amplifier still metastable at the sample lies within microvolts of its threshold.
+                low = max(low, value - 0.5 * self.resolution)
+                high = min(high, value + 0.5 * self.resolution)
+                break
+            if decided == 1:
+                high = value
+                break
+            low = value
+        if not low < high:
+            raise BenchError(f"{self.name}: no decision change in {results}")
+        self.low, self.high = low, high
+
+    def _widen(self, low, high):
+        self.widenings += 1
+        if self.widenings > MAX_WIDENINGS:
+            raise BenchError(f"{self.name}: no decision change within {low:.1f} to {high:.1f} mV")
+        self.low, self.high = low, high
+
+    @property
+    def threshold(self):
+        if not self.done:
+            raise BenchError(f"{self.name}: search not finished")
+        return 0.5 * (self.low + self.high)
+
+
+def signed_code(sign, magnitude):
+    """Trim position along one axis: sign 1 counts up, sign 0 counts down."""
+    return magnitude if sign else -magnitude
+
+
+def largest_step(offsets):
+    """Largest offset change between neighbouring trim positions, from {position: offset_mv}."""
+    positions = sorted(offsets)
+    if len(positions) < 2:
+        raise BenchError("fewer than two trim positions")
+    if positions != list(range(positions[0], positions[-1] + 1)):
+        raise BenchError(f"trim positions {positions} are not contiguous")
+    steps = np.abs(np.diff([offsets[position] for position in positions]))
+    if not np.all(np.isfinite(steps)):
+        raise BenchError("trim offsets are not numbers")
+    return float(np.max(steps))
+
+
+def cover(before_mv, full_trim_mv):
+    """Trim range on the side that opposes the offset, less the untrimmed offset magnitude.
+
+    Both arguments are thresholds, the first at trim zero, the second at full trim against it.
+    """
+    reach = full_trim_mv - before_mv
+    if before_mv != 0 and np.sign(reach) != -np.sign(before_mv):
+        return -abs(reach) - abs(before_mv)
+    return abs(reach) - abs(before_mv)
+
+
+def residue(after_mv):
+    return abs(after_mv)
+
+
+# Deck writing
+
+def pwl(points):
+    return " ".join(f"{time:.4f}n {value}" for time, value in points)
+
+
+def stepped(levels, start_ns, period_ns):
+    """PWL points for a level that may change at the start of each cycle."""
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        if levels[index] != levels[index - 1]:
+            moment = start_ns + period_ns * index
+            points.append((moment, levels[index - 1]))
+            points.append((moment + EDGE_NS, levels[index]))
+    return pwl(points)
+
+
+def pulses(starts_ns, width_ns, low, high):
+    points = [(0.0, low)]
+    for start in starts_ns:
+        points += [(start, low), (start + EDGE_NS, high), (start + width_ns, high),
+                   (start + width_ns + EDGE_NS, low)]
+    return pwl(points)
+
+
+def load_text(has_sense_column):
+    """Include the schematic sense column unless the netlist brings an extracted one."""
+    return "" if has_sense_column else f".include {SENSE_COLUMN}"
+
+
+def calibration_sources():
+    clock_edges = [FIRST_RISE_NS + PERIOD_NS * cycle for cycle in range(CALIBRATION_CYCLES)]
+    sae = pulses([edge + SAE_DELAY_NS for edge in clock_edges], PERIOD_NS / 2 - SAE_DELAY_NS, 0, "{vdd}")
+    stop = FIRST_RISE_NS + PERIOD_NS * (CALIBRATION_CYCLES - 1) + PERIOD_NS / 2 + 2.0
+    lines = [
+        f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_RISE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+        f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)",
+        "rclk clk_source clk 50",
+        f"vreset reset_source 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + EDGE_NS:g}n {{vdd}})",
+        "rreset reset_source rst_n 500",
+        f"vsae sae_source 0 pwl({sae})",
+        "vprecharge pre_source 0 0",
+        "vround round_source 0 0",
+        "vbl rbl_source 0 {vdd}",
+        "vblb rblb_source 0 {vdd}",
+        "",
+        "* controller in Icarus; only amplifier 0 sees a column, the other inputs stay low",
+        "abridge_in [clk rst_n dout idle idle idle] "
+        "[clk_digital rst_digital sa_digital0 sa_digital3 sa_digital2 sa_digital1] bridge_in",
+        ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+        "acontroller [clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] "
+        "[cal_mode_digital " + " ".join(f"trim_digital{bit}" for bit in reversed(range(16)))
+        + " cal_done_digital] controller",
+        f'.model controller d_cosim simulation="ivlng" sim_args=["{CONTROLLER}"] delay=1p',
+        "abridge_out [trim_digital3 trim_digital2 trim_digital1 trim_digital0 cal_done_digital] "
+        "[trim_gate3 trim_gate2 trim_gate1 trim_gate0 done_gate] bridge_out",
+        ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
+        "ridle idle 0 1k",
+    ]
+    return lines, stop, [PERIOD_NS * (CALIBRATION_CYCLES - 1) + FIRST_RISE_NS + PERIOD_NS / 2 + 1.5]
+
+
+def measurement_sources(cycles):
+    """Cycles are (sign, magnitude, round_en, differential_mv), precharge off, bitlines at VDD plus or minus half."""
+    count = len(cycles)
+    starts = [MEASURE_START_NS + MEASURE_PERIOD_NS * index for index in range(count)]
+    sae = pulses([start + MEASURE_SAE_NS for start in starts], MEASURE_SAE_WIDTH_NS, 0, "{vdd}")
+    stop = MEASURE_START_NS + MEASURE_PERIOD_NS * count + 0.2
+
+    def levels(values):
+        return stepped(values, MEASURE_START_NS, MEASURE_PERIOD_NS)
+
+    half = [cycle[3] * 0.5e-3 for cycle in cycles]
+    lines = [
+        "vclk clk 0 0",
+        "vreset rst_n 0 0",
+        f"vsae sae_source 0 pwl({sae})",
+        f"vprecharge pre_source 0 pwl(0 0 {MEASURE_START_NS - 0.3:g}n 0 {MEASURE_START_NS - 0.2:g}n {{vdd}})",
+        "vround round_source 0 pwl(" + levels([f"{{vdd*{cycle[2]}}}" for cycle in cycles]) + ")",
+        "vbl rbl_source 0 pwl(" + levels([f"{{vdd{value:+.7f}}}" for value in half]) + ")",
+        "vblb rblb_source 0 pwl(" + levels([f"{{vdd{-value:+.7f}}}" for value in half]) + ")",
+        "",
+        "* trim held by sources in place of the controller, through the same buffers",
+    ]
+    bits = {3: [cycle[0] for cycle in cycles]}
+    for bit in range(3):
+        bits[bit] = [(cycle[1] >> bit) & 1 for cycle in cycles]
+    for bit in (3, 2, 1, 0):
+        lines.append(f"vtrim{bit} trim_source{bit} 0 pwl(" + levels([f"{{vdd*{value}}}" for value in bits[bit]]) + ")")
+        lines.append(f"rtrim{bit} trim_source{bit} trim_gate{bit} 200")
+    lines.append("vdone done_gate 0 0")
+    return lines, stop, [start + MEASURE_SAMPLE_NS for start in starts]
+
+
+def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name):
+    text = TEMPLATE.read_text()
+    if not text.startswith("*"):
+        raise BenchError(f"{TEMPLATE}: no title line")
+    text = text.split("\n", 1)[1]
+    cells = []
+    for column in range(LOADED_COLUMNS):
+        for row in range(ROWS):
+            cells.append(f"xcell_c{column}_r{row} wbl{column} wblb{column} rbl{column} rblb{column} "
+                         f"word_off word_off word_off vdd 0 bitcell")
+    states = []
+    for column in range(LOADED_COLUMNS):
+        for row in range(ROWS):
+            value = (row + column) % 2
+            states.append(f".ic v(xcell_c{column}_r{row}.q)={{vdd*{value}}} "
+                          f"v(xcell_c{column}_r{row}.qb)={{vdd*{1 - value}}}")
+    replacements = {
+        "TITLE": title,
+        "HEADER": str(header),
+        "NETLIST": str(netlist),
+        "SENSE_COLUMN": load_text(has_sense_column),
+        "CELLS": "\n".join(cells),
+        "STATES": "\n".join(states),
+        "SOURCES": "\n".join(sources),
+        "STOP": f"{stop_ns:.4f}n",
+        "STEP": f"{TRAN_STEP_PS:g}p",
+        "RAW": raw_name,
+    }
+    for key, value in replacements.items():
+        text = text.replace("{{" + key + "}}", value)
+    if "{{" in text:
+        raise BenchError("template field left unfilled")
+    return f"{title}\n{text}"
+
+
+# Runs
+
+class Runner:
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        self.runs = 0
+        netlist_text = self.netlist.read_text()
+        self.has_sense_column = re.search(r"(?im)^\s*\.subckt\s+sense_column\b", netlist_text) is not None
+        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+
+    def run(self, name, sources, stop_ns, names):
+        self.runs += 1
+        if self.runs > MAX_RUNS:
+            raise BenchError(f"more than {MAX_RUNS} ngspice runs")
+        raw = f"{name}.raw"
+        text = deck(f"kabru-bank trim bench, {name}", self.header, self.netlist, self.has_sense_column,
+                    sources, stop_ns, raw)
+        path = self.folder / f"{name}.sp"
+        path.write_text(text)
+        (self.folder / raw).unlink(missing_ok=True)
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
+        if re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", result.stdout + result.stderr):
+            raise BenchError(f"{name}: ngspice reported an error, see {name}.log")
+        try:
+            vectors = read_raw(self.folder / raw)
+        except (OSError, ValueError) as error:
+            raise BenchError(f"{name}: {error}") from error
+        missing = [node for node in names if node not in vectors]
+        if missing:
+            raise BenchError(f"{name}: raw file lacks {missing}")
+        return vectors
+
+    def calibrate(self):
+        sources, stop, (read_ns,) = calibration_sources()
+        vectors = self.run("calibration", sources, stop, ["trim0", "trim1", "trim2", "trim3", "cal_done", "dout"])
+        time = vectors["time"]
+        if decision(sample(time, vectors["cal_done"], read_ns * 1e-9), self.vdd) != 1:
+            raise BenchError("cal_done never rose")
+        levels = [sample(time, vectors[f"trim{bit}"], read_ns * 1e-9) for bit in (3, 2, 1, 0)]
+        first_ns = FIRST_RISE_NS + PERIOD_NS * 5 + PERIOD_NS / 2 - 0.1
+        first = decision(sample(time, vectors["dout"], first_ns * 1e-9), self.vdd)
+        return code_bits(levels, self.vdd), first
+
+    def measure(self, name, cycles):
+        sources, stop, reads = measurement_sources(cycles)
+        vectors = self.run(name, sources, stop, ["dout"])
+        return [decision(sample(vectors["time"], vectors["dout"], moment * 1e-9), self.vdd, allow_undecided=True)
+                for moment in reads]
+
+    def bisect(self, searches, label):
+        for round_index in range(MAX_ROUNDS + MAX_WIDENINGS + 1):
+            cycles, owners = [], []
+            for search in searches:
+                for probe in search.probes():
+                    cycles.append((search.sign, search.magnitude, search.round_en, probe))
+                    owners.append((search, probe))
+            if not cycles:
+                return
+            print(f"{label} round {round_index}: {len(cycles)} decisions", file=sys.stderr, flush=True)
+            results = {id(search): [] for search in searches}
+            for (search, probe), decided in zip(owners, self.measure(f"{label}_{round_index}", cycles)):
+                results[id(search)].append((probe, decided))
+            for search in searches:
+                if results[id(search)]:
+                    search.record(results[id(search)])
+        raise BenchError(f"{label}: searches unfinished after the round limit")
+
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"trim: environment incomplete ({error})", file=sys.stderr)
+        return 2
+    if not CONTROLLER.is_file():
+        print(f"trim: {CONTROLLER} is missing, run make cosim", file=sys.stderr)
+        return 2
+
+    try:
+        runner = Runner(folder, header, netlist, vdd)
+
+        # calibrate with the controller
+        (sign, magnitude), first = runner.calibrate()
+        print(f"controller code: sign {sign}, magnitude {magnitude}, first decision {first}", file=sys.stderr)
+
+        # find thresholds at trim zero, at the final code, and at full trim against the offset
+        before = Search("before", 0, 0, 0, -BEFORE_SPAN_MV, BEFORE_SPAN_MV)
+        after = Search("after", sign, magnitude, 1, -AFTER_SPAN_MV, AFTER_SPAN_MV, AFTER_RESOLUTION_MV)
+        ends = {position: Search(f"code{position:+d}", int(position > 0), abs(position), 0,
+                                 -2 * BEFORE_SPAN_MV, 2 * BEFORE_SPAN_MV)
+                for position in (-MAGNITUDE_MAX, MAGNITUDE_MAX)}
+        runner.bisect([before, after, *ends.values()], "first")
+
+        # the first decision at zero input must agree with the sign of the offset
+        if abs(before.threshold) > 1.0 and (before.threshold < 0) != (first == 1):
+            raise BenchError(f"first decision {first} disagrees with threshold {before.threshold:.2f} mV; "
+                             "the runs do not share one mismatch draw")
+
+        # bisect the other trim positions from the average step
+        average = (ends[MAGNITUDE_MAX].threshold - ends[-MAGNITUDE_MAX].threshold) / (2 * MAGNITUDE_MAX)
+        inner = {}
+        for position in range(-MAGNITUDE_MAX + 1, MAGNITUDE_MAX):
+            if position == 0:
+                continue
+            guess = before.threshold + average * position
+            inner[position] = Search(f"code{position:+d}", int(position > 0), abs(position), 0,
+                                     guess - abs(average), guess + abs(average))
+        # full trim with rounding against the measured offset, for the range
+        against = int(average * before.threshold < 0)
+        guess = before.threshold + average * (MAGNITUDE_MAX + 0.5) * (1 if against else -1)
+        full = Search("full", against, MAGNITUDE_MAX, 1, guess - abs(average), guess + abs(average))
+        runner.bisect([*inner.values(), full], "steps")
+        offsets = {0: before.threshold, **{key: value.threshold for key, value in ends.items()},
+                   **{key: value.threshold for key, value in inner.items()}}
+    except BenchError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+
+    print(f"ngspice runs: {runner.runs}", file=sys.stderr)
+    for position in sorted(offsets):
+        print(f"threshold at trim {position:+d}: {offsets[position]:.2f} mV", file=sys.stderr)
+    print(f"threshold after trim {after.threshold:.2f} mV, at full trim {full.threshold:.2f} mV", file=sys.stderr)
+    print(f"offset_before_mv={abs(before.threshold):.3f}")
+    print(f"offset_after_mv={residue(after.threshold):.3f}")
+    print(f"cover_mv={cover(before.threshold, full.threshold):.3f}")
+    print(f"step_mv={largest_step(offsets):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

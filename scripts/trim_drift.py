@@ -1,0 +1,109 @@
+#!/usr/bin/env python3
+"""Trim drift between the supply and temperature extremes."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+
+EXTREMES = {"cold": (1.62, -40), "hot": (1.98, 105)}
+SEEDS = (11, 12, 13, 14, 15)
+CELLS = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp"]
+LIMIT_MV = 6.0
+MODEL_FILES = [
+    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_bjt.spice", "continuous/models_diodes.spice",
+    "continuous/models_resistors.spice", "continuous/models_capacitors.spice", "corners/tt.spice",
+    "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+
+def header_text(pdk, seed, vdd, temp):
+    combined = Path(pdk) / "sky130A" / "libs.tech" / "combined"
+    lines = [f"* tt with mismatch, seed {seed}, {vdd} V, {temp} C",
+             ".param MC_MM_SWITCH=1", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+             ".param process_mc_factor=1", ".param mismatch_factor=1"]
+    for name in MODEL_FILES:
+        path = combined / name
+        if not path.is_file():
+            raise SystemExit(f"trim_drift: model file {path} is missing")
+        lines.append(f".include {path}")
+    lines += [f".option seed={seed}", f".temp {temp}", f".param vdd={vdd}", ""]
+    return "\n".join(lines)
+
+
+def cells_text(pdk):
+    parts = [(ROOT / "circuits" / f"{name}.spice").read_text() for name in CELLS]
+    library = Path(pdk) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    match = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__buf_2 .*?^\.ends", library.read_text())
+    if match is None:
+        raise SystemExit(f"trim_drift: no sky130_fd_sc_hd__buf_2 in {library}")
+    parts.append(match.group(0) + "\n")
+    return "\n".join(parts)
+
+
+def runner(folder, pdk, seed, corner):
+    vdd, temp = EXTREMES[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    netlist = folder / "cells.spice"
+    header.write_text(header_text(pdk, seed, vdd, temp))
+    netlist.write_text(cells_text(pdk))
+    return trim.Runner(folder, header, netlist, vdd)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "trim_drift"))
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    arguments = parser.parse_args()
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("trim_drift: PDK_ROOT is not set")
+    if not trim.CONTROLLER.is_file():
+        raise SystemExit(f"trim_drift: {trim.CONTROLLER} is missing, run make cosim")
+
+    worst = 0.0
+    rows = []
+    for seed in arguments.seeds:
+        for calibrated, measured in (("cold", "hot"), ("hot", "cold")):
+            base = Path(arguments.out) / f"seed{seed}_{calibrated}_to_{measured}"
+
+            # calibrate at one extreme
+            print(f"seed {seed}: calibrating at {calibrated}", flush=True)
+            (sign, magnitude), _ = runner(base / "calibrate", pdk, seed, calibrated).calibrate()
+
+            # measure with that code frozen at the other
+            print(f"seed {seed}: code {sign}/{magnitude}, measuring at {measured}", flush=True)
+            measure = runner(base / "measure", pdk, seed, measured)
+            search = trim.Search("drift", sign, magnitude, 1, -trim.AFTER_SPAN_MV, trim.AFTER_SPAN_MV,
+                                 trim.AFTER_RESOLUTION_MV)
+            measure.bisect([search], "drift")
+            residue = trim.residue(search.threshold)
+            rows.append((seed, calibrated, measured, sign, magnitude, search.threshold))
+            worst = max(worst, residue)
+
+    print("| Seed | Calibrated | Measured | Sign | Magnitude | Offset (mV) |")
+    print("|---|---|---|---|---|---|")
+    for seed, calibrated, measured, sign, magnitude, offset in rows:
+        print(f"| {seed} | {calibrated} | {measured} | {sign} | {magnitude} | {offset:.2f} |")
+    print(f"worst_drift_residue_mv = {worst:.2f}")
+    if worst > LIMIT_MV:
+        print(f"over the 6 mV limit by {worst - LIMIT_MV:.2f} mV")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except trim.BenchError as error:
+        print(f"trim_drift: {error}", file=sys.stderr)
+        sys.exit(1)

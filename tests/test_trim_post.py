@@ -1,0 +1,203 @@
+"""Trim bench measurement functions against a comparator of known offset."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import trim  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+def comparator(offset_mv):
+    """Decides 1 once the differential passes its offset."""
+    return lambda differential_mv: int(differential_mv > offset_mv)
+
+
+def run_search(search, decide, rounds=trim.MAX_ROUNDS + trim.MAX_WIDENINGS + 1):
+    for _ in range(rounds):
+        probes = search.probes()
+        if not probes:
+            return search.threshold
+        search.record([(probe, decide(probe)) for probe in probes])
+    raise AssertionError("search did not finish")
+
+
+@pytest.mark.parametrize("offset", [3.37, -12.5, 0.02, 41.0])
+def test_search_finds_known_offset(offset):
+    print(f"offset {offset} mV")
+    search = trim.Search("case", 0, 0, 0, -60.0, 60.0)
+    assert run_search(search, comparator(offset)) == pytest.approx(offset, abs=trim.RESOLUTION_MV)
+
+
+def test_search_widens_to_an_offset_outside_the_bracket():
+    for offset in (9.0, -9.0):
+        search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+        assert run_search(search, comparator(offset)) == pytest.approx(offset, abs=trim.RESOLUTION_MV)
+        assert search.widenings == 1
+
+
+def test_search_fails_beyond_its_widenings():
+    search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+    with pytest.raises(trim.BenchError):
+        run_search(search, comparator(1000.0))
+
+
+def test_search_with_inverted_comparator_fails():
+    search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+    with pytest.raises(trim.BenchError):
+        run_search(search, lambda differential_mv: int(differential_mv < 1.0))
+
+
+def test_search_rejects_bad_bookkeeping():
+    search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+    with pytest.raises(trim.BenchError):
+        search.record([(-5.0, 0), (0.0, 2), (5.0, 1)])
+    search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+    with pytest.raises(trim.BenchError):
+        search.record([(-2.0, 0), (2.0, 1)])
+    search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+    with pytest.raises(trim.BenchError):
+        search.threshold
+    with pytest.raises(trim.BenchError):
+        trim.Search("case", 0, 0, 0, 5.0, -5.0)
+
+
+def test_undecided_probe_inside_the_bracket_sets_the_threshold():
+    search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
+    search.record([(-4.0, 0), (-2.0, 0), (0.0, 0), (2.0, None), (4.0, 1)])
+    assert search.done
+    assert search.threshold == pytest.approx(2.0, abs=trim.RESOLUTION_MV)
+
+
+def test_undecided_bracket_end_fails():
+    search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
+    with pytest.raises(trim.BenchError):
+        search.record([(-4.0, None), (-2.0, 0), (0.0, 0), (2.0, 1), (4.0, 1)])
+    assert trim.decision(0.9, VDD, allow_undecided=True) is None
+    with pytest.raises(trim.BenchError):
+        trim.decision(float("nan"), VDD, allow_undecided=True)
+
+
+def test_search_round_limit_fails():
+    search = trim.Search("case", 0, 0, 0, -60.0, 60.0, resolution_mv=1e-9)
+    with pytest.raises(trim.BenchError):
+        run_search(search, comparator(1.0), rounds=50)
+
+
+def test_largest_step_in_both_orders():
+    base = {position: 4.0 * position for position in range(-7, 8)}
+    wide_high = dict(base)
+    wide_high[7] = base[6] + 8.0
+    wide_low = dict(base)
+    wide_low[-7] = base[-6] - 8.0
+    assert trim.largest_step(base) == pytest.approx(4.0)
+    assert trim.largest_step(wide_high) == pytest.approx(8.0)
+    assert trim.largest_step(wide_low) == pytest.approx(8.0)
+    falling = {position: -value for position, value in wide_high.items()}
+    assert trim.largest_step(falling) == pytest.approx(8.0)
+
+
+def test_largest_step_rejects_gaps_and_garbage():
+    with pytest.raises(trim.BenchError):
+        trim.largest_step({0: 0.0, 2: 8.0})
+    with pytest.raises(trim.BenchError):
+        trim.largest_step({0: 0.0})
+    with pytest.raises(trim.BenchError):
+        trim.largest_step({0: 0.0, 1: float("nan")})
+
+
+def test_cover_against_the_offset():
+    assert trim.cover(10.0, -25.0) == pytest.approx(25.0)
+    assert trim.cover(-10.0, 25.0) == pytest.approx(25.0)
+    assert trim.cover(-10.0, 15.0) == pytest.approx(15.0)
+    assert trim.cover(20.0, -5.0) == pytest.approx(5.0)
+    # a trim that moves with the offset covers nothing
+    assert trim.cover(10.0, 30.0) < 0
+    assert trim.cover(-10.0, -30.0) < 0
+
+
+def test_residue_is_a_magnitude():
+    assert trim.residue(-2.5) == pytest.approx(2.5)
+    assert trim.residue(2.5) == pytest.approx(2.5)
+
+
+def test_decision_levels():
+    assert trim.decision(1.75, VDD) == 1
+    assert trim.decision(0.02, VDD) == 0
+    for level in (0.9, float("nan")):
+        with pytest.raises(trim.BenchError):
+            trim.decision(level, VDD)
+
+
+def test_code_bits_order():
+    assert trim.code_bits([1.8, 0.0, 1.8, 1.8], VDD) == (1, 3)
+    assert trim.code_bits([0.0, 1.8, 0.0, 0.0], VDD) == (0, 4)
+    with pytest.raises(trim.BenchError):
+        trim.code_bits([1.8, 0.9, 0.0, 0.0], VDD)
+
+
+def test_measurement_cycles_carry_code_and_differential():
+    sources, stop, reads = trim.measurement_sources([(1, 5, 1, 2.0), (0, 2, 0, -4.0)])
+    text = "\n".join(sources)
+    assert "{vdd+0.0010000}" in text and "{vdd-0.0020000}" in text and "{vdd+0.0020000}" in text
+    trim0 = next(line for line in sources if line.startswith("vtrim0 "))
+    trim1 = next(line for line in sources if line.startswith("vtrim1 "))
+    assert "{vdd*1}" in trim0.split("pwl(")[1].split()[1] and "{vdd*0}" in trim0
+    assert trim1.split("pwl(")[1].split()[1] == "{vdd*0}"
+    assert len(reads) == 2 and reads[1] - reads[0] == pytest.approx(trim.MEASURE_PERIOD_NS)
+    assert stop > reads[-1]
+
+
+def make_runner(tmp_path):
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    return trim.Runner(tmp_path, header, netlist, VDD)
+
+
+def test_missing_raw_fails(tmp_path, monkeypatch):
+    runner = make_runner(tmp_path)
+    monkeypatch.setattr(subprocess, "run", lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "", ""))
+    with pytest.raises(trim.BenchError):
+        runner.measure("case", [(0, 0, 0, 1.0)])
+
+
+def test_garbled_raw_fails(tmp_path, monkeypatch):
+    runner = make_runner(tmp_path)
+
+    def fake(*args, **kwargs):
+        (tmp_path / "case.raw").write_bytes((CASES / "trim_garbled_raw.txt").read_bytes())
+        return subprocess.CompletedProcess(args, 0, "", "")
+
+    monkeypatch.setattr(subprocess, "run", fake)
+    with pytest.raises(trim.BenchError):
+        runner.measure("case", [(0, 0, 0, 1.0)])
+
+
+def test_ngspice_error_fails(tmp_path, monkeypatch):
+    runner = make_runner(tmp_path)
+    monkeypatch.setattr(subprocess, "run",
+                        lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, "Error: no such model\n", ""))
+    with pytest.raises(trim.BenchError):
+        runner.measure("case", [(0, 0, 0, 1.0)])
+
+
+def test_measure_reads_decisions(tmp_path, monkeypatch):
+    runner = make_runner(tmp_path)
+    cycles = [(0, 0, 0, -3.0), (0, 0, 0, 3.0), (0, 0, 0, 0.5)]
+    _, stop, reads = trim.measurement_sources(cycles)
+    time = np.linspace(0, stop * 1e-9, 2000)
+    dout = np.zeros_like(time)
+    for moment, level in zip(reads, (0.0, VDD, VDD)):
+        dout[np.abs(time - moment * 1e-9) < 0.3e-9] = level
+    monkeypatch.setattr(trim.Runner, "run", lambda self, name, sources, stop_ns, names: {"time": time, "dout": dout})
+    assert runner.measure("case", cycles) == [0, 1, 1]
