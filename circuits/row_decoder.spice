@@ -1,55 +1,33 @@
 * Row decoder, 16 rows
 
-* Inverter
-.subckt row_decoder_inv a y vdd vss wn=0.5 wp=1.0
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Two-input NAND
-.subckt row_decoder_nand2 a b y vdd vss wn=1.0 wp=1.0
-xna y  a m   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*(wn+0.29)} ps={2*(wn+0.15)}
-xnb m  b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={2*(wn+0.15)} ps={2*(wn+0.29)}
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Three-input NAND
-.subckt row_decoder_nand3 a b c y vdd vss wn=1.0 wp=1.0
-xna y  a m1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*(wn+0.29)} ps={2*(wn+0.15)}
-xnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.15*wn} pd={2*(wn+0.15)} ps={2*(wn+0.15)}
-xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={2*(wn+0.15)} ps={2*(wn+0.29)}
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
 * One row: WL and RWL drivers
 .subckt row_decoder_row pa pb wl_en rwl_en wl rwl vdd vss
+* enables on the bottom input, since they arrive last
+xwlg  pa pb wl_en  wln  vdd vss gate_nand3 wn=1.0 wp=1.0
+xrwlg pa pb rwl_en rwln vdd vss gate_nand3 wn=1.0 wp=1.0
+
 * drivers sized for 32 cell gates and 64 um of word line, about 35 fF
-xwlg  pa pb wl_en  wln  vdd vss row_decoder_nand3 wn=1.0 wp=1.0
-xwld  wln  wl  vdd vss row_decoder_inv wn=1.5 wp=3.0
-xrwlg pa pb rwl_en rwln vdd vss row_decoder_nand3 wn=1.0 wp=1.0
-xrwld rwln rwl vdd vss row_decoder_inv wn=1.5 wp=3.0
+xwld  wln  wl  vdd vss gate_inv wn=1.5 wp=3.0
+xrwld rwln rwl vdd vss gate_inv wn=1.5 wp=3.0
 .ends
 
 * One 2-to-4 predecoder
 .subckt row_decoder_predecoder a0 a1 p0 p1 p2 p3 vdd vss
 * complements
-xi0 a0 a0n vdd vss row_decoder_inv wn=0.5 wp=1.0
-xi1 a1 a1n vdd vss row_decoder_inv wn=0.5 wp=1.0
+xi0 a0 a0n vdd vss gate_inv wn=0.5 wp=1.0
+xi1 a1 a1n vdd vss gate_inv wn=0.5 wp=1.0
 
 * decode
-xg0 a0n a1n p0n vdd vss row_decoder_nand2 wn=1.0 wp=1.0
-xg1 a0  a1n p1n vdd vss row_decoder_nand2 wn=1.0 wp=1.0
-xg2 a0n a1  p2n vdd vss row_decoder_nand2 wn=1.0 wp=1.0
-xg3 a0  a1  p3n vdd vss row_decoder_nand2 wn=1.0 wp=1.0
+xg0 a0n a1n p0n vdd vss gate_nand2 wn=1.0 wp=1.0
+xg1 a0  a1n p1n vdd vss gate_nand2 wn=1.0 wp=1.0
+xg2 a0n a1  p2n vdd vss gate_nand2 wn=1.0 wp=1.0
+xg3 a0  a1  p3n vdd vss gate_nand2 wn=1.0 wp=1.0
 
 * line drivers, 8 NAND3 inputs and 48 um of wire each
-xd0 p0n p0 vdd vss row_decoder_inv wn=1.5 wp=3.0
-xd1 p1n p1 vdd vss row_decoder_inv wn=1.5 wp=3.0
-xd2 p2n p2 vdd vss row_decoder_inv wn=1.5 wp=3.0
-xd3 p3n p3 vdd vss row_decoder_inv wn=1.5 wp=3.0
+xd0 p0n p0 vdd vss gate_inv wn=1.5 wp=3.0
+xd1 p1n p1 vdd vss gate_inv wn=1.5 wp=3.0
+xd2 p2n p2 vdd vss gate_inv wn=1.5 wp=3.0
+xd3 p3n p3 vdd vss gate_inv wn=1.5 wp=3.0
 
 * predecode wire, 48 um at 0.15 fF/um
 cw0 p0 vss 7.2f

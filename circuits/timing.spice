@@ -1,65 +1,27 @@
 * Timing, registers and phase logic
 
-* Inverter
-.subckt timing_inv a y vdd vss wn=0.5 wp=1.0
-xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Two-input NAND
-.subckt timing_nand2 a b y vdd vss wn=1.0 wp=1.0
-xna y  a m   vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*(wn+0.29)} ps={2*(wn+0.15)}
-xnb m  b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={2*(wn+0.15)} ps={2*(wn+0.29)}
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Three-input NAND
-.subckt timing_nand3 a b c y vdd vss wn=1.0 wp=1.0
-xna y  a m1  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.15*wn} pd={2*(wn+0.29)} ps={2*(wn+0.15)}
-xnb m1 b m2  vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.15*wn} pd={2*(wn+0.15)} ps={2*(wn+0.15)}
-xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.15*wn} as={0.29*wn} pd={2*(wn+0.15)} ps={2*(wn+0.29)}
-xpa y  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpb y  b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-xpc y  c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Two-input NOR
-.subckt timing_nor2 a b y vdd vss wn=0.5 wp=2.0
-xna y  a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xnb y  b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-xpa m  a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.15*wp} as={0.29*wp} pd={2*(wp+0.15)} ps={2*(wp+0.29)}
-xpb y  b m   vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.15*wp} pd={2*(wp+0.29)} ps={2*(wp+0.15)}
-.ends
-
-* Transmission gate, on while en is high
-.subckt timing_tg a y en enb vdd vss
-xn y en  a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xp y enb a vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-.ends
-
 * Rising-edge master-slave register
 .subckt timing_dff d q clk clkn vdd vss
 * master, open while clk is low
-xmi d  ma clkn clk vdd vss timing_tg
-xmf mf ma clk clkn vdd vss timing_tg
-xma ma mb vdd vss timing_inv wn=0.42 wp=0.84
-xmb mb mf vdd vss timing_inv wn=0.42 wp=0.42
+xmi d  ma clkn clk vdd vss gate_tg
+xmf mf ma clk clkn vdd vss gate_tg
+xma ma mb vdd vss gate_inv wn=0.42 wp=0.84
+xmb mb mf vdd vss gate_inv wn=0.42 wp=0.42
 
 * slave, open while clk is high
-xsi mb sa clk clkn vdd vss timing_tg
-xsf sf sa clkn clk vdd vss timing_tg
+xsi mb sa clk clkn vdd vss gate_tg
+xsf sf sa clkn clk vdd vss gate_tg
 * output drives up to 8 um of gate and 60 um of wire
-xsa sa q  vdd vss timing_inv wn=1.0 wp=2.0
-xsb q  sf vdd vss timing_inv wn=0.42 wp=0.42
+xsa sa q  vdd vss gate_inv wn=1.0 wp=2.0
+xsb q  sf vdd vss gate_inv wn=0.42 wp=0.42
 .ends
 
 * Replica of a register output falling, a row address complement and a predecode line rising
 .subckt timing_replica_decode clk clkn ready vdd vss
 * slave stage as in a register, fed with a high level while clk is high
-xsi vdd sa clk clkn vdd vss timing_tg
-xsf vss sa clkn clk vdd vss timing_tg
-xsa sa q vdd vss timing_inv wn=1.0 wp=2.0
+xsi vdd sa clk clkn vdd vss gate_tg
+xsf vss sa clkn clk vdd vss gate_tg
+xsa sa q vdd vss gate_inv wn=1.0 wp=2.0
 
 * the address line's own load, two NAND2 inputs and 20 um of wire
 xqn vss q vss vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -67,13 +29,13 @@ xqp vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 cq q vss 3f
 
 * complement, as in the predecoder, with its second NAND2 input
-xc q qn vdd vss timing_inv wn=0.5 wp=1.0
+xc q qn vdd vss gate_inv wn=0.5 wp=1.0
 xcn vss qn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcp vdd qn vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * predecode gate and line driver
-xg qn vdd pn vdd vss timing_nand2 wn=1.0 wp=1.0
-xd pn ready vdd vss timing_inv wn=1.5 wp=3.0
+xg qn vdd pn vdd vss gate_nand2 wn=1.0 wp=1.0
+xd pn ready vdd vss gate_inv wn=1.5 wp=3.0
 
 * predecode line load, 8 NAND3 inputs and 48 um of wire
 xln vss ready vss vss sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -81,28 +43,29 @@ xlp vdd ready vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16
 cl ready vss 7.2f
 .ends
 
-* Replica of an enable line, a row driver and a loaded read word line
-.subckt timing_replica_row en rwl vdd vss
-* enable line load, 16 NAND3 inputs and 48 um of wire
-xen vss en vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xep vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* Replica of an enable line, a row driver and a loaded word line
+.subckt timing_replica_row en line vdd vss
+* enable line load as on wl_en, 16 NAND3 and 4 column-decoder NAND2 inputs and 48 um of wire
+xen vss en vss vss sky130_fd_pr__nfet_01v8 w=22.0 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
+xep vdd en vdd vdd sky130_fd_pr__pfet_01v8 w=22.0 l=0.15 ad=6.38 as=6.38 pd=44.58 ps=44.58
 ce en vss 7.2f
 
-* row gate and driver as in the row decoder
-xg en vdd vdd rn vdd vss timing_nand3 wn=1.0 wp=1.0
-xd rn rwl vdd vss timing_inv wn=1.5 wp=3.0
+* row gate and driver as in the row decoder, enable on the bottom input
+xg vdd vdd en rn vdd vss gate_nand3 wn=1.0 wp=1.0
+xd rn line vdd vss gate_inv wn=1.5 wp=3.0
 
-* word line load, 32 read-stack gates of 0.5/0.15 and 64 um of wire
-xwn vss rwl vss vss sky130_fd_pr__nfet_01v8 w=16.0 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-cw rwl vss 9.6f
+* the heavier WL load, 32 write-path gates of 0.6/0.15 and 64 um of wire, so the replica
+* ends no earlier than either word line
+xwn vss line vss vss sky130_fd_pr__nfet_01v8 w=19.2 l=0.15 ad=5.57 as=5.57 pd=39.0 ps=39.0
+cw line vss 9.6f
 .ends
 
 .subckt timing clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we access_en cal_mode
 + ra0 ra1 ra2 ra3 ca0 ca1 din_q0 din_q1 din_q2 din_q3 pre_n wl_en rwl_en wen sae round_en vdd vss
 * clock buffer
-xck0 clk  ck0  vdd vss timing_inv wn=1.0 wp=2.0
-xck1 ck0  clkb vdd vss timing_inv wn=3.0 wp=6.0
-xck2 clkb clkn vdd vss timing_inv wn=3.0 wp=6.0
+xck0 clk  ck0  vdd vss gate_inv wn=1.0 wp=2.0
+xck1 ck0  clkb vdd vss gate_inv wn=3.0 wp=6.0
+xck2 clkb clkn vdd vss gate_inv wn=3.0 wp=6.0
 
 * address registers, row then column
 xra0 addr2 ra0 clkb clkn vdd vss timing_dff
@@ -124,56 +87,58 @@ xacq access_en round_en clkb clkn vdd vss timing_dff
 xcaq cal_mode  cal_q    clkb clkn vdd vss timing_dff
 
 * cycle type
-xncal cal_q ncal vdd vss timing_inv wn=0.5 wp=1.0
-xnwe  we_q  nwe  vdd vss timing_inv wn=0.5 wp=1.0
-xpch  round_en ncal pchoff_n vdd vss timing_nand2
-xrdg  round_en ncal nwe  read_n  vdd vss timing_nand3
-xrd   read_n  read  vdd vss timing_inv wn=0.5 wp=1.0
-xwrg  round_en ncal we_q write_n vdd vss timing_nand3
-xwr   write_n write vdd vss timing_inv wn=0.5 wp=1.0
-xsng  round_en nwe sense_x vdd vss timing_nand2
-xsn   sense_x ncal sense vdd vss timing_nand2
+xncal cal_q ncal vdd vss gate_inv wn=0.5 wp=1.0
+xnwe  we_q  nwe  vdd vss gate_inv wn=0.5 wp=1.0
+xacg  round_en ncal access_n vdd vss gate_nand2
+xac   access_n access vdd vss gate_inv wn=0.5 wp=1.0
+xrdg  round_en ncal nwe  read_n  vdd vss gate_nand3
+xrd   read_n  read  vdd vss gate_inv wn=0.5 wp=1.0
+xwrg  round_en ncal we_q write_n vdd vss gate_nand3
+xwr   write_n write vdd vss gate_inv wn=0.5 wp=1.0
+xsng  round_en nwe sense_x vdd vss gate_nand2
+xsn   sense_x ncal sense vdd vss gate_nand2
 
-* decode-ready replica, then two guard stages
+* decode-ready replica
 xrep  clkb clkn ready vdd vss timing_replica_decode
-xgd0  ready   ready_n vdd vss timing_inv wn=0.5 wp=1.0
-xgd1  ready_n ready_d vdd vss timing_inv wn=0.5 wp=1.0
+xrdn  ready ready_n vdd vss gate_inv wn=0.5 wp=1.0
 
-* word line phase, from decode ready to the falling clock edge
-xphg  ready_d clkb phase_n vdd vss timing_nand2
-xph   phase_n phase vdd vss timing_inv wn=1.0 wp=2.0
-
-* precharge off from decode ready until after the word lines have fallen
-* pre_n rises from ready_n, three stages after the mode registers settle, so it never glitches
-xpcg  ready_n pchoff_n pre_x vdd vss timing_nor2 wn=0.5 wp=2.0
-xpc0  pre_x pre_y vdd vss timing_inv wn=1.0 wp=2.0
+* Hold precharge off from decode ready until three stages after the replica word line has
+* fallen. Ending it from the falling clock edge alone let pre_n fall before WL in a write.
+xpoh  ready_n hold_n pre_hold vdd vss gate_nand2
+xpcg  pre_hold access pre_y vdd vss gate_nand2 wn=2.0 wp=2.0
 * 16 precharge units (72 um of PMOS gate) and 60 um of wire
-xpc1  pre_y pre_n vdd vss timing_inv wn=4.0 wp=8.0
+xpc   pre_y pre_n vdd vss gate_inv wn=4.0 wp=8.0
+
+* Start the word line phase only once pre_n is seen high, so no corner can overlap precharge
+* and a rising word line. A calibration cycle keeps precharge on and skips the wait.
+xpsn  pre_n pre_low vdd vss gate_inv wn=0.5 wp=1.0
+xpok  pre_low ncal pre_ok vdd vss gate_nand2
+xphg  pre_ok ready clkb phase_n vdd vss gate_nand3
+xph   phase_n phase vdd vss gate_inv wn=1.0 wp=2.0
 
 * write enables
-xwlg  phase write wl_gate vdd vss timing_nand2
+xwlg  phase write wl_gate vdd vss gate_nand2
 * 16 row gates, 4 column gates and wire
-xwl   wl_gate wl_en vdd vss timing_inv wn=2.0 wp=4.0
+xwl   wl_gate wl_en vdd vss gate_inv wn=2.0 wp=4.0
 * 4 write drivers, 8 um of NMOS gate
-xwen  wl_gate wen vdd vss timing_inv wn=1.5 wp=3.0
+xwen  wl_gate wen vdd vss gate_inv wn=1.5 wp=3.0
 
 * read enable
-xrwlg phase read rwl_gate vdd vss timing_nand2
-xrwl  rwl_gate rwl_en vdd vss timing_inv wn=2.0 wp=4.0
+xrwlg phase read rwl_gate vdd vss gate_nand2
+xrwl  rwl_gate rwl_en vdd vss gate_inv wn=2.0 wp=4.0
 
-* sense replica, a copy of the read enable, row driver and word line
-xrpg  phase sense rep_gate vdd vss timing_nand2
-xrpe  rep_gate rep_en vdd vss timing_inv wn=2.0 wp=4.0
+* replica of an enable gate, row driver and word line, fired in every access and calibration cycle
+xrpg  phase vdd rep_gate vdd vss gate_nand2
+xrpe  rep_gate rep_en vdd vss gate_inv wn=2.0 wp=4.0
 xrpr  rep_en rep_rwl vdd vss timing_replica_row
 
 * margin for bitline development and the read mux
-xsd0  rep_rwl sd0 vdd vss timing_inv wn=0.5 wp=1.0
-xsd1  sd0     sd1 vdd vss timing_inv wn=0.5 wp=1.0
-xsd2  sd1     sd2 vdd vss timing_inv wn=0.5 wp=1.0
-xsd3  sd2     sd3 vdd vss timing_inv wn=0.5 wp=1.0
+xsd0  rep_rwl sd0 vdd vss gate_inv wn=0.5 wp=1.0
+xsd1  sd0     sd1 vdd vss gate_inv wn=0.5 wp=1.0
+xsd2  sd1     hold_n vdd vss gate_inv wn=0.5 wp=1.0
 
-* sense enable ends at the falling clock edge
-xsag  sd3 clkb sae_gate vdd vss timing_nand2
+* sense enable in reads and calibration only, ends at the falling clock edge
+xsag  sd1 clkb sense sae_gate vdd vss gate_nand3
 * 4 amplifiers, 12 um of NMOS tail and 16 um of PMOS precharge gate
-xsae  sae_gate sae vdd vss timing_inv wn=3.0 wp=6.0
+xsae  sae_gate sae vdd vss gate_inv wn=3.0 wp=6.0
 .ends
