@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift clean
+.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift clean
 
 all: generated cosim
 
@@ -41,7 +41,11 @@ check: check-generated cosim test signoff
 bench: all
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-macro-tt: all
+# Python packages that the measurement scripts import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+
+macro-tt: setup all
 	$(SIGNOFF) sim $(CONFIG) macro --corner tt
 
 # time a short macro run, same stimulus cut after CYCLES cycles

@@ -20,7 +20,8 @@ ROWS = 16
 WORDS = 4
 BITS = 4
 PRESET_SEED = 2026
-STEP_PS = 20
+STEP_PS = 100
+MAX_STEP_PS = 500
 
 
 def edge_ns(cycle):
@@ -181,8 +182,15 @@ def deck_text(limit=None):
     saved = ["v(clk)", "v(access_en)", "v(cal_mode)", "v(xcore.sae)", "i(vsupply)"]
     saved += [f"v(dout{bit})" for bit in range(BITS)]
     saved += [f"v(xcore.xsense{bit}.sa_in) v(xcore.xsense{bit}.sa_inb)" for bit in range(BITS)]
-    lines += [".control", "set num_threads=1", "save " + " ".join(saved),
-              f"tran {STEP_PS}p {stop_ns:g}n", "set filetype=binary",
+    lines += ["* Solver settings for a 4,100-device run of 2.8 us. Device bypass and a relative",
+              "* tolerance of 2e-3 cut the analysis time of a 10-cycle run from 110 s to 73 s.",
+              "* xtrtol restores the usual truncation tolerance, which ngspice drops to 1 whenever",
+              "* an XSPICE device is present (here only the controller and its bridges).",
+              ".options klu bypass=1 reltol=2e-3", ""]
+    # the cell measures read only saved vectors
+    cell_nodes = [f"v(xcore.xarray.xr{row}c{column}.q)" for row in range(ROWS) for column in range(ROWS)]
+    lines += [".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(saved + cell_nodes),
+              f"tran {STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p", "set filetype=binary",
               "write macro.raw " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
