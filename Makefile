@@ -14,6 +14,7 @@ all: generated cosim
 generated:
 	$(PYTHON) scripts/array.py
 	$(PYTHON) scripts/macro_bench.py
+	$(PYTHON) scripts/timing_check.py
 
 # compile the controller for d_cosim
 cosim: build/cosim/calibration_controller.vvp
@@ -24,15 +25,19 @@ build/cosim/calibration_controller.vvp: rtl/calibration_controller.sv
 
 # fail when a committed generated file differs from its generator
 check-generated: generated
-	git diff --exit-code -- circuits/array.spice benches/macro.sp
+	git diff --exit-code -- circuits/array.spice benches/macro.sp benches/timing_check.sp
 
 test:
 	$(PYTHON) -m pytest -v tests
 
+# Each macro run holds about 3.8 GB, since ngspice keeps its own copy of the kit's model
+# cards for every device instance, so four runs at once fit in 24 GB.
+JOBS ?= 4
+
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
+		$(SIGNOFF) run -j $(JOBS) $$config || exit 1; \
 	done
 
 check: check-generated cosim test signoff

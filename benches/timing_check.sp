@@ -1,0 +1,415 @@
+* Timing and decoder check, typed out by scripts/timing_check.py
+
+.control
+set num_threads=1
+.endc
+
+.include $ROOT/circuits/logic_gates.spice
+.include $ROOT/circuits/timing.spice
+.include $ROOT/circuits/row_decoder.spice
+.include $ROOT/circuits/column_decoder.spice
+.include $ROOT/circuits/sense_column.spice
+
+vsupply vdd 0 {vdd}
+
+* clock, rising edges at 5 ns and every 10 ns after
+vclk clk_source 0 pulse(0 {vdd} 4.95n 0.1n 0.1n 4.9n 10n)
+rclk clk_source clk 50
+
+* inputs change 2.5 ns before each rising edge
+* cycles: calibration row 12, write before access_en row 3, write row 5, read row 3, read row 5, read row 3, register toggle row 12
+vaddr0 addr0_source 0 pwl(0 {vdd*1} 12.5n {vdd*1} 12.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+raddr0 addr0_source addr0 500
+vaddr1 addr1_source 0 pwl(0 {vdd*1} 12.5n {vdd*1} 12.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+raddr1 addr1_source addr1 500
+vaddr2 addr2_source 0 pwl(0 {vdd*0} 12.5n {vdd*0} 12.6n {vdd*1} 62.5n {vdd*1} 62.6n {vdd*0})
+raddr2 addr2_source addr2 500
+vaddr3 addr3_source 0 pwl(0 {vdd*0} 12.5n {vdd*0} 12.6n {vdd*1} 22.5n {vdd*1} 22.6n {vdd*0} 32.5n {vdd*0} 32.6n {vdd*1} 42.5n {vdd*1} 42.6n {vdd*0} 52.5n {vdd*0} 52.6n {vdd*1} 62.5n {vdd*1} 62.6n {vdd*0})
+raddr3 addr3_source addr3 500
+vaddr4 addr4_source 0 pwl(0 {vdd*1} 12.5n {vdd*1} 12.6n {vdd*0} 22.5n {vdd*0} 22.6n {vdd*1} 32.5n {vdd*1} 32.6n {vdd*0} 42.5n {vdd*0} 42.6n {vdd*1} 52.5n {vdd*1} 52.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+raddr4 addr4_source addr4 500
+vaddr5 addr5_source 0 pwl(0 {vdd*1} 12.5n {vdd*1} 12.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+raddr5 addr5_source addr5 500
+vdin0 din0_source 0 pwl(0 {vdd*0} 12.5n {vdd*0} 12.6n {vdd*1} 32.5n {vdd*1} 32.6n {vdd*0} 52.5n {vdd*0} 52.6n {vdd*1} 62.5n {vdd*1} 62.6n {vdd*0})
+rdin0 din0_source din0 500
+vdin1 din1_source 0 pwl(0 {vdd*1} 22.5n {vdd*1} 22.6n {vdd*0} 32.5n {vdd*0} 32.6n {vdd*1} 42.5n {vdd*1} 42.6n {vdd*0} 52.5n {vdd*0} 52.6n {vdd*1} 62.5n {vdd*1} 62.6n {vdd*0})
+rdin1 din1_source din1 500
+vdin2 din2_source 0 pwl(0 {vdd*0} 12.5n {vdd*0} 12.6n {vdd*1} 32.5n {vdd*1} 32.6n {vdd*0} 42.5n {vdd*0} 42.6n {vdd*1} 52.5n {vdd*1} 52.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+rdin2 din2_source din2 500
+vdin3 din3_source 0 pwl(0 {vdd*1} 22.5n {vdd*1} 22.6n {vdd*0} 42.5n {vdd*0} 42.6n {vdd*1} 62.5n {vdd*1} 62.6n {vdd*0})
+rdin3 din3_source din3 500
+vwe we_source 0 pwl(0 {vdd*0} 12.5n {vdd*0} 12.6n {vdd*1} 32.5n {vdd*1} 32.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+rwe we_source we 500
+vaccess_en access_en_source 0 pwl(0 {vdd*0} 22.5n {vdd*0} 22.6n {vdd*1} 62.5n {vdd*1} 62.6n {vdd*0})
+raccess_en access_en_source access_en 500
+vcal_mode cal_mode_source 0 pwl(0 {vdd*1} 12.5n {vdd*1} 12.6n {vdd*0} 62.5n {vdd*0} 62.6n {vdd*1})
+rcal_mode cal_mode_source cal_mode 500
+
+* blocks under test
+xtiming clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we access_en cal_mode
++ ra0 ra1 ra2 ra3 ca0 ca1 din_q0 din_q1 din_q2 din_q3 pre_n wl_en rwl_en wen sae round_en vdd 0 timing
+xrow ra0 ra1 ra2 ra3 wl_en rwl_en
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ vdd 0 row_decoder
+xcolumn ca0 ca1 wl_en wwl0 wwl1 wwl2 wwl3 csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 vdd 0 column_decoder
+
+* WWL loads, 64 cells of two 0.6 um gates and 192 um of wire, column 0's cells real
+xwwload0 0 wwl0 0 0 sky130_fd_pr__nfet_01v8 w=57.6 l=0.15 ad=16.7 as=16.7 pd=115.8 ps=115.8
+cwwl0 wwl0 0 28.8f
+xwwload1 0 wwl1 0 0 sky130_fd_pr__nfet_01v8 w=76.8 l=0.15 ad=22.3 as=22.3 pd=154.2 ps=154.2
+cwwl1 wwl1 0 28.8f
+xwwload2 0 wwl2 0 0 sky130_fd_pr__nfet_01v8 w=76.8 l=0.15 ad=22.3 as=22.3 pd=154.2 ps=154.2
+cwwl2 wwl2 0 28.8f
+xwwload3 0 wwl3 0 0 sky130_fd_pr__nfet_01v8 w=76.8 l=0.15 ad=22.3 as=22.3 pd=154.2 ps=154.2
+cwwl3 wwl3 0 28.8f
+
+* one real column of 16 cells on bitline pair 0, all storing 0
+xcell0 wbl0 wblb0 rbl0 rblb0 wl0 wwl0 rwl0 vdd 0 bitcell
+xcell1 wbl0 wblb0 rbl0 rblb0 wl1 wwl0 rwl1 vdd 0 bitcell
+xcell2 wbl0 wblb0 rbl0 rblb0 wl2 wwl0 rwl2 vdd 0 bitcell
+xcell3 wbl0 wblb0 rbl0 rblb0 wl3 wwl0 rwl3 vdd 0 bitcell
+xcell4 wbl0 wblb0 rbl0 rblb0 wl4 wwl0 rwl4 vdd 0 bitcell
+xcell5 wbl0 wblb0 rbl0 rblb0 wl5 wwl0 rwl5 vdd 0 bitcell
+xcell6 wbl0 wblb0 rbl0 rblb0 wl6 wwl0 rwl6 vdd 0 bitcell
+xcell7 wbl0 wblb0 rbl0 rblb0 wl7 wwl0 rwl7 vdd 0 bitcell
+xcell8 wbl0 wblb0 rbl0 rblb0 wl8 wwl0 rwl8 vdd 0 bitcell
+xcell9 wbl0 wblb0 rbl0 rblb0 wl9 wwl0 rwl9 vdd 0 bitcell
+xcell10 wbl0 wblb0 rbl0 rblb0 wl10 wwl0 rwl10 vdd 0 bitcell
+xcell11 wbl0 wblb0 rbl0 rblb0 wl11 wwl0 rwl11 vdd 0 bitcell
+xcell12 wbl0 wblb0 rbl0 rblb0 wl12 wwl0 rwl12 vdd 0 bitcell
+xcell13 wbl0 wblb0 rbl0 rblb0 wl13 wwl0 rwl13 vdd 0 bitcell
+xcell14 wbl0 wblb0 rbl0 rblb0 wl14 wwl0 rwl14 vdd 0 bitcell
+xcell15 wbl0 wblb0 rbl0 rblb0 wl15 wwl0 rwl15 vdd 0 bitcell
+.ic v(xcell0.q)=0 v(xcell1.q)=0 v(xcell2.q)=0 v(xcell3.q)=0 v(xcell4.q)=0 v(xcell5.q)=0 v(xcell6.q)=0 v(xcell7.q)=0 v(xcell8.q)=0 v(xcell9.q)=0 v(xcell10.q)=0 v(xcell11.q)=0 v(xcell12.q)=0 v(xcell13.q)=0 v(xcell14.q)=0 v(xcell15.q)=0
+cwbl0 wbl0 0 7.2f
+cwblb0 wblb0 0 7.2f
+crbl0 rbl0 0 7.2f
+crblb0 rblb0 0 7.2f
+
+* the other 15 cells of each row, WL on two 0.6 um gates and RWL on two 0.5 um gates a cell, 64 um of wire
+xwlload0 0 wl0 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl0 wl0 0 9.6f
+xrwlload0 0 rwl0 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl0 rwl0 0 9.6f
+xwlload1 0 wl1 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl1 wl1 0 9.6f
+xrwlload1 0 rwl1 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl1 rwl1 0 9.6f
+xwlload2 0 wl2 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl2 wl2 0 9.6f
+xrwlload2 0 rwl2 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl2 rwl2 0 9.6f
+xwlload3 0 wl3 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl3 wl3 0 9.6f
+xrwlload3 0 rwl3 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl3 rwl3 0 9.6f
+xwlload4 0 wl4 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl4 wl4 0 9.6f
+xrwlload4 0 rwl4 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl4 rwl4 0 9.6f
+xwlload5 0 wl5 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl5 wl5 0 9.6f
+xrwlload5 0 rwl5 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl5 rwl5 0 9.6f
+xwlload6 0 wl6 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl6 wl6 0 9.6f
+xrwlload6 0 rwl6 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl6 rwl6 0 9.6f
+xwlload7 0 wl7 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl7 wl7 0 9.6f
+xrwlload7 0 rwl7 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl7 rwl7 0 9.6f
+xwlload8 0 wl8 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl8 wl8 0 9.6f
+xrwlload8 0 rwl8 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl8 rwl8 0 9.6f
+xwlload9 0 wl9 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl9 wl9 0 9.6f
+xrwlload9 0 rwl9 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl9 rwl9 0 9.6f
+xwlload10 0 wl10 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl10 wl10 0 9.6f
+xrwlload10 0 rwl10 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl10 rwl10 0 9.6f
+xwlload11 0 wl11 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl11 wl11 0 9.6f
+xrwlload11 0 rwl11 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl11 rwl11 0 9.6f
+xwlload12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl12 wl12 0 9.6f
+xrwlload12 0 rwl12 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl12 rwl12 0 9.6f
+xwlload13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl13 wl13 0 9.6f
+xrwlload13 0 rwl13 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl13 rwl13 0 9.6f
+xwlload14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl14 wl14 0 9.6f
+xrwlload14 0 rwl14 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl14 rwl14 0 9.6f
+xwlload15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+cwl15 wl15 0 9.6f
+xrwlload15 0 rwl15 0 0 sky130_fd_pr__nfet_01v8 w=15 l=0.15 ad=4.35 as=4.35 pd=30.58 ps=30.58
+crwl15 rwl15 0 9.6f
+
+* bitlines without cells, 16 cells' junctions and 48 um of wire
+cwbl1 wbl1 0 12f
+cwblb1 wblb1 0 12f
+crbl1 rbl1 0 12f
+crblb1 rblb1 0 12f
+cwbl2 wbl2 0 12f
+cwblb2 wblb2 0 12f
+crbl2 rbl2 0 12f
+crblb2 rblb2 0 12f
+cwbl3 wbl3 0 12f
+cwblb3 wblb3 0 12f
+crbl3 rbl3 0 12f
+crblb3 rblb3 0 12f
+cwbl4 wbl4 0 12f
+cwblb4 wblb4 0 12f
+crbl4 rbl4 0 12f
+crblb4 rblb4 0 12f
+cwbl5 wbl5 0 12f
+cwblb5 wblb5 0 12f
+crbl5 rbl5 0 12f
+crblb5 rblb5 0 12f
+cwbl6 wbl6 0 12f
+cwblb6 wblb6 0 12f
+crbl6 rbl6 0 12f
+crblb6 rblb6 0 12f
+cwbl7 wbl7 0 12f
+cwblb7 wblb7 0 12f
+crbl7 rbl7 0 12f
+crblb7 rblb7 0 12f
+cwbl8 wbl8 0 12f
+cwblb8 wblb8 0 12f
+crbl8 rbl8 0 12f
+crblb8 rblb8 0 12f
+cwbl9 wbl9 0 12f
+cwblb9 wblb9 0 12f
+crbl9 rbl9 0 12f
+crblb9 rblb9 0 12f
+cwbl10 wbl10 0 12f
+cwblb10 wblb10 0 12f
+crbl10 rbl10 0 12f
+crblb10 rblb10 0 12f
+cwbl11 wbl11 0 12f
+cwblb11 wblb11 0 12f
+crbl11 rbl11 0 12f
+crblb11 rblb11 0 12f
+cwbl12 wbl12 0 12f
+cwblb12 wblb12 0 12f
+crbl12 rbl12 0 12f
+crblb12 rblb12 0 12f
+cwbl13 wbl13 0 12f
+cwblb13 wblb13 0 12f
+crbl13 rbl13 0 12f
+crblb13 rblb13 0 12f
+cwbl14 wbl14 0 12f
+cwblb14 wblb14 0 12f
+crbl14 rbl14 0 12f
+crblb14 rblb14 0 12f
+cwbl15 wbl15 0 12f
+cwblb15 wblb15 0 12f
+crbl15 rbl15 0 12f
+crblb15 rblb15 0 12f
+
+* sense columns, trims at code zero
+rtrim trim 0 1k
+xsc0 rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wblb1 wblb2 wblb3
++ csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 pre_n wen din_q0 sae
++ trim trim trim trim round_en dout0 vdd 0 sense_column
+cdout0 dout0 0 20f
+xsc1 rbl4 rbl5 rbl6 rbl7 rblb4 rblb5 rblb6 rblb7 wbl4 wbl5 wbl6 wbl7 wblb4 wblb5 wblb6 wblb7
++ csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 pre_n wen din_q1 sae
++ trim trim trim trim round_en dout1 vdd 0 sense_column
+cdout1 dout1 0 20f
+xsc2 rbl8 rbl9 rbl10 rbl11 rblb8 rblb9 rblb10 rblb11 wbl8 wbl9 wbl10 wbl11 wblb8 wblb9 wblb10 wblb11
++ csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 pre_n wen din_q2 sae
++ trim trim trim trim round_en dout2 vdd 0 sense_column
+cdout2 dout2 0 20f
+xsc3 rbl12 rbl13 rbl14 rbl15 rblb12 rblb13 rblb14 rblb15 wbl12 wbl13 wbl14 wbl15 wblb12 wblb13 wblb14 wblb15
++ csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 pre_n wen din_q3 sae
++ trim trim trim trim round_en dout3 vdd 0 sense_column
+cdout3 dout3 0 20f
+
+* periphery wires across four 16 um sense columns
+cw_pre_n pre_n 0 10f
+cw_sae sae 0 10f
+cw_wen wen 0 10f
+cw_round_en round_en 0 10f
+cw_csel0 csel0 0 10f
+cw_csel1 csel1 0 10f
+cw_csel2 csel2 0 10f
+cw_csel3 csel3 0 10f
+cw_csel_n0 csel_n0 0 10f
+cw_csel_n1 csel_n1 0 10f
+cw_csel_n2 csel_n2 0 10f
+cw_csel_n3 csel_n3 0 10f
+
+* registers against their inputs moved to the edge
+vexp_addr0 exp_addr0 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+vexp_addr1 exp_addr1 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+vexp_addr2 exp_addr2 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
+vexp_addr3 exp_addr3 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 25n {vdd*1} 25.1n {vdd*0} 35n {vdd*0} 35.1n {vdd*1} 45n {vdd*1} 45.1n {vdd*0} 55n {vdd*0} 55.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
+vexp_addr4 exp_addr4 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 25n {vdd*0} 25.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 45n {vdd*0} 45.1n {vdd*1} 55n {vdd*1} 55.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+vexp_addr5 exp_addr5 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+vexp_din0 exp_din0 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 55n {vdd*0} 55.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
+vexp_din1 exp_din1 0 pwl(0 {vdd*1} 25n {vdd*1} 25.1n {vdd*0} 35n {vdd*0} 35.1n {vdd*1} 45n {vdd*1} 45.1n {vdd*0} 55n {vdd*0} 55.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
+vexp_din2 exp_din2 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 45n {vdd*0} 45.1n {vdd*1} 55n {vdd*1} 55.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+vexp_din3 exp_din3 0 pwl(0 {vdd*1} 25n {vdd*1} 25.1n {vdd*0} 45n {vdd*0} 45.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
+vexp_we exp_we 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+vexp_access_en exp_access_en 0 pwl(0 {vdd*0} 25n {vdd*0} 25.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
+vexp_cal_mode exp_cal_mode 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
+bregister register_mismatch 0 v=u(abs(v(ca0)-v(exp_addr0))-{vdd/2}) + u(abs(v(ca1)-v(exp_addr1))-{vdd/2}) + u(abs(v(ra0)-v(exp_addr2))-{vdd/2}) + u(abs(v(ra1)-v(exp_addr3))-{vdd/2}) + u(abs(v(ra2)-v(exp_addr4))-{vdd/2}) + u(abs(v(ra3)-v(exp_addr5))-{vdd/2}) + u(abs(v(din_q0)-v(exp_din0))-{vdd/2}) + u(abs(v(din_q1)-v(exp_din1))-{vdd/2}) + u(abs(v(din_q2)-v(exp_din2))-{vdd/2}) + u(abs(v(din_q3)-v(exp_din3))-{vdd/2}) + u(abs(v(xtiming.we_q)-v(exp_we))-{vdd/2}) + u(abs(v(round_en)-v(exp_access_en))-{vdd/2}) + u(abs(v(xtiming.cal_q)-v(exp_cal_mode))-{vdd/2})
+
+* highest word line, all rows and all but the selected one
+bwl_all wl_all 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(wl0),v(wl1)),v(wl2)),v(wl3)),v(wl4)),v(wl5)),v(wl6)),v(wl7)),v(wl8)),v(wl9)),v(wl10)),v(wl11)),v(wl12)),v(wl13)),v(wl14)),v(wl15))
+brwl_all rwl_all 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(rwl0),v(rwl1)),v(rwl2)),v(rwl3)),v(rwl4)),v(rwl5)),v(rwl6)),v(rwl7)),v(rwl8)),v(rwl9)),v(rwl10)),v(rwl11)),v(rwl12)),v(rwl13)),v(rwl14)),v(rwl15))
+brwl_x3 rwl_x3 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(rwl0),v(rwl1)),v(rwl2)),v(rwl4)),v(rwl5)),v(rwl6)),v(rwl7)),v(rwl8)),v(rwl9)),v(rwl10)),v(rwl11)),v(rwl12)),v(rwl13)),v(rwl14)),v(rwl15))
+brwl_x5 rwl_x5 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(rwl0),v(rwl1)),v(rwl2)),v(rwl3)),v(rwl4)),v(rwl6)),v(rwl7)),v(rwl8)),v(rwl9)),v(rwl10)),v(rwl11)),v(rwl12)),v(rwl13)),v(rwl14)),v(rwl15))
+bwl_x5 wl_x5 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(wl0),v(wl1)),v(wl2)),v(wl3)),v(wl4)),v(wl6)),v(wl7)),v(wl8)),v(wl9)),v(wl10)),v(wl11)),v(wl12)),v(wl13)),v(wl14)),v(wl15))
+
+* precharge on (pre_n below 90%) while any word line is above 10%
+boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd})
+
+.save v(clk) v(pre_n) v(sae) v(wen) v(rbl0) v(rblb0) v(xsc0.sa_in) v(xsc0.sa_inb) v(dout0) v(register_mismatch) v(wl_all) v(rwl_all) v(overlap) v(rwl3) v(rwl5) v(wl5) v(rwl_x3) v(rwl_x5) v(wl_x5) v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q) v(ca0) v(ca1) v(ra0) v(ra1) v(ra2) v(ra3) v(din_q0) v(din_q1) v(din_q2) v(din_q3) v(xtiming.we_q) v(round_en) v(xtiming.cal_q)
+.tran 10p 68n
+
+* delays from the clock edge
+.meas tran clk_rwl_3 trig v(clk) val={vdd/2} rise=1 td=34n targ v(rwl3) val={vdd/2} rise=1 td=34n
+.meas tran clk_rwl_4 trig v(clk) val={vdd/2} rise=1 td=44n targ v(rwl5) val={vdd/2} rise=1 td=44n
+.meas tran clk_rwl_5 trig v(clk) val={vdd/2} rise=1 td=54n targ v(rwl3) val={vdd/2} rise=1 td=54n
+.meas tran clk_sae_0 trig v(clk) val={vdd/2} rise=1 td=4n targ v(sae) val={vdd/2} rise=1 td=4n
+.meas tran clk_sae_6 trig v(clk) val={vdd/2} rise=1 td=64n targ v(sae) val={vdd/2} rise=1 td=64n
+.meas tran clk_sae_3 trig v(clk) val={vdd/2} rise=1 td=34n targ v(sae) val={vdd/2} rise=1 td=34n
+.meas tran clk_sae_4 trig v(clk) val={vdd/2} rise=1 td=44n targ v(sae) val={vdd/2} rise=1 td=44n
+.meas tran clk_sae_5 trig v(clk) val={vdd/2} rise=1 td=54n targ v(sae) val={vdd/2} rise=1 td=54n
+.meas tran clk_wl_2 trig v(clk) val={vdd/2} rise=1 td=24n targ v(wl5) val={vdd/2} rise=1 td=24n
+.meas tran clk_to_rwl_ps param='1e12*max(max(clk_rwl_3,clk_rwl_4),clk_rwl_5)'
+.meas tran clk_to_sae_ps param='1e12*max(max(clk_sae_3,clk_sae_4),clk_sae_5)'
+.meas tran clk_to_sae_cal_ps param='1e12*max(clk_sae_0,clk_sae_6)'
+.meas tran sae_minus_rwl_ps param='1e12*min(min((clk_sae_3-clk_rwl_3),(clk_sae_4-clk_rwl_4)),(clk_sae_5-clk_rwl_5))'
+.meas tran clk_to_wl_ps param='1e12*clk_wl_2'
+
+* read bitline 100 mV below the precharge level, from RWL at 50%
+.meas tran bitline_3 trig v(rwl3) val={vdd/2} rise=1 td=34n targ v(rbl0) val={vdd-0.1} fall=1 td=34n
+.meas tran bitline_4 trig v(rwl5) val={vdd/2} rise=1 td=44n targ v(rblb0) val={vdd-0.1} fall=1 td=44n
+.meas tran bitline_5 trig v(rwl3) val={vdd/2} rise=1 td=54n targ v(rbl0) val={vdd-0.1} fall=1 td=54n
+.meas tran bitline_100mv_ps param='1e12*max(max(bitline_3,bitline_4),bitline_5)'
+.meas tran sae_slack_ps param='sae_minus_rwl_ps-bitline_100mv_ps'
+
+* amplifier input at SAE, signed so that a wrong read is negative
+.meas tran sa_input_3 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 td=34n
+.meas tran sa_input_4 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 td=44n
+.meas tran sa_input_5 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 td=54n
+.meas tran sa_input_mv param='1e3*min(min((-sa_input_3),sa_input_4),(-sa_input_5))'
+
+* access time to dout at 50%, in each read that changes dout
+.meas tran access_4 trig v(clk) val={vdd/2} rise=1 td=44n targ v(dout0) val={vdd/2} rise=1 td=44n
+.meas tran access_5 trig v(clk) val={vdd/2} rise=1 td=54n targ v(dout0) val={vdd/2} fall=1 td=54n
+.meas tran timing_access_ns param='1e9*max(access_4,access_5)'
+
+* data read, and the column 0 cells after the writes and at the end
+.meas tran dout_3 find v(dout0) at=44.5n
+.meas tran dout_4 find v(dout0) at=54.5n
+.meas tran dout_5 find v(dout0) at=64.5n
+.meas tran cell_1 find v(xcell3.q) at=24.5n
+.meas tran cell_2 find v(xcell5.q) at=34.5n
+.meas tran cell_end_0 find v(xcell0.q) at=68n
+.meas tran cell_end_1 find v(xcell1.q) at=68n
+.meas tran cell_end_2 find v(xcell2.q) at=68n
+.meas tran cell_end_3 find v(xcell3.q) at=68n
+.meas tran cell_end_4 find v(xcell4.q) at=68n
+.meas tran cell_end_5 find v(xcell5.q) at=68n
+.meas tran cell_end_6 find v(xcell6.q) at=68n
+.meas tran cell_end_7 find v(xcell7.q) at=68n
+.meas tran cell_end_8 find v(xcell8.q) at=68n
+.meas tran cell_end_9 find v(xcell9.q) at=68n
+.meas tran cell_end_10 find v(xcell10.q) at=68n
+.meas tran cell_end_11 find v(xcell11.q) at=68n
+.meas tran cell_end_12 find v(xcell12.q) at=68n
+.meas tran cell_end_13 find v(xcell13.q) at=68n
+.meas tran cell_end_14 find v(xcell14.q) at=68n
+.meas tran cell_end_15 find v(xcell15.q) at=68n
+.meas tran data_errors param='(dout_3>vdd/2)+(dout_4<vdd/2)+(dout_5>vdd/2)+(cell_1>vdd/2)+(cell_2<vdd/2)+(cell_end_0>vdd/2)+(cell_end_1>vdd/2)+(cell_end_2>vdd/2)+(cell_end_3>vdd/2)+(cell_end_4>vdd/2)+(cell_end_5<vdd/2)+(cell_end_6>vdd/2)+(cell_end_7>vdd/2)+(cell_end_8>vdd/2)+(cell_end_9>vdd/2)+(cell_end_10>vdd/2)+(cell_end_11>vdd/2)+(cell_end_12>vdd/2)+(cell_end_13>vdd/2)+(cell_end_14>vdd/2)+(cell_end_15>vdd/2)'
+
+* word lines in the cycles without access
+.meas tran idle_wl_0 max v(wl_all) from=5n to=15n
+.meas tran idle_rwl_0 max v(rwl_all) from=5n to=15n
+.meas tran idle_wl_1 max v(wl_all) from=15n to=25n
+.meas tran idle_rwl_1 max v(rwl_all) from=15n to=25n
+.meas tran idle_wl_6 max v(wl_all) from=65n to=68n
+.meas tran idle_rwl_6 max v(rwl_all) from=65n to=68n
+.meas tran early_line_mv param='1e3*max(max(max(max(max(idle_wl_0,idle_rwl_0),idle_wl_1),idle_rwl_1),idle_wl_6),idle_rwl_6)'
+
+* sense enable outside reads and calibration, write enable outside writes
+.meas tran stray_wen_0 max v(wen) from=5n to=15n
+.meas tran stray_sae_1 max v(sae) from=15n to=25n
+.meas tran stray_wen_1 max v(wen) from=15n to=25n
+.meas tran stray_sae_2 max v(sae) from=25n to=35n
+.meas tran stray_wen_3 max v(wen) from=35n to=45n
+.meas tran stray_wen_4 max v(wen) from=45n to=55n
+.meas tran stray_wen_5 max v(wen) from=55n to=65n
+.meas tran stray_wen_6 max v(wen) from=65n to=68n
+.meas tran stray_enable_mv param='1e3*max(max(max(max(max(max(max(stray_wen_0,stray_sae_1),stray_wen_1),stray_sae_2),stray_wen_3),stray_wen_4),stray_wen_5),stray_wen_6)'
+
+* highest non-selected word line, cycle by cycle
+.meas tran glitch_wl_0 max v(wl_all) from=5n to=15n
+.meas tran glitch_rwl_0 max v(rwl_all) from=5n to=15n
+.meas tran glitch_wl_1 max v(wl_all) from=15n to=25n
+.meas tran glitch_rwl_1 max v(rwl_all) from=15n to=25n
+.meas tran glitch_wl_2 max v(wl_x5) from=25n to=35n
+.meas tran glitch_rwl_2 max v(rwl_all) from=25n to=35n
+.meas tran glitch_wl_3 max v(wl_all) from=35n to=45n
+.meas tran glitch_rwl_3 max v(rwl_x3) from=35n to=45n
+.meas tran glitch_wl_4 max v(wl_all) from=45n to=55n
+.meas tran glitch_rwl_4 max v(rwl_x5) from=45n to=55n
+.meas tran glitch_wl_5 max v(wl_all) from=55n to=65n
+.meas tran glitch_rwl_5 max v(rwl_x3) from=55n to=65n
+.meas tran glitch_wl_6 max v(wl_all) from=65n to=68n
+.meas tran glitch_rwl_6 max v(rwl_all) from=65n to=68n
+.meas tran glitch_mv param='1e3*max(max(max(max(max(max(max(max(max(max(max(max(max(glitch_wl_0,glitch_rwl_0),glitch_wl_1),glitch_rwl_1),glitch_wl_2),glitch_rwl_2),glitch_wl_3),glitch_rwl_3),glitch_wl_4),glitch_rwl_4),glitch_wl_5),glitch_rwl_5),glitch_wl_6),glitch_rwl_6)'
+
+* precharge against the word lines, pre_n at 90% before a line reaches 10% and after it falls
+.meas tran lead_2 trig v(pre_n) val={0.9*vdd} rise=1 td=24n targ v(wl5) val={0.1*vdd} rise=1 td=24n
+.meas tran lag_2 trig v(wl5) val={0.1*vdd} fall=1 td=24n targ v(pre_n) val={0.9*vdd} fall=1 td=24n
+.meas tran lead_3 trig v(pre_n) val={0.9*vdd} rise=1 td=34n targ v(rwl3) val={0.1*vdd} rise=1 td=34n
+.meas tran lag_3 trig v(rwl3) val={0.1*vdd} fall=1 td=34n targ v(pre_n) val={0.9*vdd} fall=1 td=34n
+.meas tran lead_4 trig v(pre_n) val={0.9*vdd} rise=1 td=44n targ v(rwl5) val={0.1*vdd} rise=1 td=44n
+.meas tran lag_4 trig v(rwl5) val={0.1*vdd} fall=1 td=44n targ v(pre_n) val={0.9*vdd} fall=1 td=44n
+.meas tran lead_5 trig v(pre_n) val={0.9*vdd} rise=1 td=54n targ v(rwl3) val={0.1*vdd} rise=1 td=54n
+.meas tran lag_5 trig v(rwl3) val={0.1*vdd} fall=1 td=54n targ v(pre_n) val={0.9*vdd} fall=1 td=54n
+.meas tran pre_lead_ps param='1e12*min(min(min(lead_2,lead_3),lead_4),lead_5)'
+.meas tran pre_lag_ps param='1e12*min(min(min(lag_2,lag_3),lag_4),lag_5)'
+.meas tran overlap_integral integ v(overlap) from=5n to=68n
+.meas tran overlap_ps param='1e12*overlap_integral'
+
+* registers from 1.5 ns after each edge to the next
+.meas tran register_0 max v(register_mismatch) from=6.5n to=14.9n
+.meas tran register_1 max v(register_mismatch) from=16.5n to=24.9n
+.meas tran register_2 max v(register_mismatch) from=26.5n to=34.9n
+.meas tran register_3 max v(register_mismatch) from=36.5n to=44.9n
+.meas tran register_4 max v(register_mismatch) from=46.5n to=54.9n
+.meas tran register_5 max v(register_mismatch) from=56.5n to=64.9n
+.meas tran register_6 max v(register_mismatch) from=66.5n to=68n
+.meas tran register_errors param='register_0+register_1+register_2+register_3+register_4+register_5+register_6'
+
+* slowest clock to q, last edge, where every register input toggles
+.meas tran clk_q_addr0 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ca0) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_addr1 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ca1) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_addr2 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra0) val={vdd/2} fall=1 td=64n
+.meas tran clk_q_addr3 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra1) val={vdd/2} fall=1 td=64n
+.meas tran clk_q_addr4 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra2) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_addr5 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra3) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_din0 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q0) val={vdd/2} fall=1 td=64n
+.meas tran clk_q_din1 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q1) val={vdd/2} fall=1 td=64n
+.meas tran clk_q_din2 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q2) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_din3 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q3) val={vdd/2} fall=1 td=64n
+.meas tran clk_q_we trig v(clk) val={vdd/2} rise=1 td=64n targ v(xtiming.we_q) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_access_en trig v(clk) val={vdd/2} rise=1 td=64n targ v(round_en) val={vdd/2} fall=1 td=64n
+.meas tran clk_q_cal_mode trig v(clk) val={vdd/2} rise=1 td=64n targ v(xtiming.cal_q) val={vdd/2} rise=1 td=64n
+.meas tran clk_to_q_ps param='1e12*max(max(max(max(max(max(max(max(max(max(max(max(clk_q_addr0,clk_q_addr1),clk_q_addr2),clk_q_addr3),clk_q_addr4),clk_q_addr5),clk_q_din0),clk_q_din1),clk_q_din2),clk_q_din3),clk_q_we),clk_q_access_en),clk_q_cal_mode)'
+
+.end
