@@ -32,19 +32,20 @@ RESET_RELEASE_NS = 4.5
 SAE_DELAY_NS = 0.5
 CALIBRATION_CYCLES = 9
 
-# Measurement cycles (ns). The reset phase must bring an integrating node back from either rail
-# to within a few microvolts, or each decision shifts the next one.
+# Measurement cycles (ns). The 1.6 ns reset phase is shorter than the macro's, about 5 ns at
+# 100 MHz, to save CPU time. At sf_cold a 5.2 ns reset moved no threshold by more than 0.2 mV.
 MEASURE_START_NS = 1.0
 MEASURE_PERIOD_NS = 4.0
 MEASURE_SAE_NS = 1.6
 MEASURE_SAE_WIDTH_NS = 2.2
 MEASURE_SAMPLE_NS = 3.75
 EDGE_NS = 0.1
-TRAN_STEP_PS = 100
+TRAN_STEP_PS = 1000
+WARM_UP_CYCLES = [(0, 0, 0, -30.0), (0, 0, 0, 30.0)]
 
 # searches
-RESOLUTION_MV = 0.1
-AFTER_RESOLUTION_MV = 0.05
+RESOLUTION_MV = 0.2
+AFTER_RESOLUTION_MV = 0.1
 POINTS = 3
 MAX_ROUNDS = 8
 MAX_WIDENINGS = 2
@@ -83,7 +84,7 @@ class Search:
     """Search for the input differential at which the decision turns from 0 to 1.
 
     The decision rises with the differential. The first round also tries both bracket ends,
-    low must decide 0 and high 1, and a bracket that misses is moved outward, at most
+    low must decide 0 and high 1, and a bracket that misses is widened outward, at most
     MAX_WIDENINGS times. Each round then tries POINTS evenly spaced differentials inside the
     bracket and keeps the interval where the decision turns. A search still wider than its
     resolution after MAX_ROUNDS rounds has failed.
@@ -105,7 +106,7 @@ class Search:
 
     @property
     def done(self):
-        return self.checked and self.high - self.low <= self.resolution
+        return self.checked and self.high - self.low <= self.resolution * (1 + 1e-9)
 
     def probes(self):
         """Differentials (mV) to try in the next round."""
@@ -132,11 +133,13 @@ class Search:
             if low_decision is None or high_decision is None:
                 raise BenchError(f"{self.name}: no decision at a bracket end")
             span = high - low
+            # Keep the far end when widening, because a retried end that sits on the threshold
+            # may decide either way.
             if low_decision == 1:
-                self._widen(low - 2 * span, low)
+                self._widen(low - 2 * span, high)
                 return
             if high_decision == 0:
-                self._widen(high, high + 2 * span)
+                self._widen(low, high + 2 * span)
                 return
             self.checked = True
         low, high = self.low, self.high
@@ -331,6 +334,18 @@ def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name):
 
 # Runs
 
+def mismatch_header(header, folder, seed):
+    """A copy of the corner header that draws mismatch with a given seed."""
+    text = Path(header).read_text()
+    text, switches = re.subn(r"(?im)^(\.param\s+MC_MM_SWITCH\s*=\s*)\d+", r"\g<1>1", text)
+    text, seeds = re.subn(r"(?im)^\.option\s+seed\s*=\s*\d+", f".option seed={seed}", text)
+    if switches != 1 or seeds != 1:
+        raise BenchError(f"{header}: no single mismatch switch and seed to set")
+    path = Path(folder) / "header_seed.spice"
+    path.write_text(text)
+    return path
+
+
 class Runner:
     def __init__(self, folder, header, netlist, vdd):
         self.folder = Path(folder)
@@ -379,10 +394,12 @@ class Runner:
         return code_bits(levels, self.vdd), first
 
     def measure(self, name, cycles):
-        sources, stop, reads = measurement_sources(cycles)
+        # Lead with decided cycles at trim zero and drop them, because the first decisions after
+        # the operating point came out up to 2 mV away from the same probe later in the run.
+        sources, stop, reads = measurement_sources([*WARM_UP_CYCLES, *cycles])
         vectors = self.run(name, sources, stop, ["dout"])
         return [decision(sample(vectors["time"], vectors["dout"], moment * 1e-9), self.vdd, allow_undecided=True)
-                for moment in reads]
+                for moment in reads[len(WARM_UP_CYCLES):]]
 
     def bisect(self, searches, label):
         for round_index in range(MAX_ROUNDS + MAX_WIDENINGS + 1):
@@ -417,6 +434,13 @@ def main():
         return 2
 
     try:
+        # one chosen mismatch draw in place of the one signoff passes
+        seed = os.environ.get("TRIM_MISMATCH_SEED")
+        if seed is not None:
+            if not seed.isdigit():
+                raise BenchError(f"TRIM_MISMATCH_SEED={seed!r} is not a seed")
+            header = mismatch_header(header, folder, int(seed))
+            print(f"mismatch seed {seed} from TRIM_MISMATCH_SEED", file=sys.stderr)
         runner = Runner(folder, header, netlist, vdd)
 
         # calibrate with the controller
@@ -427,7 +451,7 @@ def main():
         before = Search("before", 0, 0, 0, -BEFORE_SPAN_MV, BEFORE_SPAN_MV)
         after = Search("after", sign, magnitude, 1, -AFTER_SPAN_MV, AFTER_SPAN_MV, AFTER_RESOLUTION_MV)
         ends = {position: Search(f"code{position:+d}", int(position > 0), abs(position), 0,
-                                 -2 * BEFORE_SPAN_MV, 2 * BEFORE_SPAN_MV)
+                                 -1.5 * BEFORE_SPAN_MV, 1.5 * BEFORE_SPAN_MV)
                 for position in (-MAGNITUDE_MAX, MAGNITUDE_MAX)}
         runner.bisect([before, after, *ends.values()], "first")
 
@@ -444,7 +468,7 @@ def main():
                 continue
             guess = before.threshold + average * position
             inner[position] = Search(f"code{position:+d}", int(position > 0), abs(position), 0,
-                                     guess - abs(average), guess + abs(average))
+                                     guess - 0.5 * abs(average), guess + 0.5 * abs(average))
         # full trim with rounding against the measured offset, for the range
         against = int(average * before.threshold < 0)
         guess = before.threshold + average * (MAGNITUDE_MAX + 0.5) * (1 if against else -1)

@@ -64,7 +64,10 @@ rround round_source round_en 500
 
 {{STATES}}
 
-.options klu
+* Hold node voltages to 0.2 mV in 1.8 V. At the default reltol of 1e-3 the decision near
+* threshold wanders by several mV at the cold corners, and a bisection sees a comparator
+* that is not monotonic.
+.options klu reltol=1e-4
 .control
 set num_threads=1
 save v(dout) v(trim0) v(trim1) v(trim2) v(trim3) v(cal_done)

@@ -75,7 +75,7 @@ def main():
     rows = []
     for seed in arguments.seeds:
         for calibrated, measured in (("cold", "hot"), ("hot", "cold")):
-            base = Path(arguments.out) / f"seed{seed}_{calibrated}_to_{measured}"
+            base = Path(arguments.out).resolve() / f"seed{seed}_{calibrated}_to_{measured}"
 
             # calibrate at one extreme
             print(f"seed {seed}: calibrating at {calibrated}", flush=True)

@@ -194,10 +194,44 @@ def test_ngspice_error_fails(tmp_path, monkeypatch):
 def test_measure_reads_decisions(tmp_path, monkeypatch):
     runner = make_runner(tmp_path)
     cycles = [(0, 0, 0, -3.0), (0, 0, 0, 3.0), (0, 0, 0, 0.5)]
-    _, stop, reads = trim.measurement_sources(cycles)
+    _, stop, reads = trim.measurement_sources([*trim.WARM_UP_CYCLES, *cycles])
     time = np.linspace(0, stop * 1e-9, 2000)
     dout = np.zeros_like(time)
-    for moment, level in zip(reads, (0.0, VDD, VDD)):
+    warm_up = [VDD * (value > 0) for *_, value in trim.WARM_UP_CYCLES]
+    for moment, level in zip(reads, (*warm_up, 0.0, VDD, VDD)):
         dout[np.abs(time - moment * 1e-9) < 0.3e-9] = level
     monkeypatch.setattr(trim.Runner, "run", lambda self, name, sources, stop_ns, names: {"time": time, "dout": dout})
     assert runner.measure("case", cycles) == [0, 1, 1]
+
+
+def test_mismatch_header_sets_switch_and_seed(tmp_path):
+    print("mismatch header from a nominal one")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = trim.mismatch_header(header, tmp_path, 23).read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text
+    assert ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=23 \n" in text
+
+
+def test_mismatch_header_without_seed_fails(tmp_path):
+    print("mismatch header with no seed line")
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+    with pytest.raises(trim.BenchError):
+        trim.mismatch_header(header, tmp_path, 23)
+
+
+def test_widening_survives_a_retried_end_that_flips():
+    print("threshold on the low bracket end, decided 1 then 0")
+    calls = {"count": 0}
+
+    def decide(differential_mv):
+        if differential_mv == -5.0:
+            calls["count"] += 1
+            return 1 if calls["count"] == 1 else 0
+        return int(differential_mv > -5.0)
+
+    search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
+    assert run_search(search, decide) == pytest.approx(-5.0, abs=trim.RESOLUTION_MV)
+    assert search.widenings == 1
