@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift clean
+.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots clean
 
 all: generated cosim
 
@@ -64,6 +64,8 @@ macro-short: all
 
 # trim bit order and sign reversed on copies, run once at tt outside CI
 DR5_PATCHES := trim_bits_reversed trim_sign_reversed
+# a mismatch sample whose code is sign 1, magnitude 3 at tt, so a reversed bit order shows
+DR5_SEED ?= 23
 dr5: all
 	@for fault in $(DR5_PATCHES); do \
 		copy=build/dr5/$$fault; rm -rf $$copy; mkdir -p $$copy; \
@@ -71,10 +73,13 @@ dr5: all
 		patch -p1 -d $$copy < tests/faults/$$fault.patch || exit 1; \
 		$(MAKE) -C $$copy cosim || exit 1; \
 		echo "== $$fault"; \
-		(cd $$copy && $(SIGNOFF) sim $(CONFIG) trim --corner tt) 2>&1 | tee build/dr5/$$fault.log; \
+		(cd $$copy && TRIM_MISMATCH_SEED=$(DR5_SEED) $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 -j 1) 2>&1 | tee build/dr5/$$fault.log; \
 	done
 
 # trim code frozen from the opposite supply and temperature extreme, outside CI
+plots:
+	$(PYTHON) scripts/plots.py build/signoff/kabru_bank/spec
+
 trim-drift: all
 	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
 

@@ -1,0 +1,146 @@
+Design review
+=============
+
+The plan of kabru-bank was reviewed before any design work by reviewers who had no part in
+it and who worked from the requirements and the plan alone. Each finding below is a failing
+case that they showed by hand, with the fix that was folded into the plan and the test or
+run that now covers it. A second review of the plan later added two cases, listed after
+the table.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - DR-1
+     - serious
+     - A search that keeps a bit while the decision is unchanged truncates, so it leaves up
+       to a whole step of offset (about 5.5 mV of 6 at ff_hot) and never reaches the 3 mV
+       stretch row.
+     - A half-step unit on each side joins the trim on the trimmed side once calibration
+       ends (round_en). The trim word stays sign and three magnitude bits.
+     - tests/test_calibration_search.py runs the controller in Icarus against a
+       behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
+       beyond the range. The trim bench's offset_after_mv over 30 samples.
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (signoff sim trim, tt, 30 samples). Open on the extracted sense column, which is not drawn.
+   * - DR-2
+     - serious
+     - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
+       and the step follows the input pair's overdrive over corners.
+     - About 80 fF of always-on units of the trim device on each integrating node, for a
+       step near 4 mV at tt.
+     - Trim bench step_mv at all five corners, and a 30-sample run at tt.
+     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (signoff sim trim, one run a corner). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. The 30-sample range run at ss_cold was not run with the trim bench.
+   * - DR-3
+     - serious
+     - Minimum-area pairs give an untrimmed offset sigma of 14 to 16 mV, beyond the trim
+       range.
+     - Input pair at least 1 um2 a device and each latch pair at least 0.75 um2 a device.
+     - Trim bench offset_before_mv and cover_mv over 30 samples.
+     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples. The input pair is now 2 um2 a device to keep the range at ss_cold.
+   * - DR-4
+     - serious
+     - A planted SAE chain one stage pair short is caught by no row, because the bitline
+       develops hundreds of millivolts long before SAE.
+     - The circuit fault that moves the model is now the 2-weight trim unit written with
+       the LSB's device count.
+     - The macro bench prints sae_differential_mv at every corner. The
+       trim_two_weight_unit fault on trim_step.
+     - The macro bench prints the differential at every corner (table in the README). The trim-unit fault gave a step of 7.83 mV at tt on a copy.
+   * - DR-5
+     - serious
+     - With trim bits wired in reverse or the sign reversed, every row still passed,
+       because the trim bench and the logic bench each used their own search.
+     - The trim bench runs the controller through d_cosim on the transistor sense column.
+     - make dr5 applies tests/faults/trim_bits_reversed.patch and
+       tests/faults/trim_sign_reversed.patch to copies and runs the trim bench at tt.
+     - Sign reversed: 42.4 mV after trim on mismatch sample 23 at tt, so offset_after_trim fails as expected. Bits reversed: 1.13 mV after trim on the same sample, so offset_after_trim does not fail. With the bits reversed the search still lands on 0, 1, 3 or 7 units, which leaves more than 6 mV only for an offset beyond about 19.7 mV at tt, and none of the 30 samples reaches that. trim_step catches it (19.35 mV). Open.
+   * - DR-6
+     - serious
+     - The plan's own figures gave 66 to 82 minutes of CI on 8 cores against an aim of 30,
+       with a macro run of 25 to 50 minutes.
+     - A 25-minute budget for the macro run, met by solver settings and saved nodes, and
+       faults aimed at short benches.
+     - make macro-short times a 10-cycle macro run. CPU seconds per bench from one full
+       signoff run are listed below.
+     - The macro run misses its 25-minute budget, see below. Open.
+   * - DR-7
+     - minor
+     - column_mux had no vdd port for its PMOS wells.
+     - vdd added to column_mux.
+     - The trim bench's operating point with the bitlines at VDD. LVS once the sense
+       column is drawn.
+     - Done in the schematic: every read mux PMOS has its body on vdd, and the trim bench runs with the read bitlines at VDD. LVS waits for the drawn sense column.
+
+Cases of the second review
+--------------------------
+
+The second review worked two further cases through the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - Case
+     - Fix
+     - Test or run, and state
+   * - A row decoder that ignores ra[3] (so rows r and r + 8 are one row), a one-word
+       memory, or swapped data bits would all pass a pattern that writes the checkerboard
+       everywhere, reads it all and repeats with the inverse, because every word holds
+       0000 or 1111.
+     - The macro pattern writes the checkerboard to every word, then in ascending order
+       reads each word and writes its inverse, then reads every word, and ends with four
+       one-hot words written and read back.
+     - scripts/macro_bench.py types out that order into benches/macro.sp. Held for the plan. Fixed, and the pattern runs with zero bit errors at tt.
+   * - A trim code found at one supply and temperature extreme leaves more than 6 mV once
+       the part moves to the other, because the step follows the input pair's overdrive
+       while the threshold offset stays put.
+     - Measure the offset with the code frozen from the opposite extreme, on the same
+       process and mismatch sample, and enlarge the input and latch pairs until it stays
+       within 6 mV.
+     - make trim-drift runs scripts/trim_drift.py outside CI. Held. scripts/trim_drift.py on five seeds (11 to 15) at tt process gave a worst residue of 12.03 mV (seed 13, calibrated at 1.62 V and -40 C, measured at 1.98 V and 105 C), 6.03 mV over the limit, and 5.23 mV the other way. The step follows the input pair's overdrive about 2.4 times from cold to hot while the threshold offset barely moves, so larger pairs do not mend it. It needs a recalibration after a supply or temperature change, or a trim whose step is a voltage (a binary-weighted auxiliary input pair). Open, and listed in signoff/pending.
+
+CPU time
+--------
+
+The budget for one macro run is 25 minutes on one thread. A 10-cycle run at tt (the macro
+deck cut after 10 cycles, as make macro-short types it out) was run with four sets of
+settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings
+     - CPU time of the 10-cycle run
+   * - ngspice defaults (SPARSE solver, trtol forced to 1 by the XSPICE bridges, 20 ps
+       maximum step), and the kit's model cards copied into every instance
+     - over 1,285 s, stopped before the run ended; parsing alone took minutes
+   * - ngbehavior=hs, KLU, xtrtol=7, 500 ps maximum step
+     - 142 s, of which 110 s analysis
+   * - as above, with reltol=2e-3
+     - 136 s, of which 99 s analysis
+   * - as above, with device bypass (kept)
+     - 108 s, of which 73 s analysis
+
+The operating point takes about 22 s of the analysis, and the rest of the 10-cycle run
+extrapolates to about 22 minutes for the 2,761 ns pattern. The first full signoff run took
+1,519 s at tt (25.3 minutes), 1,561 s at ss_cold, 1,532 s at ff_hot, 1,642 s at sf_cold and
+1,806 s at fs_hot, with four runs sharing the machine. The
+pattern cycles cost more than the calibration cycles of the first ten, so the tt run sits
+at the 25-minute budget and the other corners exceed it by up to 5 minutes. The pattern was
+not shortened.
+
+Each macro run holds about 3.8 GB, because ngspice keeps a copy of the kit's model cards
+for each of the 4,100 device instances. Six macro runs at once do not fit in 24 GB (one
+was stopped by the kernel in the first full run), so signoff runs with four cores (make
+check, JOBS=4).
+
+BENCH_SECONDS

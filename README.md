@@ -1,0 +1,126 @@
+# kabru-bank
+
+kabru-bank is a 256-bit SRAM macro on SKY130 (sky130A) for the header and descriptor
+buffers of a network switch chip. It stores 64 words of 4 bits in a 16 by 16 array of
+twelve-transistor WWL12T cells. The cells of one row are bit-interleaved (bit b of word w
+sits in column 4b + w), and a column-wise write word line (WWL) selects the written word,
+so a multi-cell upset hits four different words and a write never disturbs the
+half-selected cells of its row. Each of the four StrongARM sense amplifiers nulls its own
+offset after reset with a 4-bit sign-magnitude trim, which a SystemVerilog controller
+searches before the macro accepts any access. Every access takes one cycle of a 100 MHz
+clock.
+
+Every analog block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 devices. The
+first cut is schematic only, and no block is drawn yet.
+
+## Block diagram
+
+```
+              addr[5:0] din[3:0] we   clk                  rst_n
+                 |        |       |    |                     |
+                 v        v       v    v                     v
+           +------------------------------+     +-------------------------+
+           | timing: input registers,     |<----| calibration_controller  |
+           | phase logic, SAE replica     |     | (SystemVerilog)         |
+           +------------------------------+     +-------------------------+
+             | ra[3:0]      | ca[1:0]  | pre_n wen sae    ^ trim[15:0]   | cal_done
+             v              v          | round_en        | cal_mode      v
+     +-------------+  +--------------+ |                  |          access_en
+     | row_decoder |  |column_decoder| |                  |
+     | WL, RWL     |  | WWL, csel    | |                  |
+     +-------------+  +--------------+ |                  |
+        | wl rwl         | wwl  | csel v                  |
+        v                v      v                         |
+     +----------------------------------------------+     |
+     | array: 16 x 16 WWL12T cells                  |     |
+     +----------------------------------------------+     |
+        | wbl wblb rbl rblb, four columns per bit         |
+        v                                                 |
+     +----------------------------------------------+     |
+     | sense_column x4: precharge, 4:1 mux, write   |-----+ dout[3:0]
+     | driver, trimmed StrongARM, SR latch, driver  |
+     +----------------------------------------------+
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | in | 100 MHz clock, inputs captured on the rising edge |
+| rst_n | in | Active-low reset of the controller, calibration starts when it rises |
+| addr[5:0] | in | addr[5:2] selects the row, addr[1:0] the word in the row |
+| din[3:0] | in | Write data |
+| we | in | 1 writes din to addr, 0 reads addr |
+| dout[3:0] | out | Read data, held until the next read |
+| cal_done | out | 1 once every trim is set. Accesses before it are ignored |
+| vdd, vss | supply | 1.62 to 1.98 V, -40 to 105 C |
+
+## Results
+
+Every figure below is from schematic transistors (no block is drawn yet), from the first
+full `signoff run signoff/kabru_bank.toml` on 2026-12-25, nominal sample unless a sample
+count is given. Its macro runs still had device bypass on, which the deck no longer uses
+(see doc/design_notes.rst). The rows still open are listed in `signoff/pending`.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+| Pattern bit errors | 0 | 0 | 2 | 0 | 0 | 0 |
+| Cells changed before calibration is done | 0 | 0 | 0 | 0 | 0 | 0 |
+| Read access time (ns) | at most 6 | 2.18 | 10 (a failed read) | 1.72 | 2.76 | 2.01 |
+| Amplifier input at SAE, least (mV) | none | 328 | 4 (a failed read) | 538 | 269 | 270 |
+| Supply current, alternating reads and writes (mA) | at most 0.5 at tt | 0.218 | 0.189 | 0.278 | 0.185 | 0.271 |
+| Read static noise margin (mV) | at least 180 | 655 | 621 | 631 | 516 | 746 |
+| Write margin (mV) | at least 500 | 844 | 658 | 1029 | 791 | 889 |
+| Half-select disturb (mV) | at most 300 | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
+| Trim step, largest (mV) | at most 6 | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
+
+Over 30 mismatch samples at tt, the offset before trim was at most 15.5 mV, the offset after
+trim at most 1.98 mV (limit 6 mV, stretch 3 mV), and the trim range exceeded the untrimmed
+offset by at least 12.9 mV. With the bypass removed, the macro run was repeated outside
+signoff at ss_cold (see doc/design_review.rst).
+
+![Read and write cycles at tt](doc/figures/read_cycle_tt.png)
+
+![Read butterfly of the bit cell at tt](doc/figures/butterfly_tt.png)
+
+![Trim thresholds against code at tt](doc/figures/trim_tt.png)
+
+## Using it
+
+You need ngspice 45, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, the
+sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which runs the
+benches at every corner and holds each figure to the specification's limits. Only a verdict
+whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed stands in `signoff/pending`, the list of rows not yet met and parts not yet
+built.
+
+Two commands do everything on a fresh machine:
+
+```
+make macro-tt     # installs the Python packages, builds the controller, runs the macro bench at tt
+bash .ci/run      # installs the packages, then runs make check: generated files, pytest, signoff run
+```
+
+`make check` regenerates the typed-out netlists and decks and fails if they differ from the
+committed ones, runs the pytest suite and then `signoff run` on each configuration in
+`signoff/`. While designing, run one bench at one corner with
+`make bench BENCH=trim CORNER=ss_cold`.
+
+Other targets run outside CI and record their results in `build/`:
+
+| Target | Runs |
+|---|---|
+| `make macro-short` | a 10-cycle macro run at tt, timed |
+| `make dr5` | the trim bench at tt with the trim bits reversed and with the sign reversed, on copies |
+| `make trim-drift` | trim codes calibrated at one supply and temperature extreme, measured at the other |
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one block a file, SPICE; array.spice is typed out by scripts/array.py |
+| rtl/ | calibration_controller.sv |
+| benches/ | ngspice decks and their Python measurement scripts; macro.sp is typed out by scripts/macro_bench.py |
+| signoff/ | the configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement scripts and the controller, their inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design_review.rst (findings and the runs that cover them), design_notes.rst (failures met and their fixes) |
