@@ -1,11 +1,13 @@
-* Bit-cell array, typed out by scripts/array.py
+* Bit-cell array, half of the rows, typed out by scripts/array.py
 
-.subckt array wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
-+ wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13 wblb14
-+ wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 rblb0
-+ rblb1 rblb2 rblb3 rblb4 rblb5 rblb6 rblb7 rblb8 rblb9 rblb10 rblb11 rblb12 rblb13 rblb14 rblb15
-+ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 rwl0 rwl1 rwl2 rwl3 rwl4
-+ rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 vdd vss
+* ngspice leaves the nodes of an instance past the 100th unconnected, so the 16-row
+* array (102 ports) is built from two halves of 8 rows (86 ports each).
+.subckt array_half wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
++ wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13
++ wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
++ rbl15 rblb0 rblb1 rblb2 rblb3 rblb4 rblb5 rblb6 rblb7 rblb8 rblb9 rblb10 rblb11 rblb12 rblb13
++ rblb14 rblb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 wwl0 wwl1
++ wwl2 wwl3 vdd vss
 
 * cells, bit b of word w in column 4b + w
 xr0c0 wbl0 wblb0 rbl0 rblb0 wl0 wwl0 rwl0 vdd vss bitcell
@@ -136,200 +138,72 @@ xr7c12 wbl12 wblb12 rbl12 rblb12 wl7 wwl0 rwl7 vdd vss bitcell
 xr7c13 wbl13 wblb13 rbl13 rblb13 wl7 wwl1 rwl7 vdd vss bitcell
 xr7c14 wbl14 wblb14 rbl14 rblb14 wl7 wwl2 rwl7 vdd vss bitcell
 xr7c15 wbl15 wblb15 rbl15 rblb15 wl7 wwl3 rwl7 vdd vss bitcell
-xr8c0 wbl0 wblb0 rbl0 rblb0 wl8 wwl0 rwl8 vdd vss bitcell
-xr8c1 wbl1 wblb1 rbl1 rblb1 wl8 wwl1 rwl8 vdd vss bitcell
-xr8c2 wbl2 wblb2 rbl2 rblb2 wl8 wwl2 rwl8 vdd vss bitcell
-xr8c3 wbl3 wblb3 rbl3 rblb3 wl8 wwl3 rwl8 vdd vss bitcell
-xr8c4 wbl4 wblb4 rbl4 rblb4 wl8 wwl0 rwl8 vdd vss bitcell
-xr8c5 wbl5 wblb5 rbl5 rblb5 wl8 wwl1 rwl8 vdd vss bitcell
-xr8c6 wbl6 wblb6 rbl6 rblb6 wl8 wwl2 rwl8 vdd vss bitcell
-xr8c7 wbl7 wblb7 rbl7 rblb7 wl8 wwl3 rwl8 vdd vss bitcell
-xr8c8 wbl8 wblb8 rbl8 rblb8 wl8 wwl0 rwl8 vdd vss bitcell
-xr8c9 wbl9 wblb9 rbl9 rblb9 wl8 wwl1 rwl8 vdd vss bitcell
-xr8c10 wbl10 wblb10 rbl10 rblb10 wl8 wwl2 rwl8 vdd vss bitcell
-xr8c11 wbl11 wblb11 rbl11 rblb11 wl8 wwl3 rwl8 vdd vss bitcell
-xr8c12 wbl12 wblb12 rbl12 rblb12 wl8 wwl0 rwl8 vdd vss bitcell
-xr8c13 wbl13 wblb13 rbl13 rblb13 wl8 wwl1 rwl8 vdd vss bitcell
-xr8c14 wbl14 wblb14 rbl14 rblb14 wl8 wwl2 rwl8 vdd vss bitcell
-xr8c15 wbl15 wblb15 rbl15 rblb15 wl8 wwl3 rwl8 vdd vss bitcell
-xr9c0 wbl0 wblb0 rbl0 rblb0 wl9 wwl0 rwl9 vdd vss bitcell
-xr9c1 wbl1 wblb1 rbl1 rblb1 wl9 wwl1 rwl9 vdd vss bitcell
-xr9c2 wbl2 wblb2 rbl2 rblb2 wl9 wwl2 rwl9 vdd vss bitcell
-xr9c3 wbl3 wblb3 rbl3 rblb3 wl9 wwl3 rwl9 vdd vss bitcell
-xr9c4 wbl4 wblb4 rbl4 rblb4 wl9 wwl0 rwl9 vdd vss bitcell
-xr9c5 wbl5 wblb5 rbl5 rblb5 wl9 wwl1 rwl9 vdd vss bitcell
-xr9c6 wbl6 wblb6 rbl6 rblb6 wl9 wwl2 rwl9 vdd vss bitcell
-xr9c7 wbl7 wblb7 rbl7 rblb7 wl9 wwl3 rwl9 vdd vss bitcell
-xr9c8 wbl8 wblb8 rbl8 rblb8 wl9 wwl0 rwl9 vdd vss bitcell
-xr9c9 wbl9 wblb9 rbl9 rblb9 wl9 wwl1 rwl9 vdd vss bitcell
-xr9c10 wbl10 wblb10 rbl10 rblb10 wl9 wwl2 rwl9 vdd vss bitcell
-xr9c11 wbl11 wblb11 rbl11 rblb11 wl9 wwl3 rwl9 vdd vss bitcell
-xr9c12 wbl12 wblb12 rbl12 rblb12 wl9 wwl0 rwl9 vdd vss bitcell
-xr9c13 wbl13 wblb13 rbl13 rblb13 wl9 wwl1 rwl9 vdd vss bitcell
-xr9c14 wbl14 wblb14 rbl14 rblb14 wl9 wwl2 rwl9 vdd vss bitcell
-xr9c15 wbl15 wblb15 rbl15 rblb15 wl9 wwl3 rwl9 vdd vss bitcell
-xr10c0 wbl0 wblb0 rbl0 rblb0 wl10 wwl0 rwl10 vdd vss bitcell
-xr10c1 wbl1 wblb1 rbl1 rblb1 wl10 wwl1 rwl10 vdd vss bitcell
-xr10c2 wbl2 wblb2 rbl2 rblb2 wl10 wwl2 rwl10 vdd vss bitcell
-xr10c3 wbl3 wblb3 rbl3 rblb3 wl10 wwl3 rwl10 vdd vss bitcell
-xr10c4 wbl4 wblb4 rbl4 rblb4 wl10 wwl0 rwl10 vdd vss bitcell
-xr10c5 wbl5 wblb5 rbl5 rblb5 wl10 wwl1 rwl10 vdd vss bitcell
-xr10c6 wbl6 wblb6 rbl6 rblb6 wl10 wwl2 rwl10 vdd vss bitcell
-xr10c7 wbl7 wblb7 rbl7 rblb7 wl10 wwl3 rwl10 vdd vss bitcell
-xr10c8 wbl8 wblb8 rbl8 rblb8 wl10 wwl0 rwl10 vdd vss bitcell
-xr10c9 wbl9 wblb9 rbl9 rblb9 wl10 wwl1 rwl10 vdd vss bitcell
-xr10c10 wbl10 wblb10 rbl10 rblb10 wl10 wwl2 rwl10 vdd vss bitcell
-xr10c11 wbl11 wblb11 rbl11 rblb11 wl10 wwl3 rwl10 vdd vss bitcell
-xr10c12 wbl12 wblb12 rbl12 rblb12 wl10 wwl0 rwl10 vdd vss bitcell
-xr10c13 wbl13 wblb13 rbl13 rblb13 wl10 wwl1 rwl10 vdd vss bitcell
-xr10c14 wbl14 wblb14 rbl14 rblb14 wl10 wwl2 rwl10 vdd vss bitcell
-xr10c15 wbl15 wblb15 rbl15 rblb15 wl10 wwl3 rwl10 vdd vss bitcell
-xr11c0 wbl0 wblb0 rbl0 rblb0 wl11 wwl0 rwl11 vdd vss bitcell
-xr11c1 wbl1 wblb1 rbl1 rblb1 wl11 wwl1 rwl11 vdd vss bitcell
-xr11c2 wbl2 wblb2 rbl2 rblb2 wl11 wwl2 rwl11 vdd vss bitcell
-xr11c3 wbl3 wblb3 rbl3 rblb3 wl11 wwl3 rwl11 vdd vss bitcell
-xr11c4 wbl4 wblb4 rbl4 rblb4 wl11 wwl0 rwl11 vdd vss bitcell
-xr11c5 wbl5 wblb5 rbl5 rblb5 wl11 wwl1 rwl11 vdd vss bitcell
-xr11c6 wbl6 wblb6 rbl6 rblb6 wl11 wwl2 rwl11 vdd vss bitcell
-xr11c7 wbl7 wblb7 rbl7 rblb7 wl11 wwl3 rwl11 vdd vss bitcell
-xr11c8 wbl8 wblb8 rbl8 rblb8 wl11 wwl0 rwl11 vdd vss bitcell
-xr11c9 wbl9 wblb9 rbl9 rblb9 wl11 wwl1 rwl11 vdd vss bitcell
-xr11c10 wbl10 wblb10 rbl10 rblb10 wl11 wwl2 rwl11 vdd vss bitcell
-xr11c11 wbl11 wblb11 rbl11 rblb11 wl11 wwl3 rwl11 vdd vss bitcell
-xr11c12 wbl12 wblb12 rbl12 rblb12 wl11 wwl0 rwl11 vdd vss bitcell
-xr11c13 wbl13 wblb13 rbl13 rblb13 wl11 wwl1 rwl11 vdd vss bitcell
-xr11c14 wbl14 wblb14 rbl14 rblb14 wl11 wwl2 rwl11 vdd vss bitcell
-xr11c15 wbl15 wblb15 rbl15 rblb15 wl11 wwl3 rwl11 vdd vss bitcell
-xr12c0 wbl0 wblb0 rbl0 rblb0 wl12 wwl0 rwl12 vdd vss bitcell
-xr12c1 wbl1 wblb1 rbl1 rblb1 wl12 wwl1 rwl12 vdd vss bitcell
-xr12c2 wbl2 wblb2 rbl2 rblb2 wl12 wwl2 rwl12 vdd vss bitcell
-xr12c3 wbl3 wblb3 rbl3 rblb3 wl12 wwl3 rwl12 vdd vss bitcell
-xr12c4 wbl4 wblb4 rbl4 rblb4 wl12 wwl0 rwl12 vdd vss bitcell
-xr12c5 wbl5 wblb5 rbl5 rblb5 wl12 wwl1 rwl12 vdd vss bitcell
-xr12c6 wbl6 wblb6 rbl6 rblb6 wl12 wwl2 rwl12 vdd vss bitcell
-xr12c7 wbl7 wblb7 rbl7 rblb7 wl12 wwl3 rwl12 vdd vss bitcell
-xr12c8 wbl8 wblb8 rbl8 rblb8 wl12 wwl0 rwl12 vdd vss bitcell
-xr12c9 wbl9 wblb9 rbl9 rblb9 wl12 wwl1 rwl12 vdd vss bitcell
-xr12c10 wbl10 wblb10 rbl10 rblb10 wl12 wwl2 rwl12 vdd vss bitcell
-xr12c11 wbl11 wblb11 rbl11 rblb11 wl12 wwl3 rwl12 vdd vss bitcell
-xr12c12 wbl12 wblb12 rbl12 rblb12 wl12 wwl0 rwl12 vdd vss bitcell
-xr12c13 wbl13 wblb13 rbl13 rblb13 wl12 wwl1 rwl12 vdd vss bitcell
-xr12c14 wbl14 wblb14 rbl14 rblb14 wl12 wwl2 rwl12 vdd vss bitcell
-xr12c15 wbl15 wblb15 rbl15 rblb15 wl12 wwl3 rwl12 vdd vss bitcell
-xr13c0 wbl0 wblb0 rbl0 rblb0 wl13 wwl0 rwl13 vdd vss bitcell
-xr13c1 wbl1 wblb1 rbl1 rblb1 wl13 wwl1 rwl13 vdd vss bitcell
-xr13c2 wbl2 wblb2 rbl2 rblb2 wl13 wwl2 rwl13 vdd vss bitcell
-xr13c3 wbl3 wblb3 rbl3 rblb3 wl13 wwl3 rwl13 vdd vss bitcell
-xr13c4 wbl4 wblb4 rbl4 rblb4 wl13 wwl0 rwl13 vdd vss bitcell
-xr13c5 wbl5 wblb5 rbl5 rblb5 wl13 wwl1 rwl13 vdd vss bitcell
-xr13c6 wbl6 wblb6 rbl6 rblb6 wl13 wwl2 rwl13 vdd vss bitcell
-xr13c7 wbl7 wblb7 rbl7 rblb7 wl13 wwl3 rwl13 vdd vss bitcell
-xr13c8 wbl8 wblb8 rbl8 rblb8 wl13 wwl0 rwl13 vdd vss bitcell
-xr13c9 wbl9 wblb9 rbl9 rblb9 wl13 wwl1 rwl13 vdd vss bitcell
-xr13c10 wbl10 wblb10 rbl10 rblb10 wl13 wwl2 rwl13 vdd vss bitcell
-xr13c11 wbl11 wblb11 rbl11 rblb11 wl13 wwl3 rwl13 vdd vss bitcell
-xr13c12 wbl12 wblb12 rbl12 rblb12 wl13 wwl0 rwl13 vdd vss bitcell
-xr13c13 wbl13 wblb13 rbl13 rblb13 wl13 wwl1 rwl13 vdd vss bitcell
-xr13c14 wbl14 wblb14 rbl14 rblb14 wl13 wwl2 rwl13 vdd vss bitcell
-xr13c15 wbl15 wblb15 rbl15 rblb15 wl13 wwl3 rwl13 vdd vss bitcell
-xr14c0 wbl0 wblb0 rbl0 rblb0 wl14 wwl0 rwl14 vdd vss bitcell
-xr14c1 wbl1 wblb1 rbl1 rblb1 wl14 wwl1 rwl14 vdd vss bitcell
-xr14c2 wbl2 wblb2 rbl2 rblb2 wl14 wwl2 rwl14 vdd vss bitcell
-xr14c3 wbl3 wblb3 rbl3 rblb3 wl14 wwl3 rwl14 vdd vss bitcell
-xr14c4 wbl4 wblb4 rbl4 rblb4 wl14 wwl0 rwl14 vdd vss bitcell
-xr14c5 wbl5 wblb5 rbl5 rblb5 wl14 wwl1 rwl14 vdd vss bitcell
-xr14c6 wbl6 wblb6 rbl6 rblb6 wl14 wwl2 rwl14 vdd vss bitcell
-xr14c7 wbl7 wblb7 rbl7 rblb7 wl14 wwl3 rwl14 vdd vss bitcell
-xr14c8 wbl8 wblb8 rbl8 rblb8 wl14 wwl0 rwl14 vdd vss bitcell
-xr14c9 wbl9 wblb9 rbl9 rblb9 wl14 wwl1 rwl14 vdd vss bitcell
-xr14c10 wbl10 wblb10 rbl10 rblb10 wl14 wwl2 rwl14 vdd vss bitcell
-xr14c11 wbl11 wblb11 rbl11 rblb11 wl14 wwl3 rwl14 vdd vss bitcell
-xr14c12 wbl12 wblb12 rbl12 rblb12 wl14 wwl0 rwl14 vdd vss bitcell
-xr14c13 wbl13 wblb13 rbl13 rblb13 wl14 wwl1 rwl14 vdd vss bitcell
-xr14c14 wbl14 wblb14 rbl14 rblb14 wl14 wwl2 rwl14 vdd vss bitcell
-xr14c15 wbl15 wblb15 rbl15 rblb15 wl14 wwl3 rwl14 vdd vss bitcell
-xr15c0 wbl0 wblb0 rbl0 rblb0 wl15 wwl0 rwl15 vdd vss bitcell
-xr15c1 wbl1 wblb1 rbl1 rblb1 wl15 wwl1 rwl15 vdd vss bitcell
-xr15c2 wbl2 wblb2 rbl2 rblb2 wl15 wwl2 rwl15 vdd vss bitcell
-xr15c3 wbl3 wblb3 rbl3 rblb3 wl15 wwl3 rwl15 vdd vss bitcell
-xr15c4 wbl4 wblb4 rbl4 rblb4 wl15 wwl0 rwl15 vdd vss bitcell
-xr15c5 wbl5 wblb5 rbl5 rblb5 wl15 wwl1 rwl15 vdd vss bitcell
-xr15c6 wbl6 wblb6 rbl6 rblb6 wl15 wwl2 rwl15 vdd vss bitcell
-xr15c7 wbl7 wblb7 rbl7 rblb7 wl15 wwl3 rwl15 vdd vss bitcell
-xr15c8 wbl8 wblb8 rbl8 rblb8 wl15 wwl0 rwl15 vdd vss bitcell
-xr15c9 wbl9 wblb9 rbl9 rblb9 wl15 wwl1 rwl15 vdd vss bitcell
-xr15c10 wbl10 wblb10 rbl10 rblb10 wl15 wwl2 rwl15 vdd vss bitcell
-xr15c11 wbl11 wblb11 rbl11 rblb11 wl15 wwl3 rwl15 vdd vss bitcell
-xr15c12 wbl12 wblb12 rbl12 rblb12 wl15 wwl0 rwl15 vdd vss bitcell
-xr15c13 wbl13 wblb13 rbl13 rblb13 wl15 wwl1 rwl15 vdd vss bitcell
-xr15c14 wbl14 wblb14 rbl14 rblb14 wl15 wwl2 rwl15 vdd vss bitcell
-xr15c15 wbl15 wblb15 rbl15 rblb15 wl15 wwl3 rwl15 vdd vss bitcell
 
-* bitline wires, 48 um each
-cw_wbl0 wbl0 vss 7.20f
-cw_wbl1 wbl1 vss 7.20f
-cw_wbl2 wbl2 vss 7.20f
-cw_wbl3 wbl3 vss 7.20f
-cw_wbl4 wbl4 vss 7.20f
-cw_wbl5 wbl5 vss 7.20f
-cw_wbl6 wbl6 vss 7.20f
-cw_wbl7 wbl7 vss 7.20f
-cw_wbl8 wbl8 vss 7.20f
-cw_wbl9 wbl9 vss 7.20f
-cw_wbl10 wbl10 vss 7.20f
-cw_wbl11 wbl11 vss 7.20f
-cw_wbl12 wbl12 vss 7.20f
-cw_wbl13 wbl13 vss 7.20f
-cw_wbl14 wbl14 vss 7.20f
-cw_wbl15 wbl15 vss 7.20f
-cw_wblb0 wblb0 vss 7.20f
-cw_wblb1 wblb1 vss 7.20f
-cw_wblb2 wblb2 vss 7.20f
-cw_wblb3 wblb3 vss 7.20f
-cw_wblb4 wblb4 vss 7.20f
-cw_wblb5 wblb5 vss 7.20f
-cw_wblb6 wblb6 vss 7.20f
-cw_wblb7 wblb7 vss 7.20f
-cw_wblb8 wblb8 vss 7.20f
-cw_wblb9 wblb9 vss 7.20f
-cw_wblb10 wblb10 vss 7.20f
-cw_wblb11 wblb11 vss 7.20f
-cw_wblb12 wblb12 vss 7.20f
-cw_wblb13 wblb13 vss 7.20f
-cw_wblb14 wblb14 vss 7.20f
-cw_wblb15 wblb15 vss 7.20f
-cw_rbl0 rbl0 vss 7.20f
-cw_rbl1 rbl1 vss 7.20f
-cw_rbl2 rbl2 vss 7.20f
-cw_rbl3 rbl3 vss 7.20f
-cw_rbl4 rbl4 vss 7.20f
-cw_rbl5 rbl5 vss 7.20f
-cw_rbl6 rbl6 vss 7.20f
-cw_rbl7 rbl7 vss 7.20f
-cw_rbl8 rbl8 vss 7.20f
-cw_rbl9 rbl9 vss 7.20f
-cw_rbl10 rbl10 vss 7.20f
-cw_rbl11 rbl11 vss 7.20f
-cw_rbl12 rbl12 vss 7.20f
-cw_rbl13 rbl13 vss 7.20f
-cw_rbl14 rbl14 vss 7.20f
-cw_rbl15 rbl15 vss 7.20f
-cw_rblb0 rblb0 vss 7.20f
-cw_rblb1 rblb1 vss 7.20f
-cw_rblb2 rblb2 vss 7.20f
-cw_rblb3 rblb3 vss 7.20f
-cw_rblb4 rblb4 vss 7.20f
-cw_rblb5 rblb5 vss 7.20f
-cw_rblb6 rblb6 vss 7.20f
-cw_rblb7 rblb7 vss 7.20f
-cw_rblb8 rblb8 vss 7.20f
-cw_rblb9 rblb9 vss 7.20f
-cw_rblb10 rblb10 vss 7.20f
-cw_rblb11 rblb11 vss 7.20f
-cw_rblb12 rblb12 vss 7.20f
-cw_rblb13 rblb13 vss 7.20f
-cw_rblb14 rblb14 vss 7.20f
-cw_rblb15 rblb15 vss 7.20f
+* bitline wires, 24 um each
+cw_wbl0 wbl0 vss 3.60f
+cw_wbl1 wbl1 vss 3.60f
+cw_wbl2 wbl2 vss 3.60f
+cw_wbl3 wbl3 vss 3.60f
+cw_wbl4 wbl4 vss 3.60f
+cw_wbl5 wbl5 vss 3.60f
+cw_wbl6 wbl6 vss 3.60f
+cw_wbl7 wbl7 vss 3.60f
+cw_wbl8 wbl8 vss 3.60f
+cw_wbl9 wbl9 vss 3.60f
+cw_wbl10 wbl10 vss 3.60f
+cw_wbl11 wbl11 vss 3.60f
+cw_wbl12 wbl12 vss 3.60f
+cw_wbl13 wbl13 vss 3.60f
+cw_wbl14 wbl14 vss 3.60f
+cw_wbl15 wbl15 vss 3.60f
+cw_wblb0 wblb0 vss 3.60f
+cw_wblb1 wblb1 vss 3.60f
+cw_wblb2 wblb2 vss 3.60f
+cw_wblb3 wblb3 vss 3.60f
+cw_wblb4 wblb4 vss 3.60f
+cw_wblb5 wblb5 vss 3.60f
+cw_wblb6 wblb6 vss 3.60f
+cw_wblb7 wblb7 vss 3.60f
+cw_wblb8 wblb8 vss 3.60f
+cw_wblb9 wblb9 vss 3.60f
+cw_wblb10 wblb10 vss 3.60f
+cw_wblb11 wblb11 vss 3.60f
+cw_wblb12 wblb12 vss 3.60f
+cw_wblb13 wblb13 vss 3.60f
+cw_wblb14 wblb14 vss 3.60f
+cw_wblb15 wblb15 vss 3.60f
+cw_rbl0 rbl0 vss 3.60f
+cw_rbl1 rbl1 vss 3.60f
+cw_rbl2 rbl2 vss 3.60f
+cw_rbl3 rbl3 vss 3.60f
+cw_rbl4 rbl4 vss 3.60f
+cw_rbl5 rbl5 vss 3.60f
+cw_rbl6 rbl6 vss 3.60f
+cw_rbl7 rbl7 vss 3.60f
+cw_rbl8 rbl8 vss 3.60f
+cw_rbl9 rbl9 vss 3.60f
+cw_rbl10 rbl10 vss 3.60f
+cw_rbl11 rbl11 vss 3.60f
+cw_rbl12 rbl12 vss 3.60f
+cw_rbl13 rbl13 vss 3.60f
+cw_rbl14 rbl14 vss 3.60f
+cw_rbl15 rbl15 vss 3.60f
+cw_rblb0 rblb0 vss 3.60f
+cw_rblb1 rblb1 vss 3.60f
+cw_rblb2 rblb2 vss 3.60f
+cw_rblb3 rblb3 vss 3.60f
+cw_rblb4 rblb4 vss 3.60f
+cw_rblb5 rblb5 vss 3.60f
+cw_rblb6 rblb6 vss 3.60f
+cw_rblb7 rblb7 vss 3.60f
+cw_rblb8 rblb8 vss 3.60f
+cw_rblb9 rblb9 vss 3.60f
+cw_rblb10 rblb10 vss 3.60f
+cw_rblb11 rblb11 vss 3.60f
+cw_rblb12 rblb12 vss 3.60f
+cw_rblb13 rblb13 vss 3.60f
+cw_rblb14 rblb14 vss 3.60f
+cw_rblb15 rblb15 vss 3.60f
 
 * word line wires, 64 um each
 cw_wl0 wl0 vss 9.60f
@@ -340,14 +214,6 @@ cw_wl4 wl4 vss 9.60f
 cw_wl5 wl5 vss 9.60f
 cw_wl6 wl6 vss 9.60f
 cw_wl7 wl7 vss 9.60f
-cw_wl8 wl8 vss 9.60f
-cw_wl9 wl9 vss 9.60f
-cw_wl10 wl10 vss 9.60f
-cw_wl11 wl11 vss 9.60f
-cw_wl12 wl12 vss 9.60f
-cw_wl13 wl13 vss 9.60f
-cw_wl14 wl14 vss 9.60f
-cw_wl15 wl15 vss 9.60f
 cw_rwl0 rwl0 vss 9.60f
 cw_rwl1 rwl1 vss 9.60f
 cw_rwl2 rwl2 vss 9.60f
@@ -356,18 +222,10 @@ cw_rwl4 rwl4 vss 9.60f
 cw_rwl5 rwl5 vss 9.60f
 cw_rwl6 rwl6 vss 9.60f
 cw_rwl7 rwl7 vss 9.60f
-cw_rwl8 rwl8 vss 9.60f
-cw_rwl9 rwl9 vss 9.60f
-cw_rwl10 rwl10 vss 9.60f
-cw_rwl11 rwl11 vss 9.60f
-cw_rwl12 rwl12 vss 9.60f
-cw_rwl13 rwl13 vss 9.60f
-cw_rwl14 rwl14 vss 9.60f
-cw_rwl15 rwl15 vss 9.60f
 
-* write word line wires, 240 um each
-cw_wwl0 wwl0 vss 36.00f
-cw_wwl1 wwl1 vss 36.00f
-cw_wwl2 wwl2 vss 36.00f
-cw_wwl3 wwl3 vss 36.00f
+* write word line wires, 120 um each
+cw_wwl0 wwl0 vss 18.00f
+cw_wwl1 wwl1 vss 18.00f
+cw_wwl2 wwl2 vss 18.00f
+cw_wwl3 wwl3 vss 18.00f
 .ends

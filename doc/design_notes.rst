@@ -79,14 +79,16 @@ Core netlist parse took minutes
    between instances. Parse time of the array alone fell from over 100 s to 8 s, with
    identical results on an inverter chain and with independent mismatch draws.
 
-Two one-hot reads failed at ss_cold (open)
+Array supply left unconnected
    The first full pattern run at ss_cold read two of the four one-hot words wrong: the bit
    written to 1 gave under 8 mV at SAE, because neither read bitline of its column fell.
    A 26-cycle run at ss_cold that saved the storage nodes showed every high storage node
-   in the array sinking together from 1.62 V to 1.52 V over 130 ns of writes and reads,
-   though a single cell with the same options, the same word-line pulses and the same
-   model corner holds 1.62 V, and its pull-up alone sources 1.9 uA at 100 mV below VDD.
-   The supply current in the idle phases stays near zero, so the pull-ups are not
-   restoring the nodes in that run. Device bypass and the relative tolerance (1e-3 or
-   2e-3) change the voltages by less than 3 mV. The cause is not found yet, and the row
-   stays in signoff/pending.
+   in the array sinking together from 1.62 V to 1.52 V, with no supply current, while a
+   single cell held 1.62 V. ngspice's expanded netlist showed the cells' pull-ups on a
+   node named {vdd}, not on the supply. ngspice leaves the nodes of a subcircuit instance
+   past the 100th unconnected (a 120-node test gave no current into a load on the 121st),
+   and the array had 102 ports with vdd and vss last, so all 256 cells shared one floating
+   supply net that the initial conditions had charged. At tt the charge lasted through the
+   pattern. scripts/array.py now types out a half array of 8 rows (86 ports), and the core
+   places two of them. A half array at ss_cold holds a high node at 1.62 V through a
+   half-select.

@@ -10,6 +10,8 @@ NETLIST = ROOT / "circuits" / "array.spice"
 
 ROWS = 16
 COLUMNS = 16
+HALVES = 2
+HALF_ROWS = ROWS // HALVES
 WORDS = 4
 PITCH_ROW_UM = 4.0
 PITCH_COLUMN_UM = 3.0
@@ -21,7 +23,7 @@ def ports():
     for prefix in ("wbl", "wblb", "rbl", "rblb"):
         names += [f"{prefix}{column}" for column in range(COLUMNS)]
     for prefix in ("wl", "rwl"):
-        names += [f"{prefix}{row}" for row in range(ROWS)]
+        names += [f"{prefix}{row}" for row in range(HALF_ROWS)]
     names += [f"wwl{word}" for word in range(WORDS)]
     return names + ["vdd", "vss"]
 
@@ -40,16 +42,19 @@ def capacitor(name, node, length_um):
 
 
 def netlist_text():
-    bitline_um = ROWS * PITCH_COLUMN_UM
+    bitline_um = HALF_ROWS * PITCH_COLUMN_UM
     word_line_um = COLUMNS * PITCH_ROW_UM
-    # a WWL runs down its four columns and along the array's foot between them
-    write_word_line_um = (COLUMNS // WORDS) * bitline_um + (COLUMNS - WORDS) * PITCH_ROW_UM
+    # a WWL runs down its four columns and along the array's foot between them, half of it a half
+    write_word_line_um = ((COLUMNS // WORDS) * ROWS * PITCH_COLUMN_UM
+                          + (COLUMNS - WORDS) * PITCH_ROW_UM) / HALVES
 
-    lines = ["* Bit-cell array, typed out by scripts/array.py", ""]
-    lines += wrapped(".subckt array", ports())
+    lines = ["* Bit-cell array, half of the rows, typed out by scripts/array.py", ""]
+    lines += ["* ngspice leaves the nodes of an instance past the 100th unconnected, so the 16-row",
+              "* array (102 ports) is built from two halves of 8 rows (86 ports each)."]
+    lines += wrapped(".subckt array_half", ports())
 
     lines += ["", "* cells, bit b of word w in column 4b + w"]
-    for row in range(ROWS):
+    for row in range(HALF_ROWS):
         for column in range(COLUMNS):
             word = column % WORDS
             lines.append(
@@ -63,7 +68,7 @@ def netlist_text():
 
     lines += ["", f"* word line wires, {word_line_um:g} um each"]
     for prefix in ("wl", "rwl"):
-        lines += [capacitor(f"w_{prefix}{row}", f"{prefix}{row}", word_line_um) for row in range(ROWS)]
+        lines += [capacitor(f"w_{prefix}{row}", f"{prefix}{row}", word_line_um) for row in range(HALF_ROWS)]
 
     lines += ["", f"* write word line wires, {write_word_line_um:g} um each"]
     lines += [capacitor(f"w_wwl{word}", f"wwl{word}", write_word_line_um) for word in range(WORDS)]
@@ -79,7 +84,7 @@ def main():
     text = netlist_text()
     options.out.parent.mkdir(parents=True, exist_ok=True)
     options.out.write_text(text)
-    print(f"wrote {options.out} with {ROWS * COLUMNS} cells")
+    print(f"wrote {options.out} with {HALF_ROWS * COLUMNS} cells a half")
 
 
 if __name__ == "__main__":

@@ -34,6 +34,12 @@ def preset():
     return [[generator.randint(0, 1) for _ in range(ROWS)] for _ in range(ROWS)]
 
 
+def cell_node(row, column):
+    """Hierarchical name of a cell, in the array half that holds its row."""
+    half, local = divmod(row, ROWS // 2)
+    return f"xcore.xarray{half}.xr{local}c{column}"
+
+
 def word_of(cells, row, word):
     return [cells[row][4 * bit + word] for bit in range(BITS)]
 
@@ -168,15 +174,15 @@ def deck_text(limit=None):
     cells = preset()
     for row in range(ROWS):
         lines.append(".ic " + " ".join(
-            f"v(xcore.xarray.xr{row}c{column}.q)={{vdd*{cells[row][column]}}} "
-            f"v(xcore.xarray.xr{row}c{column}.qb)={{vdd*{1 - cells[row][column]}}}"
+            f"v({cell_node(row, column)}.q)={{vdd*{cells[row][column]}}} "
+            f"v({cell_node(row, column)}.qb)={{vdd*{1 - cells[row][column]}}}"
             for column in range(ROWS)))
     lines.append("")
 
     # contents after the early accesses
     for row in range(ROWS):
         for column in range(ROWS):
-            lines.append(f".meas tran cell_r{row}c{column} find v(xcore.xarray.xr{row}c{column}.q) at={check_ns:g}n")
+            lines.append(f".meas tran cell_r{row}c{column} find v({cell_node(row, column)}.q) at={check_ns:g}n")
     lines.append("")
 
     saved = ["v(clk)", "v(access_en)", "v(cal_mode)", "v(xcore.sae)", "i(vsupply)"]
@@ -189,7 +195,7 @@ def deck_text(limit=None):
               "* an XSPICE device is present (here only the controller and its bridges).",
               ".options klu bypass=1 reltol=2e-3", ""]
     # the cell measures read only saved vectors
-    cell_nodes = [f"v(xcore.xarray.xr{row}c{column}.q)" for row in range(ROWS) for column in range(ROWS)]
+    cell_nodes = [f"v({cell_node(row, column)}.q)" for row in range(ROWS) for column in range(ROWS)]
     lines += [".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(saved + cell_nodes),
               f"tran {STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p", "set filetype=binary",
               "write macro.raw " + " ".join(saved), ".endc", ".end"]

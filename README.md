@@ -59,8 +59,10 @@ first cut is schematic only, and no block is drawn yet.
 
 Every figure below is from schematic transistors (no block is drawn yet), from the first
 full `signoff run signoff/kabru_bank.toml` on 2026-12-25, nominal sample unless a sample
-count is given. Its macro runs still had device bypass on, which the deck no longer uses
-(see doc/design_notes.rst). The rows still open are listed in `signoff/pending`.
+count is given. In that run the array's supply was left unconnected by a netlist fault
+(see doc/design_notes.rst, "Array supply left unconnected"), so its macro rows (the first
+five) are superseded by the next full run. The cell, timing and trim benches do not use
+the array and stand. The rows still open are listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
@@ -76,8 +78,7 @@ count is given. Its macro runs still had device bypass on, which the deck no lon
 
 Over 30 mismatch samples at tt, the offset before trim was at most 15.5 mV, the offset after
 trim at most 1.98 mV (limit 6 mV, stretch 3 mV), and the trim range exceeded the untrimmed
-offset by at least 12.9 mV. With the bypass removed, the macro run was repeated outside
-signoff at ss_cold (see doc/design_review.rst).
+offset by at least 12.9 mV.
 
 ![Read and write cycles at tt](doc/figures/read_cycle_tt.png)
 
