@@ -30,7 +30,7 @@ Findings of the first review
      - tests/test_calibration_search.py runs the controller in Icarus against a
        behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
        beyond the range. The trim bench's offset_after_mv over 30 samples.
-     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (signoff sim trim, tt, 30 samples). Open on the extracted sense column, which is not drawn.
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (CI run of 2026-12-25). Open on the extracted sense column, which is not drawn.
    * - DR-2
      - serious
      - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
@@ -38,14 +38,14 @@ Findings of the first review
      - About 80 fF of always-on units of the trim device on each integrating node, for a
        step near 4 mV at tt.
      - Trim bench step_mv at all five corners, and a 30-sample run at tt.
-     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (signoff sim trim, one run a corner). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. The 30-sample range run at ss_cold was not run with the trim bench.
+     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (CI run of 2026-12-25). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. The 30-sample range run at ss_cold was not run with the trim bench.
    * - DR-3
      - serious
      - Minimum-area pairs give an untrimmed offset sigma of 14 to 16 mV, beyond the trim
        range.
      - Input pair at least 1 um2 a device and each latch pair at least 0.75 um2 a device.
      - Trim bench offset_before_mv and cover_mv over 30 samples.
-     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples. The input pair is now 2 um2 a device to keep the range at ss_cold.
+     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples (CI run of 2026-12-25). The input pair is now 2 um2 a device to keep the range at ss_cold.
    * - DR-4
      - serious
      - A planted SAE chain one stage pair short is caught by no row, because the bitline
@@ -54,7 +54,7 @@ Findings of the first review
        the LSB's device count.
      - The macro bench prints sae_differential_mv at every corner. The
        trim_two_weight_unit fault on trim_step.
-     - The macro bench prints the differential at every corner (table in the README). The trim-unit fault gave a step of 7.83 mV at tt on a copy.
+     - The macro bench prints the least differential at SAE at every corner: 584 mV at tt, 428 mV at ss_cold, 761 mV at ff_hot, 402 mV at sf_cold and 668 mV at fs_hot (CI run of 2026-12-25). The trim-unit fault gave a step of 7.83 mV at tt on a copy.
    * - DR-5
      - serious
      - With trim bits wired in reverse or the sign reversed, every row still passed,
@@ -62,7 +62,7 @@ Findings of the first review
      - The trim bench runs the controller through d_cosim on the transistor sense column.
      - make dr5 applies tests/faults/trim_bits_reversed.patch and
        tests/faults/trim_sign_reversed.patch to copies and runs the trim bench at tt.
-     - Sign reversed: 42.4 mV after trim on mismatch sample 23 at tt, so offset_after_trim fails as expected. Bits reversed: 1.13 mV after trim on the same sample, so offset_after_trim does not fail. With the bits reversed the search still lands on 0, 1, 3 or 7 units, which leaves more than 6 mV only for an offset beyond about 19.7 mV at tt, and none of the 30 samples reaches that. trim_step catches it (19.35 mV). Open.
+     - make dr5 (2026-12-25), sign reversed: 42.4 mV after trim on mismatch sample 23 at tt, so offset_after_trim fails as expected. Bits reversed: 1.13 mV after trim on the same sample, so offset_after_trim does not fail. With the bits reversed the search still lands on 0, 1, 3 or 7 units, which leaves more than 6 mV only for an offset beyond about 19.7 mV at tt, and none of the 30 samples reaches that. trim_step catches it (19.35 mV). Open.
    * - DR-6
      - serious
      - The plan's own figures gave 66 to 82 minutes of CI on 8 cores against an aim of 30,
@@ -71,7 +71,7 @@ Findings of the first review
        faults aimed at short benches.
      - make macro-short times a 10-cycle macro run. CPU seconds per bench from one full
        signoff run are listed below.
-     - The macro run misses its 25-minute budget, see below. Open.
+     - The tt macro run fits its 25-minute budget with 0.3 minutes to spare and the other corners take up to 27.1 minutes, see below. Open.
    * - DR-7
      - minor
      - column_mux had no vdd port for its PMOS wells.
@@ -99,7 +99,7 @@ The second review worked two further cases through the plan.
      - The macro pattern writes the checkerboard to every word, then in ascending order
        reads each word and writes its inverse, then reads every word, and ends with four
        one-hot words written and read back.
-     - scripts/macro_bench.py types out that order into benches/macro.sp. Held for the plan. Fixed, and the pattern runs with zero bit errors at tt.
+     - scripts/macro_bench.py types out that order into benches/macro.sp. Held for the plan. Fixed, and the pattern runs with zero bit errors at every corner (CI run of 2026-12-25).
    * - A trim code found at one supply and temperature extreme leaves more than 6 mV once
        the part moves to the other, because the step follows the input pair's overdrive
        while the threshold offset stays put.
@@ -131,16 +131,45 @@ settings:
      - 108 s, of which 73 s analysis
 
 The operating point takes about 22 s of the analysis, and the rest of the 10-cycle run
-extrapolates to about 22 minutes for the 2,761 ns pattern. The first full signoff run took
-1,519 s at tt (25.3 minutes), 1,561 s at ss_cold, 1,532 s at ff_hot, 1,642 s at sf_cold and
-1,806 s at fs_hot, with four runs sharing the machine. The
-pattern cycles cost more than the calibration cycles of the first ten, so the tt run sits
-at the 25-minute budget and the other corners exceed it by up to 5 minutes. The pattern was
-not shortened.
+extrapolates to about 22 minutes for the 2,761 ns pattern. These 10-cycle runs still had
+the array supply fault of the design notes; after its fix the same 10-cycle run took 92 s
+of analysis (140 s in all). In the CI run of 2026-12-25 (bash .ci/run on a clean clone,
+four cores) each macro run took 1,483 s at tt (24.7 minutes), 1,579 s at ss_cold,
+1,506 s at ff_hot, 1,625 s at sf_cold and 1,526 s at fs_hot, and 1,349 s at tt and 1.5 V.
+The pattern cycles cost more than the calibration cycles of the first ten, so the tt run
+sits just inside the 25-minute budget and the other corners exceed it by up to 2.1 minutes.
+The pattern was not shortened.
 
 Each macro run holds about 3.8 GB, because ngspice keeps a copy of the kit's model cards
 for each of the 4,100 device instances. Six macro runs at once do not fit in 24 GB (one
 was stopped by the kernel in the first full run), so signoff runs with four cores (make
 check, JOBS=4).
 
-BENCH_SECONDS
+Seconds of each bench in that CI run, summed over its runs. Each run is one ngspice thread,
+and the figure is the time from its deck to its last output, which equals its CPU time
+when cores are free:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Seconds
+   * - macro (five corners and tt at 1.5 V)
+     - 6
+     - 9,072
+   * - trim (five corners and 30 samples at tt)
+     - 35
+     - 3,006
+   * - half_select
+     - 5
+     - 45
+   * - write_margin
+     - 5
+     - 10
+   * - snm
+     - 5
+     - 8
+
+The faults took 291 s and the whole run about 58 minutes, against the 30-minute aim. The
+six macro runs need two waves on four cores, and each wave takes a macro run's time.

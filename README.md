@@ -57,28 +57,38 @@ first cut is schematic only, and no block is drawn yet.
 
 ## Results
 
-Every figure below is from schematic transistors (no block is drawn yet), from the first
-full `signoff run signoff/kabru_bank.toml` on 2026-12-25, nominal sample unless a sample
-count is given. In that run the array's supply was left unconnected by a netlist fault
-(see doc/design_notes.rst, "Array supply left unconnected"), so its macro rows (the first
-five) are superseded by the next full run. The cell, timing and trim benches do not use
-the array and stand. The rows still open are listed in `signoff/pending`.
+Every figure below is from schematic transistors (no block is drawn yet), from the
+`signoff run signoff/kabru_bank.toml` of `bash .ci/run` on a clean clone on 2026-12-25,
+nominal sample unless a sample count is given. Its verdict was `SIGNOFF OPEN`: every
+binding row on transistors was met at every corner, and what stays open (the model, the
+controller's own bench, reset test and flow, and the drawn sense column) is listed in
+`signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-| Pattern bit errors | 0 | 0 | 2 | 0 | 0 | 0 |
+| Pattern bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
 | Cells changed before calibration is done | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access time (ns) | at most 6 | 2.18 | 10 (a failed read) | 1.72 | 2.76 | 2.01 |
-| Amplifier input at SAE, least (mV) | none | 328 | 4 (a failed read) | 538 | 269 | 270 |
-| Supply current, alternating reads and writes (mA) | at most 0.5 at tt | 0.218 | 0.189 | 0.278 | 0.185 | 0.271 |
+| Read access time (ns) | at most 6 | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
+| Amplifier input at SAE, least (mV) | none | 584 | 428 | 761 | 402 | 668 |
+| Supply current, alternating reads and writes (mA) | at most 0.5 at tt | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
 | Read static noise margin (mV) | at least 180 | 655 | 621 | 631 | 516 | 746 |
 | Write margin (mV) | at least 500 | 844 | 658 | 1029 | 791 | 889 |
 | Half-select disturb (mV) | at most 300 | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
 | Trim step, largest (mV) | at most 6 | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
 
-Over 30 mismatch samples at tt, the offset before trim was at most 15.5 mV, the offset after
-trim at most 1.98 mV (limit 6 mV, stretch 3 mV), and the trim range exceeded the untrimmed
-offset by at least 12.9 mV.
+At 1.5 V and tt the pattern also ran with zero bit errors (stretch row), with a read access
+time of 3.09 ns. Over 30 mismatch samples at tt, the offset before trim was at most
+15.5 mV, the offset after trim at most 1.98 mV (limit 6 mV, stretch 3 mV), and the trim
+range exceeded the untrimmed offset by at least 12.9 mV. Both planted faults were caught:
+the pull-up sized like the write path gave a write margin of 263 mV at fs_hot, and the
+2-weight trim unit with the LSB's device count gave a step of 10.4 mV at ff_hot.
+
+Not yet met or not yet built: the trim code holds only at the supply and temperature at
+which it was found (12.0 mV left at the opposite extreme, against 6 mV), and a reversed
+trim bit order is caught by the trim step but not by the offset after trim. Both are in
+`signoff/pending` with their figures.
+
+The plots below are from the same run.
 
 ![Read and write cycles at tt](doc/figures/read_cycle_tt.png)
 
@@ -105,7 +115,8 @@ bash .ci/run      # installs the packages, then runs make check: generated files
 `make check` regenerates the typed-out netlists and decks and fails if they differ from the
 committed ones, runs the pytest suite and then `signoff run` on each configuration in
 `signoff/`. While designing, run one bench at one corner with
-`make bench BENCH=trim CORNER=ss_cold`.
+`make bench BENCH=trim CORNER=ss_cold`. The timing check of the decoders and phase logic
+(`make bench BENCH=timing_check`) holds no row, so `signoff run` leaves it out.
 
 Other targets run outside CI and record their results in `build/`:
 
@@ -119,7 +130,7 @@ Other targets run outside CI and record their results in `build/`:
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one block a file, SPICE; array.spice is typed out by scripts/array.py |
+| circuits/ | one block a file, SPICE. array.spice (a half array of 8 rows, placed twice by the core) is typed out by scripts/array.py |
 | rtl/ | calibration_controller.sv |
 | benches/ | ngspice decks and their Python measurement scripts; macro.sp is typed out by scripts/macro_bench.py |
 | signoff/ | the configuration, the locked limits and the pending list |
