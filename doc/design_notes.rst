@@ -72,6 +72,12 @@ Write-margin bench with a copied write path
    were not monotonic. It now bisects the word-line level with the real precharge,
    column_mux and write_driver blocks.
 
+Cell measures read unsaved nodes
+   The first full macro run at tt ended with 512 failed measures, because the deck's save
+   list (kept short for speed) left out the storage nodes that the cell measures read.
+   The deck now saves the 256 storage nodes as well, and writes only the traces that the
+   post script reads.
+
 Core netlist parse took minutes
    A 10-cycle macro run spent minutes before its first time point, because ngspice copied
    every binned model card of the kit into each of the 4,100 device instances and then
