@@ -73,7 +73,7 @@ Write-margin bench with a copied write path
    column_mux and write_driver blocks.
 
 Cell measures read unsaved nodes
-   The first full macro run at tt ended with 512 failed measures, because the deck's save
+   The first full macro run at tt ended with 256 failed measures, because the deck's save
    list (kept short for speed) left out the storage nodes that the cell measures read.
    The deck now saves the 256 storage nodes as well, and writes only the traces that the
    post script reads.
