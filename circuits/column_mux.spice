@@ -1,7 +1,8 @@
 * Column mux, four columns onto one sense amplifier
 
 .subckt column_mux rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wblb1 wblb2 wblb3 csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 sa_in sa_inb wd wdb vdd vss
-* read pass, PMOS because the read bitlines only fall a few hundred mV from VDD
+* read pass, PMOS so the precharged high side passes at full level. The falling side
+* bottoms out near the PMOS threshold, after the amplifier has decided
 xrp0 rbl0  csel_n0 sa_in  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrn0 rblb0 csel_n0 sa_inb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrp1 rbl1  csel_n1 sa_in  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

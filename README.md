@@ -125,6 +125,7 @@ Other targets run outside CI and record their results in `build/`:
 | `make macro-short` | a 10-cycle macro run at tt, timed |
 | `make dr5` | the trim bench at tt with the trim bits reversed and with the sign reversed, on copies |
 | `make trim-drift` | trim codes calibrated at one supply and temperature extreme, measured at the other |
+| `make plots` | the datasheet's plots in doc/figures, from the last full signoff run in build/ |
 
 ## Layout of the project
 
