@@ -3,7 +3,10 @@ Design notes
 
 Each note records a failure met while the first cut was built, with the bench and corner
 where it showed, its cause and the change that mended it. Figures are from schematic
-transistors.
+transistors, nominal sample, in development runs of the named bench with signoff sim at
+the stated corner (or, for the macro, the full signoff runs of 2026-12-25). The
+development runs are not kept, and the figures of the design as it stands are those of
+the README.
 
 Timing
 ------
