@@ -6,9 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots clean
 
-all: generated cosim
+all: generated cosim layout
 
 # regenerate typed-out netlists and decks
 generated:
@@ -22,6 +22,17 @@ cosim: build/cosim/calibration_controller.vvp
 build/cosim/calibration_controller.vvp: rtl/calibration_controller.sv
 	mkdir -p build/cosim
 	iverilog -g2012 -o $@ $<
+
+# draw the sense column; the GDS stays in build/
+MAGIC ?= magic
+layout: build/layout/sense_column.gds
+
+build/layout/sense_column.gds: layout/sense_column.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/sense_column.tcl > build/layout/magic.log 2>&1 < /dev/null || (tail -20 build/layout/magic.log; exit 1)
+	@if grep -q "^Error" build/layout/magic.log; then grep "^Error" build/layout/magic.log; rm -f $@; exit 1; fi
+	test -s $@
 
 # fail when a committed generated file differs from its generator
 check-generated: generated

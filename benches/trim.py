@@ -23,22 +23,23 @@ ROWS = 16
 LOADED_COLUMNS = 1
 MAGNITUDE_MAX = 7
 
-# Calibration clock and phases (ns). The clock runs at 200 MHz to save CPU time. Precharge stays on
-# through calibration, so the decisions do not depend on the rate. Reset is released after the
-# first falling edge because the controller's asynchronous reset only acts on an edge.
-PERIOD_NS = 5.0
+# Calibration clock and phases (ns): 100 MHz, with SAE 1.9 ns after the rising edge as the
+# timing block gives it in a calibration cycle at ss_cold, so the amplifier has the 3.1 ns that
+# it has in the macro to decide on equal inputs. Reset is released after the first falling
+# edge because the controller's asynchronous reset only acts on an edge.
+PERIOD_NS = 10.0
 FIRST_RISE_NS = 1.0
-RESET_RELEASE_NS = 4.5
-SAE_DELAY_NS = 0.5
+RESET_RELEASE_NS = 8.5
+SAE_DELAY_NS = 1.9
 CALIBRATION_CYCLES = 9
 
-# Measurement cycles (ns). The 1.6 ns reset phase is shorter than the macro's, about 5 ns at
-# 100 MHz, to save CPU time. At sf_cold a 5.2 ns reset moved no threshold by more than 0.2 mV.
+# Measurement cycles (ns). SAE stays high for 3 ns, about what a read leaves it at ss_cold, and
+# the 1.7 ns reset phase is shorter than the macro's, about 5 ns at 100 MHz, to save CPU time.
 MEASURE_START_NS = 1.0
-MEASURE_PERIOD_NS = 4.0
+MEASURE_PERIOD_NS = 4.8
 MEASURE_SAE_NS = 1.6
-MEASURE_SAE_WIDTH_NS = 2.2
-MEASURE_SAMPLE_NS = 3.75
+MEASURE_SAE_WIDTH_NS = 3.0
+MEASURE_SAMPLE_NS = 4.55
 EDGE_NS = 0.1
 TRAN_STEP_PS = 1000
 WARM_UP_CYCLES = [(0, 0, 0, -30.0), (0, 0, 0, 30.0)]

@@ -47,17 +47,18 @@ xsense3 rbl12 rbl13 rbl14 rbl15 rblb12 rblb13 rblb14 rblb15 wbl12 wbl13 wbl14 wb
 + csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 pre_n wen din_q3 sae
 + trim12 trim13 trim14 trim15 round_en dout3 vdd vss sense_column
 
-* periphery wires across four 16 um sense columns, 0.15 fF/um
-cw_pre_n pre_n vss 10f
-cw_sae sae vss 10f
-cw_wen wen vss 10f
-cw_round_en round_en vss 10f
-cw_csel0 csel0 vss 10f
-cw_csel1 csel1 vss 10f
-cw_csel2 csel2 vss 10f
-cw_csel3 csel3 vss 10f
-cw_csel_n0 csel_n0 vss 10f
-cw_csel_n1 csel_n1 vss 10f
-cw_csel_n2 csel_n2 vss 10f
-cw_csel_n3 csel_n3 vss 10f
+* Periphery wires from the timing block and column decoder to the first sense column, about
+* 15 um at 0.15 fF/um. The run across the four columns is in the drawn column's own extraction.
+cw_pre_n pre_n vss 2.2f
+cw_sae sae vss 2.2f
+cw_wen wen vss 2.2f
+cw_round_en round_en vss 2.2f
+cw_csel0 csel0 vss 2.2f
+cw_csel1 csel1 vss 2.2f
+cw_csel2 csel2 vss 2.2f
+cw_csel3 csel3 vss 2.2f
+cw_csel_n0 csel_n0 vss 2.2f
+cw_csel_n1 csel_n1 vss 2.2f
+cw_csel_n2 csel_n2 vss 2.2f
+cw_csel_n3 csel_n3 vss 2.2f
 .ends
