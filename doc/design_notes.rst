@@ -101,3 +101,78 @@ Array supply left unconnected
    pattern. scripts/array.py now types out a half array of 8 rows (86 ports), and the core
    places two of them. A half array at ss_cold holds a high node at 1.62 V through a
    half-select.
+
+Drawn sense column
+------------------
+
+The figures in this section are from the extracted layout (capacitance only) unless they say
+otherwise. They come from development runs of 2026-12-25: ``signoff run
+signoff/sense_column.toml --only drc,lvs,pex`` for the extraction, and ``signoff sim
+signoff/kabru_bank.toml trim --corner CORNER --samples 0`` (nominal sample, no mismatch) for
+offsets and steps. The development runs are not kept.
+
+First extraction: 127 mV of offset
+   With the first drawn column, the trim bench at tt found the threshold at 127 mV with
+   mismatch off. The sense enable's trunk ran beside the sa_inb trunk for most of the
+   column's height, so SAE coupled 5.2 fF into sa_inb against 0.8 fF into sa_in, and its
+   edge kicked the two inputs apart. SAE now runs on the centre line, and the input,
+   integrating and output nodes take fixed, mirrored trunk places.
+
+Rows and tracks not mirrored
+   With SAE centred the offset was still 16.8 mV at tt. The latch rows were drawn A B B A,
+   which maps each pair onto itself under a mirror, so intp and intn had different track
+   lengths and neighbours, and a net crossing the centre line took two tracks with
+   different neighbours. The amplifier is now drawn mirror-antisymmetric: every row, read
+   right to left with intp and intn, outp and outn, sa_in and sa_inb exchanged, is itself,
+   so the pairs are A A B B over B B A A. Each matched net is routed as two halves with a
+   trunk on its own side and one bridge between them, so no track carries one across the
+   centre, and the precharge and mux rows follow the same rule with column c mirrored onto
+   column 3 - c. A 0.5 um gap at the centre of the nfet latch rows keeps intp and intn apart
+   so that they can share a track. The offset with mismatch off came down to 0.23 mV at tt
+   with the eight fixed-load units a side of the schematic.
+
+Trim step shrank with the wiring
+   The extraction adds about 35 fF of wiring to each integrating node, so the step at tt
+   fell from 3.91 mV (schematic) to 2.80 mV, and the range at ss_cold would no longer have
+   covered the worst untrimmed offset of the schematic's mismatch run. The fixed load went
+   from eight units a side to two, which set the step at 3.83 mV at tt and 5.10 mV at ff_hot.
+   The larger latch of the next note adds its sources to the integrating nodes, and the step
+   is now 3.06 mV at tt, 4.23 mV at ff_hot and 3.48 mV at fs_hot.
+
+Decisions held over at the cold corners
+   At ss_cold and sf_cold the trim bench stopped with brackets in which the decision never
+   changed. Both output nodes stalled near 0.75 V, where neither latch pair has much
+   overdrive at 1.62 V and -40 C, and with about 27 fF of wiring on each output node the
+   latch needed more than 2 ns to resolve a 10 mV input. An unresolved amplifier leaves the
+   SR latch holding the previous decision, so the bench read the previous cycle's answer.
+   Three attempts were made, each recorded here:
+
+   1. Latch pairs from 2.52 um to 5.04 um a device: a 10 mV input resolved about 1.5 ns
+      after SAE at ss_cold, a 5 mV input did not within 2.1 ns.
+   2. Latch pairs to 10.08 um a device (eight fingers of 1.26 um), integrating-node resets
+      from 2 um to 4 um, output-node resets from 1 um to 2 um, output inverters, SR latch
+      and first driver stage at twice their width: an 8 mV input resolved within 2 ns, and
+      the decisions still depended on the previous one within about 5 mV.
+   3. The trim bench's SAE window set to what the macro gives at ss_cold (timing_check at
+      ss_cold, schematic: SAE 2.46 ns after the clock in a read and 1.88 ns in a
+      calibration cycle, so about 2.5 ns and 3.1 ns before the falling edge): 3.0 ns in the
+      measurement cycles, a 100 MHz calibration clock with SAE 1.9 ns after the edge. The
+      threshold at code 0 then agreed from either side within 5 mV, but the searches at
+      codes of large magnitude still found no decision change.
+
+   The trim step row at ss_cold and sf_cold, on both configurations, stays in
+   signoff/pending. A cure needs less wiring on the output nodes (a denser latch layout) or a
+   latch that keeps gain at 1.62 V and -40 C.
+
+Offset with mismatch off
+   After the changes above, the extracted column's offset before trim with mismatch off is
+   2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at fs_hot, against the plan's 1 mV, and was
+   not measured at ss_cold and sf_cold, where the bench stops. The trim removes it with the
+   rest of the offset (offset after trim 1.22 mV at tt, 1.13 mV at ff_hot, 1.27 mV at
+   fs_hot), but it uses up to one step of the range.
+
+Extracted capacitances
+   From ``signoff run signoff/sense_column.toml --only drc,lvs,pex`` on the committed
+   layout, wiring only: intp 36.0 fF, intn 35.9 fF, outp 37.0 fF, outn 37.1 fF, sa_in
+   31.3 fF, sa_inb 31.0 fF, tail 20.2 fF, sae 20.1 fF. The column is 16 um wide and 198 um
+   tall (3168 um2), with 173 devices and 617 fF of wiring in all.

@@ -108,6 +108,143 @@ The second review worked two further cases through the plan.
        within 6 mV.
      - make trim-drift runs scripts/trim_drift.py outside CI. Held. scripts/trim_drift.py on five seeds (11 to 15) at tt process gave a worst residue of 12.03 mV (seed 13, calibrated at 1.62 V and -40 C, measured at 1.98 V and 105 C), 6.03 mV over the limit, and 5.23 mV the other way. The step follows the input pair's overdrive about 2.4 times from cold to hot while the threshold offset barely moves, so larger pairs do not mend it. It needs a recalibration after a supply or temperature change, or a trim whose step is a voltage (a binary-weighted auxiliary input pair). Open, and listed in signoff/pending.
 
+Findings of the review of the drawn-column plan
+-----------------------------------------------
+
+The later parts of the plan (drawn sense column, model, logic and flow, calibration drift, CI
+budget) were read by a reviewer who had no part in them, working from the plan, the project
+and the sign-off tool's help, with hand estimates and no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - LR-1
+     - serious
+     - A common-centroid input pair in one diffusion row (A B B A on a shared tail) ends on
+       two drains of A, about 3.7 fF of systematic imbalance, and extraction adds wiring that
+       shrinks the trim step and range.
+     - Pairs in two-finger units, drains inside, dummies at the row ends and in the
+       schematic, fixed load trimmed for the extracted wiring.
+     - The extracted column's offset with mismatch off at every corner, its extracted
+       capacitances in the design notes, and the trim bench over 30 samples at ss_cold and
+       sf_cold on the extracted column.
+     - Open. The pairs are two-finger units of single-finger devices drawn A A B B over
+       B B A A, because sixteen fingers and two dummies do not fit one 16 um row, and the
+       whole amplifier is mirror-antisymmetric. The fixed load went from eight to two units a
+       side. Offset with mismatch off is 2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at
+       fs_hot, above the plan's 1 mV, and the trim bench stops at ss_cold and sf_cold, so the
+       30-sample runs there were not made (design notes, Drawn sense column).
+   * - LR-2
+     - serious
+     - Dropping the four children from the cell list once the column is drawn leaves the
+       benches that instantiate them without subcircuits, and the core's 10 fF wire loads
+       count the extracted wiring twice.
+     - Children stay listed with schematics, sense_column added with its layout and named in
+       the trim bench, core wire loads cut to the part outside the columns.
+     - CI itself: every configuration runs and the faults check passes.
+     - Done in signoff/kabru_bank.toml and circuits/kabru_core.spice (2.2 fF a net for about
+       15 um of feed).
+   * - LR-3
+     - serious
+     - A trim-unit fault that patches only the schematic leaves the extracted column whole, so
+       trim_step passes and the faults check fails; the layout fault has the same trap.
+     - Both faults patch the layout script and rebuild the GDS with make layout.
+     - The faults check of both configurations in CI.
+     - Done: tests/faults/trim_two_weight_unit.patch patches circuits/sense_amp.spice and
+       layout/sense_column.tcl, and tests/faults/input_dummy_gate_on_sa_in.patch the layout
+       script, both with build = "make layout".
+   * - LR-4
+     - serious
+     - A fixed JOBS=4 on a 2-core machine runs four macro runs on two cores, past the bench's
+       limit, and the whole run needs about 260 CPU minutes against CI's 120 on 2 cores.
+     - JOBS from the core count and free memory, macro CPU cut by solver settings and saved
+       nodes, every bench's CPU time recorded, sum under 190 minutes.
+     - CPU seconds of every bench from one CI run, below and in the design notes.
+     - LR4_STATE
+   * - LR-5
+     - minor
+     - With rst_n low from time zero and released before the first clock edge, Icarus sees no
+       reset edge and every output stays unknown.
+     - The reset test models power-up with rst_n unknown, then low, then released.
+     - logic.reset_unknowns.
+     - Open: the reset test is not built yet and stands in signoff/pending.
+   * - LR-6
+     - minor
+     - A tracking step in write cycles would see the written column's write bitline swing
+       beside its read pair.
+     - A tracking mode needs its own idle cycle with precharge and equalize on.
+     - None until the mode is built.
+     - Open: trim_drift stands in signoff/pending.
+
+Findings of the review of the first cut
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - FC-1
+     - minor
+     - The array's comment and the design notes blamed ports past the 100th; the cause is a
+       port named like a parameter (vdd) on a subcircuit of more than 100 ports.
+     - Correct the comment and the note.
+     - A pytest case that fails when a subcircuit in circuits/ has more than 100 ports.
+     - FC1_STATE
+   * - FC-2
+     - serious
+     - A trim code found at 1.62 V and -40 C leaves 12.03 mV at 1.98 V and 105 C.
+     - The datasheet gives the drift window and the recalibration rule; the idle-cycle
+       tracking mode is the design fix.
+     - scripts/trim_drift.py (make trim-drift).
+     - Open: trim_drift stands in signoff/pending; the datasheet is not written yet.
+   * - FC-3
+     - serious
+     - Which of the 30 samples each trim-wiring patch fails was not recorded.
+     - Run both patches over the 30 samples at tt.
+     - make dr5.
+     - FC3_STATE
+   * - FC-4
+     - minor
+     - The non-discharging input drops by about 0.5 V when SAE fires, and the trim bench's
+       driven inputs give the offset of a driven input, not of a floating bitline.
+     - Measure the kickback and the floating-input offset on the extracted column at tt and
+       ss_cold.
+     - make kickback.
+     - FC4_STATE
+   * - FC-5
+     - minor
+     - benches/timing_check.sp measures delays with td and no end time, and holds no row.
+     - Bound each measure to its cycle and give it rows, or move its figures to the datasheet.
+     - None yet.
+     - Open: comes with the datasheet; timing_check still holds no row.
+   * - FC-6
+     - serious
+     - Only the trim has mismatch samples, only at tt, and no crossing has run.
+     - Bit-cell rows over 30 samples at their binding corners, the trim over 30 samples at
+       four corners, and every block's shortest bench and the macro at the three crossings.
+     - FC6_RUN
+     - FC6_STATE
+   * - FC-7
+     - minor
+     - At ff, 1.98 V and -40 C the macro run costs about 3.4 times tt's CPU time and does not
+       finish within the bench's 50 minutes.
+     - A limit that fits, or solver settings that hold there, for the crossing runs.
+     - The crossing runs of FC-6.
+     - FC7_STATE
+
 CPU time
 --------
 
