@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots clean
+.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots crossings crossing clean
 
 all: generated cosim
 
@@ -82,6 +82,45 @@ plots:
 
 trim-drift: all
 	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
+
+# supply and temperature crossings of the corners, outside CI
+CROSSINGS := ss_1v62_105c ff_1v62_105c ff_1v98_m40c
+
+# Set both supply and temperature. A row's own at (the 1.5 V row of the macro bench) is
+# otherwise kept, and would add a second macro run at 1.5 V.
+CROSSING_ss_1v62_105c := --corner ss_cold --at vdd=1.62 --at temp=105
+CROSSING_ff_1v62_105c := --corner ff_hot --at vdd=1.62 --at temp=105
+CROSSING_ff_1v98_m40c := --corner ff_hot --at vdd=1.98 --at temp=-40
+CROSSING_BENCHES := snm write_margin half_select trim macro
+
+# nominal sample of each block, so the mismatch rows stay out
+SAMPLES_snm := --samples 0
+SAMPLES_write_margin := --samples 0
+SAMPLES_half_select := --samples 0
+SAMPLES_trim := --samples 0
+CROSSING_CONFIG := build/crossings/signoff/kabru_bank_crossings.toml
+
+# The macro run at ff, 1.98 V and -40 C needs about 3.4 times the CPU time of tt, so the
+# copy of the configuration gives the macro bench 150 minutes in place of 50. The pattern
+# is the full one.
+$(CROSSING_CONFIG): $(CONFIG)
+	mkdir -p $(dir $@)
+	sed 's|^minutes = 50$$|minutes = 150|' $< > $@
+	sed -i '1a name = "kabru_bank_crossings"' $@
+	grep -q '^minutes = 150$$' $@
+
+# one bench at one crossing, timed
+crossing: cosim $(CROSSING_CONFIG)
+	mkdir -p build/crossings/$(CROSSING)
+	/usr/bin/time -v $(SIGNOFF) sim $(CROSSING_CONFIG) $(BENCH) $(CROSSING_$(CROSSING)) $(SAMPLES_$(BENCH)) \
+		--out build/crossings/$(CROSSING)/$(BENCH) -j 1 > build/crossings/$(CROSSING)/$(BENCH).log 2>&1; \
+		status=$$?; cat build/crossings/$(CROSSING)/$(BENCH).log; exit $$status
+
+crossings: all $(CROSSING_CONFIG)
+	@status=0; for crossing in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		echo "== $$bench at $$crossing"; \
+		$(MAKE) --no-print-directory crossing CROSSING=$$crossing BENCH=$$bench || status=1; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build
