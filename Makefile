@@ -100,9 +100,8 @@ SAMPLES_half_select := --samples 0
 SAMPLES_trim := --samples 0
 CROSSING_CONFIG := build/crossings/signoff/kabru_bank_crossings.toml
 
-# The macro run at ff, 1.98 V and -40 C needs about 3.4 times the CPU time of tt, so the
-# copy of the configuration gives the macro bench 150 minutes in place of 50. The pattern
-# is the full one.
+# Give the macro bench 150 minutes in a copy of the configuration, because the full
+# pattern at ff, 1.98 V and -40 C takes about 65 minutes, past the bench's 50.
 $(CROSSING_CONFIG): $(CONFIG)
 	mkdir -p $(dir $@)
 	sed 's|^minutes = 50$$|minutes = 150|' $< > $@

@@ -101,3 +101,137 @@ Array supply left unconnected
    pattern. scripts/array.py now types out a half array of 8 rows (86 ports), and the core
    places two of them. A half array at ss_cold holds a high node at 1.62 V through a
    half-select.
+
+Crossings and bit-cell mismatch, schematic
+------------------------------------------
+
+The corners pair the slow process with the low supply and cold, and the fast process with
+the high supply and heat. The specification's ranges (1.62 to 1.98 V, -40 to 105 C) also
+allow the three crossings below, which run outside CI. Every figure in this section is
+from schematic transistors, from runs of 2026-12-25, and the crossing figures are from the
+nominal sample.
+
+Running the crossings
+~~~~~~~~~~~~~~~~~~~~~
+
+``make crossings`` runs snm, write_margin, half_select, trim (``--samples 0``) and macro
+once at each crossing, one run at a time. ``make crossing CROSSING=ff_1v98_m40c
+BENCH=macro`` runs one bench at one crossing, so you can start the long macro runs side by
+side. Each run leaves its folder in build/crossings/CROSSING/BENCH and its log, with the
+CPU time from ``/usr/bin/time -v``, in build/crossings/CROSSING/BENCH.log.
+
+=================== ============== ================================================
+Crossing            CROSSING       signoff sim options
+=================== ============== ================================================
+ss, 1.62 V, 105 C   ss_1v62_105c   ``--corner ss_cold --at vdd=1.62 --at temp=105``
+ff, 1.62 V, 105 C   ff_1v62_105c   ``--corner ff_hot --at vdd=1.62 --at temp=105``
+ff, 1.98 V, -40 C   ff_1v98_m40c   ``--corner ff_hot --at vdd=1.98 --at temp=-40``
+=================== ============== ================================================
+
+Both supply and temperature are set on every run. With only one of them, the macro bench's
+1.5 V row keeps its own supply and adds a second macro run at 1.5 V. As a result the
+pattern_errors_1v5 row is judged at the crossing's supply in these runs, not at 1.5 V.
+
+The macro run at ff, 1.98 V and -40 C does not finish within the bench's 50 minutes. The
+target therefore writes a copy of the configuration
+(build/crossings/signoff/kabru_bank_crossings.toml) in which the macro bench has 150
+minutes, and runs the full pattern.
+
+That a crossing reaches the decks was checked on the snm bench before any other run, and
+again on every run listed here. The header that signoff writes into each deck (run.sp, or
+header.spice for the trim bench) names the crossing on its first line (for example ``* run
+at ff, 1.98 V, -40 C``, or ``* ff_hot temp=-40.0 vdd=1.98`` for trim) and sets ``.temp``
+and ``.param vdd`` to the crossing's values. Every supply source in the decks is
+``{vdd}``, and the ngspice log of every deck reports the crossing's temperature (``Doing
+analysis at TEMP = -40.000000``). The read SNM at ff_hot also moves, from 630.5 mV at
+1.98 V to 562.2 mV at 1.62 V.
+
+The corners also choose the kit's resistor and capacitor models (high at ss_cold, low at
+ff_hot). No block uses a kit resistor or capacitor. The only passives are the estimated
+wire loads, which are ideal capacitors, and the source resistors of the benches. The
+crossing of passives against transistors therefore has nothing to act on, and it was not
+run.
+
+Crossing results
+~~~~~~~~~~~~~~~~
+
+Figures from ``make crossing CROSSING=... BENCH=...``, one run for each entry, nominal
+sample, schematic, 2026-12-25. ``make crossings``, which runs the same targets one after
+another, was not run as a whole. It was run afterwards with
+``CROSSING_BENCHES="snm write_margin half_select"`` and gave the same figures for those
+three benches.
+
+================================== ============ ========== ========== ==========
+Figure                             Limit        ss 1.62 V  ff 1.62 V  ff 1.98 V
+                                                105 C      105 C      -40 C
+================================== ============ ========== ========== ==========
+Read SNM (mV)                      at least 180 620.6      562.2      684.6
+Write margin (mV)                  at least 500 702.4      759.4      1005.5
+Half-select disturb (mV)           at most 300  43.1       34.7       31.8
+Trim step, largest (mV)            at most 6    3.11       3.44       4.79
+Offset after trim (mV)             reported     1.51       1.71       2.39
+Trim range less offset (mV)        reported     22.0       24.8       34.4
+Pattern bit errors                 0            0          0          0
+Cells changed before calibration   0            0          0          0
+Read access time (ns)              at most 6    3.15       2.31       1.48
+Amplifier input at SAE, least (mV) reported     544        567        703
+Supply current (mA)                reported     0.198      0.212      0.236
+================================== ============ ========== ========== ==========
+
+Every block met its limits at every crossing, and the macro wrote and read the pattern
+with no bit error at each of them. The supply current is held to 0.5 mA at tt alone, so at
+the crossings it is only reported. The offset after trim is that of the nominal sample,
+whose untrimmed offset is 0.06 mV, so it shows the half-step that round_en adds and not a
+mismatch residue.
+
+The table below gives the CPU seconds of the first run of each entry (user and system time
+of the whole ``make crossing``, signoff included). For comparison, a tt macro run took
+1,483 s from deck to last output in the CI run of the same day. The macro run at ff, 1.98
+V and -40 C took 2.6 times that (66 minutes of wall time, past the bench's own 50), and
+each macro run peaked at 3.8 GB.
+
+============== ============ ============ ============
+Bench          ss 1.62 V    ff 1.62 V    ff 1.98 V
+               105 C        105 C        -40 C
+============== ============ ============ ============
+snm            3.9          2.8          2.6
+write_margin   4.2          3.1          3.5
+half_select    11.3         12.5         35.9
+trim           76.8         102.4        111.1
+macro          1,480        1,502        3,921
+============== ============ ============ ============
+
+Bit-cell mismatch
+~~~~~~~~~~~~~~~~~
+
+The read SNM, write margin and half-select rows also run over 30 fixed-seed mismatch
+samples, each at the corner where its nominal figure came closest to its limit in the
+first cut: read_snm_mismatch at sf_cold, write_margin_mismatch at ss_cold and
+half_select_disturb_mismatch at fs_hot. They hold the same limits as the nominal rows, on
+every sample, and signoff run includes them. The figures below are from
+``signoff sim signoff/kabru_bank.toml snm write_margin half_select -j 1``, schematic,
+2026-12-25.
+
+============================= ======= ============ ====== ====== ===== ==========
+Row                           Corner  Limit (mV)   Worst  Mean   Sigma Mean -/+ 3
+                                                   (mV)   (mV)   (mV)  sigma (mV)
+============================= ======= ============ ====== ====== ===== ==========
+read_snm_mismatch             sf_cold at least 180 428.2  498.7  24.3  425.7
+write_margin_mismatch         ss_cold at least 500 588.5  647.0  27.0  566.0
+half_select_disturb_mismatch  fs_hot  at most 300  72.2   69.5   1.41  73.7
+============================= ======= ============ ====== ====== ===== ==========
+
+The last column is the mean less three sigma for the two margins and the mean plus three
+sigma for the disturb. The nominal figures at the same corners are 516.3, 658.1 and
+59.1 mV. Every half-select sample lies above the nominal figure (66.3 to 72.2 mV). This
+is expected, because the figure of a sample is the largest move over the 144
+half-selected storage nodes of the bench, and the largest of many mismatched nodes moves
+further than the nominal node.
+
+A 2-sample run of each bench at its corner was made first (for example ``signoff sim
+signoff/kabru_bank.toml snm --corner sf_cold --samples 2 -j 1``), to check that the
+samples draw mismatch. Its decks set ``MC_MM_SWITCH=1`` with seeds 1 and 2, and the two
+samples gave 507.0 and 525.3 mV of read SNM, 588.5 and 670.8 mV of write margin, and 69.0
+and 70.2 mV of disturb. The 105 runs of the 30-sample command (15 nominal, 90 mismatch)
+took 500 s of CPU, so the mismatch rows add an estimated 430 s to CI (30 of every 35 runs
+of each bench).
