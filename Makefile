@@ -110,6 +110,8 @@ $(CROSSING_CONFIG): $(CONFIG)
 
 # one bench at one crossing, timed
 crossing: cosim $(CROSSING_CONFIG)
+	@test -n "$(CROSSING_$(CROSSING))" -a -n "$(BENCH)" || \
+		{ echo "set BENCH and CROSSING (one of $(CROSSINGS))"; exit 1; }
 	mkdir -p build/crossings/$(CROSSING)
 	/usr/bin/time -v $(SIGNOFF) sim $(CROSSING_CONFIG) $(BENCH) $(CROSSING_$(CROSSING)) $(SAMPLES_$(BENCH)) \
 		--out build/crossings/$(CROSSING)/$(BENCH) -j 1 > build/crossings/$(CROSSING)/$(BENCH).log 2>&1; \
