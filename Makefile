@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots layout-picture clean
 
 all: generated cosim layout
 
@@ -93,6 +93,11 @@ plots:
 
 trim-drift: all
 	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
+
+# picture of the drawn column for the docs, with KLayout's Python module
+layout-picture: layout
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name a Python with the klayout module"; exit 1)
+	$(PYTHON_EXE) scripts/layout_picture.py
 
 clean:
 	rm -rf build
