@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots layout-picture clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots kickback layout-picture clean
 
 all: generated cosim layout
 
@@ -93,6 +93,19 @@ plots:
 
 trim-drift: all
 	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
+
+# kickback and floating-input offset of the extracted column, outside CI
+KICKBACK_CORNERS := tt ss_cold
+kickback: cosim layout
+	@mkdir -p build/kickback; status=0; \
+	for corner in $(KICKBACK_CORNERS); do \
+		echo "== trim bench at $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 0 --out build/kickback/trim_$$corner -j 1 || status=1; \
+		echo "== kickback at $$corner"; \
+		$(PYTHON) scripts/kickback.py build/kickback/trim_$$corner/spec/trim/$$corner --out build/kickback/$$corner \
+			> build/kickback/$$corner.log 2>&1 || status=1; \
+		cat build/kickback/$$corner.log; \
+	done; exit $$status
 
 # picture of the drawn column for the docs, with KLayout's Python module
 layout-picture: layout
