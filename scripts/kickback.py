@@ -159,7 +159,7 @@ class Bisection:
         return 0.5 * (self.low + self.high)
 
     def summary(self):
-        inside = sorted(value for value in self.unresolved if self.low < value < self.high)
+        inside = sorted({value for value in self.unresolved if self.low < value < self.high})
         text = f"{self.name}: threshold between {self.low:.3f} and {self.high:.3f} mV"
         if inside:
             text += ", unresolved at " + ", ".join(f"{value:.3f}" for value in inside) + " mV"
@@ -332,6 +332,14 @@ def measure_kickback(runner):
         bitline_drops[f"{bitline} ({label})"] = input_drop(time, vectors[bitline], start, stop)
         print(f"{label}: {side} drops {1000 * drops[f'{side} ({label})']:.1f} mV after SAE, "
               f"{bitline} {1000 * bitline_drops[f'{bitline} ({label})']:.1f} mV")
+
+        # when the fall bottoms out against when the latch decided
+        window = (time >= start) & (time <= stop)
+        lowest = time[window][np.argmin(vectors[side][window])]
+        falling = "outn" if side == "sa_in" else "outp"
+        decided = crossing(time, vectors[falling], 0.5 * runner.vdd, start, stop, rising=False)
+        decided_text = "never" if decided is None else f"{1e12 * (decided - start):.0f} ps"
+        print(f"{label}: lowest {1e12 * (lowest - start):.0f} ps after SAE, {falling} fell at {decided_text}")
     return worst(drops), worst(bitline_drops)
 
 
