@@ -101,3 +101,59 @@ Array supply left unconnected
    pattern. scripts/array.py now types out a half array of 8 rows (86 ports), and the core
    places two of them. A half array at ss_cold holds a high node at 1.62 V through a
    half-select.
+
+Drawn sense column, kickback and floating inputs
+------------------------------------------------
+
+.. figure:: figures/sense_column_layout.png
+
+   The drawn sense column, turned a quarter turn, with the precharge row on the left and the
+   trim unit drivers on the right. Metal1 is blue, metal2 orange, metal3 magenta and metal4
+   teal. It is written by ``make layout-picture`` from the GDS of ``make layout``.
+
+In a read, the selected bitlines float on their own 16-cell load when SAE rises, so the
+amplifier's kickback through the 8 um input pair and the PMOS mux pulls the bitlines down,
+and the amplifier decides on floating inputs. The trim bench holds its inputs through
+1 kohm instead. You can measure both effects with ``make kickback``, which runs the trim
+bench at tt and ss_cold and then scripts/kickback.py on the same corner header and extracted
+netlist, nominal sample, trim code zero. The script presets the selected read bitlines
+through a switch with precharge off and opens the switch 0.2 ns before SAE, and SAE stays
+high for 3 ns, as in a macro read. The kickback is the largest fall of the higher input
+after SAE rises, with 400 mV between the bitlines, taken in both orders. The offset is
+bisected within 12 ngspice runs, for floating inputs and, in the same decks, for inputs
+held through 1 kohm. A decision counts only when the latch outputs are half a supply apart
+and dout agrees 2.95 ns after SAE. A probe that has not resolved by then is listed as
+unresolved and never narrows the bracket.
+
+The figures below are from ``make kickback`` of 2026-12-25 on the extracted layout
+(capacitance only).
+
+========================================================  ======================  ==========================
+Figure                                                    tt                      ss_cold
+========================================================  ======================  ==========================
+Kickback on the higher amplifier input (mV)               306                     259
+Kickback on its read bitline (mV)                         275                     224
+Threshold with floating inputs (mV)                       2.78 to 2.96            0 to 4.63, not resolved
+Threshold with inputs through 1 kohm, same decks (mV)     2.59 to 2.78            0 to 4.44, not resolved
+Trim bench offset_before_mv (mV)                          2.64                    none, the bench stopped
+========================================================  ======================  ==========================
+
+The fall reaches its lowest point about 300 ps (tt) and 375 ps (ss_cold) after SAE rises,
+just after the latch has decided on the 400 mV input (245 ps and 282 ps), so it does not
+change a read. At tt the floating threshold lies 0.19 mV above the driven one in the same
+decks and 0.23 mV above the trim bench's. Both differences are about one bisection step, so
+floating inputs move the offset at tt by a few tenths of a millivolt at most.
+
+At ss_cold every probe from 0.74 to 4.44 mV was still unresolved 2.95 ns after SAE, with
+floating and with driven inputs, so the offset there is only known to lie between 0 and
+4.6 mV. The trim bench stopped at ss_cold on the same netlist with "code-4: no decision
+change within -14.8 to -0.4 mV", so it printed no offset_before_mv. Its bisection takes an
+unresolved decision to lie within 0.1 mV of the threshold, which does not hold for the
+extracted amplifier at ss_cold. ``make kickback`` therefore ends with an error at ss_cold.
+
+Preset inputs settled too slowly
+   The first kickback decks used the trim bench's 1.7 ns reset phase. Floating inputs were
+   then up to 0.5 mV off their preset at SAE, with the sign of the previous decision, and
+   the decisions near the threshold at tt alternated between 0 and 1. The kickback decks
+   now run 10 ns cycles with SAE 6 ns into each, so the reset phase is about 7 ns as in the
+   macro, and the decisions at tt are monotonic.

@@ -308,19 +308,19 @@ class Runner:
 # Measurements
 
 def warm_up():
-    """Decided floating cycles at trim zero, dropped, as the trim bench leads its runs."""
+    """Decided floating cycles at trim zero, dropped, as in the trim bench."""
     return [(1e-3 * value / 2, -1e-3 * value / 2, True) for *_, value in trim.WARM_UP_CYCLES]
 
 
 def measure_kickback(runner):
     """Drop of the non-discharging input and its bitline, both orders of a read-like differential."""
-    lead = warm_up()
+    settling = warm_up()
     reads = {"rblb low": (0.0, -READ_SWING_V, True), "rbl low": (-READ_SWING_V, 0.0, True)}
-    vectors, _ = runner.run("kickback", [*lead, *reads.values()])
+    vectors, _ = runner.run("kickback", [*settling, *reads.values()])
     time = vectors["time"]
     drops, bitline_drops = {}, {}
     for offset, (label, (rbl, rblb, _)) in enumerate(reads.items()):
-        index = len(lead) + offset
+        index = len(settling) + offset
         start, stop = runner.sae_window(vectors, index)
         side = "sa_in" if rbl > rblb else "sa_inb"
         high = sample(time, vectors[side], start)
@@ -345,14 +345,14 @@ def measure_kickback(runner):
 
 def measure_offsets(runner):
     searches = [Bisection("floating", True), Bisection("driven", False)]
-    lead = warm_up()
+    settling = warm_up()
     for round_index in range(MAX_RUNS):
         owners = [(search, probe) for search in searches for probe in search.probes()]
         if not owners:
             return searches
         cycles = [(0.5e-3 * probe, -0.5e-3 * probe, search.floating) for search, probe in owners]
-        vectors, reads = runner.run(f"offset_{round_index}", [*lead, *cycles])
-        outcomes = runner.decisions(vectors, reads)[len(lead):]
+        vectors, reads = runner.run(f"offset_{round_index}", [*settling, *cycles])
+        outcomes = runner.decisions(vectors, reads)[len(settling):]
         for search in searches:
             results = [(probe, decided) for (owner, probe), decided in zip(owners, outcomes) if owner is search]
             if results:
