@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots crossings crossing clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots crossings crossing kickback layout-picture clean
 
 all: generated cosim layout
 
@@ -133,6 +133,23 @@ crossings: all $(CROSSING_CONFIG)
 		echo "== $$bench at $$crossing"; \
 		$(MAKE) --no-print-directory crossing CROSSING=$$crossing BENCH=$$bench || status=1; \
 	done; done; exit $$status
+# kickback and floating-input offset of the extracted column, outside CI
+KICKBACK_CORNERS := tt ss_cold
+kickback: cosim layout
+	@mkdir -p build/kickback; status=0; \
+	for corner in $(KICKBACK_CORNERS); do \
+		echo "== trim bench at $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 0 --out build/kickback/trim_$$corner -j 1 || status=1; \
+		echo "== kickback at $$corner"; \
+		$(PYTHON) scripts/kickback.py build/kickback/trim_$$corner/spec/trim/$$corner --out build/kickback/$$corner \
+			> build/kickback/$$corner.log 2>&1 || status=1; \
+		cat build/kickback/$$corner.log; \
+	done; exit $$status
+
+# picture of the drawn column for the docs, with KLayout's Python module
+layout-picture: layout
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name a Python with the klayout module"; exit 1)
+	$(PYTHON_EXE) scripts/layout_picture.py
 
 clean:
 	rm -rf build
