@@ -309,7 +309,7 @@ samples gave 507.0 and 525.3 mV of read SNM, 588.5 and 670.8 mV of write margin,
 and 70.2 mV of disturb. The 105 runs of the 30-sample command (15 nominal, 90 mismatch)
 took 500 s of CPU, so the mismatch rows add an estimated 430 s to CI (30 of every 35 runs
 of each bench).
-=======
+
 Drawn sense column, kickback and floating inputs
 ------------------------------------------------
 
