@@ -11,7 +11,9 @@ searches before the macro accepts any access. Every access takes one cycle of a 
 clock.
 
 Every analog block is hand-written SPICE on the kit's nfet_01v8 and pfet_01v8 devices. The
-first cut is schematic only, and no block is drawn yet.
+sense column (precharge, mux, write driver and trimmed sense amplifier) is drawn in Magic from
+the kit's device generators, and the macro and trim benches simulate its extracted netlist
+inside a macro that is otherwise schematic.
 
 ## Block diagram
 
@@ -37,8 +39,9 @@ first cut is schematic only, and no block is drawn yet.
         | wbl wblb rbl rblb, four columns per bit         |
         v                                                 |
      +----------------------------------------------+     |
-     | sense_column x4: precharge, 4:1 mux, write   |-----+ dout[3:0]
-     | driver, trimmed StrongARM, SR latch, driver  |
+     | sense_column x4, DRAWN: precharge, 4:1 mux,  |-----+ dout[3:0]
+     | write driver, trimmed StrongARM, SR latch,   |
+     | driver (layout/sense_column.tcl, extracted)  |
      +----------------------------------------------+
 ```
 
@@ -98,7 +101,7 @@ The plots below are from the same run.
 
 ## Using it
 
-You need ngspice 45, Icarus Verilog, Python 3 with NumPy, pytest and matplotlib, the
+You need ngspice 45, Icarus Verilog, Magic, Netgen and KLayout, Python 3 with NumPy, pytest and matplotlib, the
 sky130A kit under `$PDK_ROOT`, and `signoff`, the project's sign-off tool, which runs the
 benches at every corner and holds each figure to the specification's limits. Only a verdict
 whose last line reads `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -125,6 +128,11 @@ Other targets run outside CI and record their results in `build/`:
 | `make macro-short` | a 10-cycle macro run at tt, timed |
 | `make dr5` | the trim bench at tt with the trim bits reversed and with the sign reversed, on copies |
 | `make trim-drift` | trim codes calibrated at one supply and temperature extreme, measured at the other |
+| `make trim-mismatch` | the trim bench over 30 mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot |
+| `make dr5-mismatch` | both trim wiring patches over the 30 samples at tt, on the schematic |
+| `make crossings` | every block's shortest bench and the macro at the three supply and temperature crossings |
+| `make kickback` | kickback and floating-input offset of the extracted sense column at tt and ss_cold |
+| `make layout-picture` | doc/figures/sense_column_layout.png from the drawn column's GDS |
 | `make plots` | the datasheet's plots in doc/figures, from the last full signoff run in build/ |
 
 ## Layout of the project
@@ -132,8 +140,9 @@ Other targets run outside CI and record their results in `build/`:
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, SPICE. array.spice (a half array of 8 rows, placed twice by the core) is typed out by scripts/array.py |
+| layout/ | sense_column.tcl, the Magic script that draws the sense column; `make layout` writes build/layout/sense_column.gds |
 | rtl/ | calibration_controller.sv |
 | benches/ | ngspice decks and their Python measurement scripts; macro.sp is typed out by scripts/macro_bench.py |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations (kabru_bank.toml for the macro, sense_column.toml for the drawn column's DRC, LVS and extraction), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts and the controller, their inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design_review.rst (findings and the runs that cover them), design_notes.rst (failures met and their fixes) |
+| doc/ | design_review.rst (findings and the runs that cover them), design_notes.rst (failures met and their fixes, and the runs outside CI), figures/ |
