@@ -15,6 +15,7 @@ from rawfile import read_raw, sample  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim_template.sp"
 SENSE_COLUMN = ROOT / "circuits" / "sense_column.spice"
+BITCELL = ROOT / "circuits" / "bitcell.spice"
 CONTROLLER = ROOT / "build" / "cosim" / "calibration_controller.vvp"
 
 # Only the selected column carries its 16 cells, so a sample fits its CPU budget. The other
@@ -229,9 +230,13 @@ def pulses(starts_ns, width_ns, low, high):
     return pwl(points)
 
 
-def load_text(has_sense_column):
-    """Include the schematic sense column unless the netlist brings an extracted one."""
-    return "" if has_sense_column else f".include {SENSE_COLUMN}"
+def load_text(has_sense_column, has_bitcell=True):
+    """Include the schematic sense column unless the netlist brings an extracted one, and the
+    bit cell of the bitline load where the configuration does not list it as a cell."""
+    lines = [] if has_sense_column else [f".include {SENSE_COLUMN}"]
+    if not has_bitcell:
+        lines.append(f".include {BITCELL}")
+    return "\n".join(lines)
 
 
 def calibration_sources():
@@ -298,7 +303,7 @@ def measurement_sources(cycles):
     return lines, stop, [start + MEASURE_SAMPLE_NS for start in starts]
 
 
-def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name):
+def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, has_bitcell=True):
     text = TEMPLATE.read_text()
     if not text.startswith("*"):
         raise BenchError(f"{TEMPLATE}: no title line")
@@ -318,7 +323,7 @@ def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name):
         "TITLE": title,
         "HEADER": str(header),
         "NETLIST": str(netlist),
-        "SENSE_COLUMN": load_text(has_sense_column),
+        "SENSE_COLUMN": load_text(has_sense_column, has_bitcell),
         "CELLS": "\n".join(cells),
         "STATES": "\n".join(states),
         "SOURCES": "\n".join(sources),
@@ -356,6 +361,7 @@ class Runner:
         self.runs = 0
         netlist_text = self.netlist.read_text()
         self.has_sense_column = re.search(r"(?im)^\s*\.subckt\s+sense_column\b", netlist_text) is not None
+        self.has_bitcell = re.search(r"(?im)^\s*\.subckt\s+bitcell\b", netlist_text) is not None
         (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     def run(self, name, sources, stop_ns, names):
@@ -364,7 +370,7 @@ class Runner:
             raise BenchError(f"more than {MAX_RUNS} ngspice runs")
         raw = f"{name}.raw"
         text = deck(f"kabru-bank trim bench, {name}", self.header, self.netlist, self.has_sense_column,
-                    sources, stop_ns, raw)
+                    sources, stop_ns, raw, self.has_bitcell)
         path = self.folder / f"{name}.sp"
         path.write_text(text)
         (self.folder / raw).unlink(missing_ok=True)
