@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 trim-drift plots clean
+.PHONY: setup all generated cosim check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift plots clean
 
 all: generated cosim
 
@@ -75,6 +75,37 @@ dr5: all
 		echo "== $$fault"; \
 		(cd $$copy && TRIM_MISMATCH_SEED=$(DR5_SEED) $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 0 -j 1) 2>&1 | tee build/dr5/$$fault.log; \
 	done
+
+# trim rows over the fixed mismatch samples at the slow, fast and skewed extremes, outside CI
+TRIM_CORNERS ?= ss_cold sf_cold ff_hot fs_hot
+TRIM_SAMPLES ?= 30
+TRIM_JOBS ?= 3
+trim-mismatch: all
+	@mkdir -p build/trim_mismatch; status=0; \
+	for corner in $(TRIM_CORNERS); do \
+		echo "== trim at $$corner, $(TRIM_SAMPLES) samples"; \
+		log=build/trim_mismatch/$$corner.log; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(TRIM_SAMPLES) \
+			--out build/trim_mismatch/$$corner -j $(TRIM_JOBS) > $$log 2>&1 || status=1; \
+		$(PYTHON) scripts/trim_summary.py build/trim_mismatch/$$corner/spec $$corner --samples $(TRIM_SAMPLES) >> $$log 2>&1 || status=1; \
+		cat $$log; \
+	done; exit $$status
+
+# the same over the mismatch samples at tt, on the patched copies
+dr5-mismatch: all
+	@mkdir -p build/dr5_mismatch; status=0; \
+	for fault in $(DR5_PATCHES); do \
+		copy=build/dr5_mismatch/$$fault; rm -rf $$copy; mkdir -p $$copy; \
+		rsync -a --exclude build --exclude .git --exclude work ./ $$copy/; \
+		patch -p1 -d $$copy < tests/faults/$$fault.patch || exit 1; \
+		$(MAKE) -C $$copy cosim || exit 1; \
+		echo "== $$fault at tt, $(TRIM_SAMPLES) samples"; \
+		log=build/dr5_mismatch/$$fault.log; \
+		(cd $$copy && $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) \
+			--out build/trim -j $(TRIM_JOBS)) > $$log 2>&1 || status=1; \
+		$(PYTHON) scripts/trim_summary.py $$copy/build/trim/spec tt --samples $(TRIM_SAMPLES) >> $$log 2>&1 || status=1; \
+		cat $$log; \
+	done; exit $$status
 
 # trim code frozen from the opposite supply and temperature extreme, outside CI
 plots:
