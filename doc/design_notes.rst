@@ -101,3 +101,89 @@ Array supply left unconnected
    pattern. scripts/array.py now types out a half array of 8 rows (86 ports), and the core
    places two of them. A half array at ss_cold holds a high node at 1.62 V through a
    half-select.
+
+Trim under mismatch, schematic
+------------------------------
+
+CI runs the offset rows of the trim bench over 30 fixed-seed mismatch samples at tt
+alone, and the trim step at every corner on the nominal sample. ``make trim-mismatch``
+runs the trim bench over the same 30 samples (seeds 1 to 30, the draws that CI uses) at
+ss_cold, sf_cold, ff_hot and fs_hot, as one ``signoff sim`` run a corner with
+``--corner`` and ``--samples 30``. Set TRIM_CORNERS to run other corners. Each corner's
+log, which ends with a table of every sample from scripts/trim_summary.py, is kept in
+build/trim_mismatch/CORNER.log, and its values in build/trim_mismatch/CORNER/spec/values.csv.
+A corner takes about 13 minutes on 3 cores.
+
+The figures below come from ``make trim-mismatch`` of 2026-12-25, on the schematic sense
+column. The offset before trim is the threshold at trim zero, and its mean and sigma are
+those of the signed threshold over the 30 samples (sigma with n - 1). The largest step is
+taken over the 30 samples, while the trim_step row judges the nominal sample alone. The
+bench resolves a threshold to 0.2 mV (0.1 mV after trim).
+
+.. list-table:: Trim over 30 mismatch samples, schematic, ``make trim-mismatch``, 2026-12-25 (mV, sample in parentheses)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - sf_cold
+     - ff_hot
+     - fs_hot
+   * - Worst offset before trim
+     -
+     - 14.00 (23)
+     - 14.12 (23)
+     - 18.46 (17)
+     - 19.04 (17)
+   * - Mean offset before trim
+     -
+     - -0.23
+     - -0.26
+     - -0.50
+     - -0.48
+   * - Sigma of the offset before trim
+     -
+     - 6.50
+     - 6.59
+     - 8.10
+     - 8.29
+   * - Worst offset after trim
+     - at most 6
+     - 1.16 (11)
+     - 1.66 (7)
+     - 2.59 (28)
+     - 2.80 (4)
+   * - Least cover
+     - at least 0
+     - 2.23 (23)
+     - 6.59 (23)
+     - 19.60 (17)
+     - 16.10 (17)
+   * - Largest step
+     - at most 6
+     - 3.00 (11)
+     - 3.39 (28)
+     - 5.67 (28)
+     - 5.58 (28)
+   * - Step on the nominal sample
+     - at most 6
+     - 2.19
+     - 2.88
+     - 5.28
+     - 4.87
+   * - Samples that fail
+     -
+     - none
+     - none
+     - none
+     - none
+
+Every sample met every limit at all four corners, and the offset after trim also stayed
+within the stretch limit of 3 mV. The thinnest margin is the cover at ss_cold. Sample 23
+there has 14.00 mV of untrimmed offset, and the range exceeds it by 2.23 mV, which is
+about one step at that corner. The drawn column will add wire capacitance to the
+integrating nodes, which shrinks the step and the range, so run the target again at
+ss_cold and sf_cold on the extracted column. At ff_hot and fs_hot the residue after trim
+reaches about half a step (2.8 mV against a step of 5.0 to 5.6 mV), and the largest step
+over the samples (5.67 mV at ff_hot) lies 0.39 mV above the step of the nominal sample
+and 0.33 mV under the limit.
