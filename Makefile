@@ -92,6 +92,8 @@ trim-mismatch: all
 	done; exit $$status
 
 # the same over the mismatch samples at tt, on the patched copies
+# A patched copy is meant to miss rows, so signoff's exit status is only logged. The summary
+# still fails the target when a sample or the nominal run left no figures.
 dr5-mismatch: all
 	@mkdir -p build/dr5_mismatch; status=0; \
 	for fault in $(DR5_PATCHES); do \
@@ -102,7 +104,7 @@ dr5-mismatch: all
 		echo "== $$fault at tt, $(TRIM_SAMPLES) samples"; \
 		log=build/dr5_mismatch/$$fault.log; \
 		(cd $$copy && $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) \
-			--out build/trim -j $(TRIM_JOBS)) > $$log 2>&1 || status=1; \
+			--out build/trim -j $(TRIM_JOBS)) > $$log 2>&1 || echo "signoff sim exited with $$?" >> $$log; \
 		$(PYTHON) scripts/trim_summary.py $$copy/build/trim/spec tt --samples $(TRIM_SAMPLES) >> $$log 2>&1 || status=1; \
 		cat $$log; \
 	done; exit $$status

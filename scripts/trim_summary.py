@@ -95,7 +95,9 @@ def main(argv=None):
                 raise SummaryError(f"{log} is missing")
             samples[number] = read_sample(log.read_text(), f"sample {number}")
         nominal = args.spec / "trim" / args.corner / "command.log"
-        nominal_figures = read_sample(nominal.read_text(), "nominal") if nominal.is_file() else None
+        if not nominal.is_file():
+            raise SummaryError(f"{nominal} is missing")
+        nominal_figures = read_sample(nominal.read_text(), "nominal")
         summary = summarize(samples)
     except (OSError, SummaryError) as error:
         print(f"trim_summary: {error}", file=sys.stderr)
@@ -116,10 +118,7 @@ def main(argv=None):
         print(f"{label}: {value:.3f} mV, sample {number}")
     print(f"offset before trim, signed: mean {summary['mean']:.2f} mV, sigma {summary['sigma']:.2f} mV; "
           f"mean magnitude {summary['mean_magnitude']:.2f} mV")
-    if nominal_figures is None:
-        print("nominal sample: not run")
-    else:
-        print("nominal sample: " + ", ".join(f"{figure}={nominal_figures[figure]:.3f}" for figure in FIGURES))
+    print("nominal sample: " + ", ".join(f"{figure}={nominal_figures[figure]:.3f}" for figure in FIGURES))
     return 0
 
 

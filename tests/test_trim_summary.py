@@ -25,7 +25,7 @@ def command_log(threshold, after, cover, step, sign=0, magnitude=3):
             f"step_mv={step:.3f}\n")
 
 
-def run_folder(tmp_path, samples, nominal=None):
+def run_folder(tmp_path, samples, nominal=(0.2, 0.9, 15.0, 2.1)):
     spec = tmp_path / "spec"
     rows = ["row,where,value,unit,netlist"]
     for number, figures in samples.items():
@@ -91,3 +91,8 @@ def test_short_run_fails(tmp_path):
     spec = run_folder(tmp_path, {1: (4.0, 0.5, 9.0, 2.2), 2: (-8.0, 1.5, 3.0, 2.6)})
     assert trim_summary.main([str(spec), CORNER, "--samples", "2"]) == 0
     assert trim_summary.main([str(spec), CORNER, "--samples", "3"]) == 1
+
+
+def test_missing_nominal_run_fails(tmp_path):
+    spec = run_folder(tmp_path, {1: (4.0, 0.5, 9.0, 2.2), 2: (-8.0, 1.5, 3.0, 2.6)}, nominal=None)
+    assert trim_summary.main([str(spec), CORNER]) == 1
