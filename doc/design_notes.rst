@@ -187,3 +187,43 @@ ss_cold and sf_cold on the extracted column. At ff_hot and fs_hot the residue af
 reaches about half a step (2.8 mV against a step of 5.0 to 5.6 mV), and the largest step
 over the samples (5.67 mV at ff_hot) lies 0.39 mV above the step of the nominal sample
 and 0.33 mV under the limit.
+
+Trim wiring faults over the mismatch samples
+   ``make dr5`` applies two deliberate wiring faults to copies of the project and runs the
+   trim bench at tt on one mismatch sample. ``make dr5-mismatch`` runs each patched copy
+   over the 30 samples at tt instead, and keeps its log in build/dr5_mismatch/PATCH.log.
+   A patched copy is meant to miss rows, so the target logs the exit status of signoff
+   and fails only when a sample leaves no figures. The table gives the figures of
+   ``make dr5-mismatch`` of 2026-12-25, on the schematic.
+
+   .. list-table:: Trim wiring faults over 30 mismatch samples at tt, schematic, ``make dr5-mismatch``, 2026-12-25 (mV)
+      :header-rows: 1
+
+      * - Patch
+        - Samples over 6 mV after trim
+        - Worst offset after trim
+        - Samples over 3 mV after trim (stretch)
+        - Step on the nominal sample (at most 6)
+        - Step over the samples
+      * - trim[2:0] in reverse order
+        - 0
+        - 5.20 (sample 13)
+        - 8
+        - 18.95, missed
+        - 18.50 to 19.42
+      * - Sign bit reversed
+        - 30
+        - 43.40 (sample 17)
+        - 30
+        - 3.97, met
+        - 3.90 to 4.40
+
+   The reversed bit order is caught by trim_step alone. Its offset after trim stays under
+   6 mV on every sample, and the stretch limit of 3 mV is missed on 8 samples (1, 2, 4, 5,
+   9, 13, 15 and 18). With the weights reversed the search tries 1, then 2, then 4 steps,
+   so an offset between 1 and 3 steps keeps only the first and leaves up to 2 steps
+   before the half-step rounding (sample 13, 11.07 mV before and 5.20 mV after). The worst
+   of the 30 offsets (15.5 mV) lies within 4 steps, so no sample reaches the case of 4 to
+   7 steps, which would leave up to 4 steps. The reversed sign is caught by
+   offset_after_trim on every sample, with 27.7 to 43.4 mV left after trim, while its step
+   and cover are met.
