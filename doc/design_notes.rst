@@ -196,7 +196,8 @@ side. Each run leaves its folder in build/crossings/CROSSING/BENCH and its log, 
 CPU time from ``/usr/bin/time -v``, in build/crossings/CROSSING/BENCH.log.
 
 =================== ============== =========================================Crossing            CROSSING       signoff sim options
-=================== ============== ================================================
+=================== ============== =========================================
+
 ss, 1.62 V, 105 C   ss_1v62_105c   ``--corner ss_cold --at vdd=1.62 --at temp=105``
 ff, 1.62 V, 105 C   ff_1v62_105c   ``--corner ff_hot --at vdd=1.62 --at temp=105``
 ff, 1.98 V, -40 C   ff_1v98_m40c   ``--corner ff_hot --at vdd=1.98 --at temp=-40``
@@ -365,3 +366,129 @@ Preset inputs settled too slowly
    the decisions near the threshold at tt alternated between 0 and 1. The kickback decks
    now run 10 ns cycles with SAE 6 ns into each, so the reset phase is about 7 ns as in the
    macro, and the decisions at tt are monotonic.
+
+Trim under mismatch, schematic
+------------------------------
+
+CI runs the offset rows of the trim bench over 30 fixed-seed mismatch samples at tt
+alone, and the trim step at every corner on the nominal sample. ``make trim-mismatch``
+runs the trim bench over the same 30 samples (seeds 1 to 30, the draws that CI uses) at
+ss_cold, sf_cold, ff_hot and fs_hot, as one ``signoff sim`` run a corner with
+``--corner`` and ``--samples 30``. Set TRIM_CORNERS to run other corners. Each corner's
+log, which ends with a table of every sample from scripts/trim_summary.py, is kept in
+build/trim_mismatch/CORNER.log, and its values in build/trim_mismatch/CORNER/spec/values.csv.
+A corner takes about 13 minutes on 3 cores.
+
+The figures below come from ``make trim-mismatch`` of 2026-12-25, on the schematic sense
+column. The offset before trim is the threshold at trim zero, and its mean and sigma are
+those of the signed threshold over the 30 samples (sigma with n - 1). The largest step is
+taken over the 30 samples, while the trim_step row judges the nominal sample alone. The
+bench resolves a threshold to 0.2 mV (0.1 mV after trim).
+
+.. list-table:: Trim over 30 mismatch samples, schematic, ``make trim-mismatch``, 2026-12-25 (mV, sample in parentheses)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_cold
+     - sf_cold
+     - ff_hot
+     - fs_hot
+   * - Worst offset before trim
+     -
+     - 14.00 (23)
+     - 14.12 (23)
+     - 18.46 (17)
+     - 19.04 (17)
+   * - Mean offset before trim
+     -
+     - -0.23
+     - -0.26
+     - -0.50
+     - -0.48
+   * - Sigma of the offset before trim
+     -
+     - 6.50
+     - 6.59
+     - 8.10
+     - 8.29
+   * - Worst offset after trim
+     - at most 6
+     - 1.16 (11)
+     - 1.66 (7)
+     - 2.59 (28)
+     - 2.80 (4)
+   * - Least cover
+     - at least 0
+     - 2.23 (23)
+     - 6.59 (23)
+     - 19.60 (17)
+     - 16.10 (17)
+   * - Largest step
+     - at most 6
+     - 3.00 (11)
+     - 3.39 (28)
+     - 5.67 (28)
+     - 5.58 (28)
+   * - Step on the nominal sample
+     - at most 6
+     - 2.19
+     - 2.88
+     - 5.28
+     - 4.87
+   * - Samples that fail
+     -
+     - none
+     - none
+     - none
+     - none
+
+Every sample met every limit at all four corners, and the offset after trim also stayed
+within the stretch limit of 3 mV. The thinnest margin is the cover at ss_cold. Sample 23
+there has 14.00 mV of untrimmed offset, and the range exceeds it by 2.23 mV, which is
+about one step at that corner. The drawn column will add wire capacitance to the
+integrating nodes, which shrinks the step and the range, so run the target again at
+ss_cold and sf_cold on the extracted column. At ff_hot and fs_hot the residue after trim
+reaches about half a step (2.8 mV against a step of 5.0 to 5.6 mV), and the largest step
+over the samples (5.67 mV at ff_hot) lies 0.39 mV above the step of the nominal sample
+and 0.33 mV under the limit.
+
+Trim wiring faults over the mismatch samples
+   ``make dr5`` applies two deliberate wiring faults to copies of the project and runs the
+   trim bench at tt on one mismatch sample. ``make dr5-mismatch`` runs each patched copy
+   over the 30 samples at tt instead, and keeps its log in build/dr5_mismatch/PATCH.log.
+   A patched copy is meant to miss rows, so the target logs the exit status of signoff
+   and fails only when a sample leaves no figures. The table gives the figures of
+   ``make dr5-mismatch`` of 2026-12-25, on the schematic.
+
+   .. list-table:: Trim wiring faults over 30 mismatch samples at tt, schematic, ``make dr5-mismatch``, 2026-12-25 (mV)
+      :header-rows: 1
+
+      * - Patch
+        - Samples over 6 mV after trim
+        - Worst offset after trim
+        - Samples over 3 mV after trim (stretch)
+        - Step on the nominal sample (at most 6)
+        - Step over the samples
+      * - trim[2:0] in reverse order
+        - 0
+        - 5.20 (sample 13)
+        - 8
+        - 18.95, missed
+        - 18.50 to 19.42
+      * - Sign bit reversed
+        - 30
+        - 43.40 (sample 17)
+        - 30
+        - 3.97, met
+        - 3.90 to 4.40
+
+   The reversed bit order is caught by trim_step alone. Its offset after trim stays under
+   6 mV on every sample, and the stretch limit of 3 mV is missed on 8 samples (1, 2, 4, 5,
+   9, 13, 15 and 18). With the weights reversed the search tries 1, then 2, then 4 steps,
+   so an offset between 1 and 3 steps keeps only the first and leaves up to 2 steps
+   before the half-step rounding (sample 13, 11.07 mV before and 5.20 mV after). The worst
+   of the 30 offsets (15.5 mV) lies within 4 steps, so no sample reaches the case of 4 to
+   7 steps, which would leave up to 4 steps. The reversed sign is caught by
+   offset_after_trim on every sample, with 27.7 to 43.4 mV left after trim, while its step
+   and cover are met.
