@@ -215,7 +215,7 @@ Findings of the review of the first cut
      - Which of the 30 samples each trim-wiring patch fails was not recorded.
      - Run both patches over the 30 samples at tt.
      - make dr5.
-     - FC3_STATE
+     - Done outside CI with make dr5-mismatch (schematic, 30 samples at tt, 2026-12-25). Bits reversed: no sample over 6 mV after trim (worst 5.20 mV, sample 13), caught by trim_step (18.95 mV on the nominal sample). Sign reversed: all 30 samples over 6 mV after trim (27.67 to 43.40 mV), trim_step passes (3.97 mV). dr5_bit_order stays in signoff/pending.
    * - FC-4
      - minor
      - The non-discharging input drops by about 0.5 V when SAE fires, and the trim bench's
@@ -223,7 +223,7 @@ Findings of the review of the first cut
      - Measure the kickback and the floating-input offset on the extracted column at tt and
        ss_cold.
      - make kickback.
-     - FC4_STATE
+     - Measured with make kickback on the extracted column, nominal sample (2026-12-25). Kickback on the higher input 306 mV at tt and 259 mV at ss_cold, reached after the latch has decided. Threshold with floating inputs 2.87 mV against 2.69 mV driven at tt. At ss_cold every probe from 0.74 to 4.44 mV was still unresolved 2.95 ns after SAE, so the offset there is only known to lie between 0 and 4.6 mV, and make kickback exits with an error.
    * - FC-5
      - minor
      - benches/timing_check.sp measures delays with td and no end time, and holds no row.
@@ -235,15 +235,15 @@ Findings of the review of the first cut
      - Only the trim has mismatch samples, only at tt, and no crossing has run.
      - Bit-cell rows over 30 samples at their binding corners, the trim over 30 samples at
        four corners, and every block's shortest bench and the macro at the three crossings.
-     - FC6_RUN
-     - FC6_STATE
+     - make crossings and make trim-mismatch outside CI; the rows read_snm_mismatch, write_margin_mismatch and half_select_disturb_mismatch of signoff/kabru_bank.toml in CI.
+     - Done on the schematic (2026-12-25): every block and the macro met every row at the three crossings; over 30 samples the least read SNM is 428 mV (sf_cold), the least write margin 589 mV (ss_cold) and the largest disturb 72 mV (fs_hot), now rows in CI; the trim over 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim with at least 2.23 mV of range to spare (ss_cold). The same trim runs on the extracted column stop at ss_cold and sf_cold (signoff/pending).
    * - FC-7
      - minor
      - At ff, 1.98 V and -40 C the macro run costs about 3.4 times tt's CPU time and does not
        finish within the bench's 50 minutes.
      - A limit that fits, or solver settings that hold there, for the crossing runs.
      - The crossing runs of FC-6.
-     - FC7_STATE
+     - Done: make crossing runs the macro from a copy of the configuration with minutes = 150, never a shorter pattern. The ff 1.98 V -40 C run took 3,921 CPU s (66 minutes), 2.6 times the tt run.
 
 CPU time
 --------

@@ -1,15 +1,8 @@
 # Sense column layout
 
-# Every device is a single-finger cell from the kit's generator. Gates leave each row upward
-# and sources and drains downward, on metal2, to metal3 tracks in the channel between rows.
-# A net that meets more than one track has its own metal4 trunk. Tracks for the nets of the
-# row above sit in the upper half of a channel, tracks for the row below in the lower half,
-# so metal2 from the two rows never meets.
-
 set width 16.0
 set track_pitch 0.70
 set trunk_pitch 0.70
-set trunk_width 0.34
 
 proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
 
@@ -196,6 +189,12 @@ lappend rowdefs [list nfet [inverters nfet] flip]
 
 # Placement, pins and channels
 
+# Every device is a single-finger cell from the kit's generator. Gates leave a row one way
+# and sources and drains the other, on metal2, to metal3 tracks in the channel between rows.
+# A net that meets more than one track has its own metal4 trunk. Tracks for the nets of the
+# row above sit in the upper half of a channel, tracks for the row below in the lower half,
+# so metal2 from the two rows never meets.
+
 proc item_span {item} {
     switch -- [lindex $item 0] {
         gap { return [lindex $item 1] }
@@ -296,8 +295,7 @@ set pins [lmap pin $pins {
     }
 }]
 
-# channels that each net reaches, a half each (upper: from the row above, lower: from below).
-# A net that meets both rows of one channel and nothing else takes a middle track there.
+# channels that each net reaches, a half each (upper: from the row above, lower: from below)
 set reach [dict create]
 foreach pin $pins {
     lassign $pin net k x dir
@@ -400,9 +398,8 @@ proc trunk_nearest {net preferred {mirror ""}} {
     dict set trunks $net $best
     if {$mirror ne ""} { dict set trunks $mirror [grid [expr {$width - $best}]] }
 }
-# The amplifier's own nets take fixed places about the centre line, with the sense enable on
-# it, and no other trunk comes within two places of the inputs, integrating and output nodes.
-# The supplies have a second trunk, mirrored, across the amplifier alone.
+# Fixed places: the bitlines and the amplifier's nets mirrored about the centre line, with the
+# sense enable on it, and the supplies in mirrored pairs.
 set fixed {sae 8.0 pre_n 8.0 vdd {0.3 15.7} vss {1.7 14.3} setb 2.4 rstb 13.6 din 7.3 din_n 8.7
     wbl0 1.0 rbl0 1.7 rblb0 2.4 wblb0 3.1 wbl1 4.5 rbl1 5.2 rblb1 5.9 wblb1 6.6
     wbl2 9.4 rbl2 10.1 rblb2 10.8 wblb2 11.5 wbl3 12.9 rbl3 13.6 rblb3 14.3 wblb3 15.0
@@ -427,8 +424,7 @@ foreach net $order {
     if {![dict exists $trunks $net]} { trunk_nearest $net [lindex [dict get $spans $net] 2] }
 }
 
-# Tracks: in each half of each channel, nets whose spans leave a gap share a track,
-# lowest left end first.
+# Track spans: from the first pin or trunk to the last, with room for the via pads
 set segments [dict create]
 dict for {net list} $reach {
     foreach entry $list {
@@ -557,6 +553,7 @@ foreach base $split {
     dict set bridges $base [list $kb $half]
 }
 
+# Below the amplifier, nets whose spans leave a gap share a track, lowest left end first.
 set lanes [dict create]
 set crossings_seen [dict create]
 for {set k 0} {$k <= $count} {incr k} {
