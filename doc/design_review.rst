@@ -30,7 +30,7 @@ Findings of the first review
      - tests/test_calibration_search.py runs the controller in Icarus against a
        behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
        beyond the range. The trim bench's offset_after_mv over 30 samples.
-     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (CI run of 2026-12-25). Open on the extracted sense column, which is not drawn.
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column: DR1_EXTRACTED
    * - DR-2
      - serious
      - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
@@ -78,7 +78,7 @@ Findings of the first review
      - vdd added to column_mux.
      - The trim bench's operating point with the bitlines at VDD. LVS once the sense
        column is drawn.
-     - Done in the schematic: every read mux PMOS has its body on vdd, and the trim bench runs with the read bitlines at VDD. LVS waits for the drawn sense column.
+     - Done: every read mux PMOS has its body on vdd, and the drawn column, whose read mux sits in one n-well with the precharge devices and their taps, matches its schematic in LVS (signoff run signoff/sense_column.toml).
 
 Cases of the second review
 --------------------------
