@@ -30,9 +30,13 @@ check-generated: generated
 test:
 	$(PYTHON) -m pytest -v tests
 
-# Each macro run holds about 3.8 GB, since ngspice keeps its own copy of the kit's model
-# cards for every device instance, so four runs at once fit in 24 GB.
-JOBS ?= 4
+# Runs at once: one a core, and about 4.5 GB of free memory for each, because a macro
+# run holds about 3.8 GB. Set JOBS to override.
+RUN_MEMORY_KB := 4718592
+CORES := $(shell nproc 2>/dev/null || echo 1)
+MEMORY_KB := $(shell awk '/^MemAvailable:/ { print $$2 }' /proc/meminfo 2>/dev/null)
+JOBS ?= $(shell awk -v cores=$(CORES) -v memory=$(or $(MEMORY_KB),0) -v run=$(RUN_MEMORY_KB) \
+	'BEGIN { jobs = int(memory / run); if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }')
 
 signoff: all
 	@for config in $(filter-out %.limits.toml,$(CONFIGS)); do \
