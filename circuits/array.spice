@@ -1,7 +1,8 @@
 * Bit-cell array, half of the rows, typed out by scripts/array.py
 
-* ngspice leaves the nodes of an instance past the 100th unconnected, so the 16-row
-* array (102 ports) is built from two halves of 8 rows (86 ports each).
+* Built as two halves of 8 rows (86 ports each). Inside another subcircuit, ngspice leaves
+* an instance's 100th and later nodes unconnected when their name is also a parameter's,
+* and a 16-row array would have had vdd as its 101st port.
 .subckt array_half wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
 + wbl15 wblb0 wblb1 wblb2 wblb3 wblb4 wblb5 wblb6 wblb7 wblb8 wblb9 wblb10 wblb11 wblb12 wblb13
 + wblb14 wblb15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14

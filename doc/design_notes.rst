@@ -94,10 +94,47 @@ Array supply left unconnected
    A 26-cycle run at ss_cold that saved the storage nodes showed every high storage node
    in the array sinking together from 1.62 V to 1.52 V, with no supply current, while a
    single cell held 1.62 V. ngspice's expanded netlist showed the cells' pull-ups on a
-   node named {vdd}, not on the supply. ngspice leaves the nodes of a subcircuit instance
-   past the 100th unconnected (a 120-node test gave no current into a load on the 121st),
-   and the array had 102 ports with vdd and vss last, so all 256 cells shared one floating
-   supply net that the initial conditions had charged. At tt the charge lasted through the
-   pattern. scripts/array.py now types out a half array of 8 rows (86 ports), and the core
-   places two of them. A half array at ss_cold holds a high node at 1.62 V through a
-   half-select.
+   node named {vdd}, not on the supply. The array had 102 ports with vdd and vss last, so
+   all 256 cells shared one floating supply net that the initial conditions had charged.
+   At tt the charge lasted through the pattern. scripts/array.py now types out a half
+   array of 8 rows (86 ports), and the core places two of them. A half array at ss_cold
+   holds a high node at 1.62 V through a half-select.
+
+   The cause is narrower than a port limit. When an instance sits inside another
+   subcircuit, ngspice leaves its 100th and later nodes unconnected if their name is also
+   a parameter's, and every bench defines vdd as a parameter. This was reproduced with
+   small decks of resistors in ngspice 45 on 2026-12-25, outside CI. A wide subcircuit
+   with a 1 kohm load from its vdd port to vss and 1 Mohm on every other port was placed
+   inside a two-port wrapper, with a 1.8 V source on the wrapper's vdd and .param vdd=1.8,
+   and the operating point gave the current into the load:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ports
+        - Position of vdd
+        - Load current
+      * - 100
+        - 99th
+        - 1.8 mA
+      * - 100
+        - 100th
+        - none
+      * - 101
+        - 1st, 2nd, 50th or 99th
+        - 1.8 mA
+      * - 101
+        - 100th or 101st
+        - none
+      * - 120
+        - 1st or 50th
+        - 1.8 mA
+      * - 120
+        - 100th, 101st, 119th or 120th
+        - none
+
+   The same decks gave 1.8 mA in every case without the parameter (101, 102 and 120
+   ports), with the wide subcircuit placed at the top level, and with the wrapper's node
+   named rail instead of vdd. With ngbehavior=hs the 100-, 101-, 102- and 120-port decks
+   gave the same results as without it. Every block is placed inside the core, so
+   tests/test_port_count.py fails on any subcircuit in circuits/ with more than 99 ports.

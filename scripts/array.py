@@ -49,8 +49,9 @@ def netlist_text():
                           + (COLUMNS - WORDS) * PITCH_ROW_UM) / HALVES
 
     lines = ["* Bit-cell array, half of the rows, typed out by scripts/array.py", ""]
-    lines += ["* ngspice leaves the nodes of an instance past the 100th unconnected, so the 16-row",
-              "* array (102 ports) is built from two halves of 8 rows (86 ports each)."]
+    lines += ["* Built as two halves of 8 rows (86 ports each). Inside another subcircuit, ngspice leaves",
+              "* an instance's 100th and later nodes unconnected when their name is also a parameter's,",
+              "* and a 16-row array would have had vdd as its 101st port."]
     lines += wrapped(".subckt array_half", ports())
 
     lines += ["", "* cells, bit b of word w in column 4b + w"]
