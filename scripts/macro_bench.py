@@ -21,7 +21,8 @@ WORDS = 4
 BITS = 4
 PRESET_SEED = 2026
 STEP_PS = 100
-MAX_STEP_PS = 500
+MAX_STEP_PS = 1000
+TRUNCATION_TOLERANCE = 7
 
 
 def edge_ns(cycle):
@@ -179,26 +180,38 @@ def deck_text(limit=None):
             for column in range(ROWS)))
     lines.append("")
 
-    # contents after the early accesses
-    for row in range(ROWS):
-        for column in range(ROWS):
-            lines.append(f".meas tran cell_r{row}c{column} find v({cell_node(row, column)}.q) at={check_ns:g}n")
-    lines.append("")
-
-    saved = ["v(clk)", "v(access_en)", "v(cal_mode)", "v(xcore.sae)", "i(vsupply)"]
+    saved = ["v(clk)", "v(access_en)", "v(xcore.sae)", "i(vsupply)"]
     saved += [f"v(dout{bit})" for bit in range(BITS)]
     saved += [f"v(xcore.xsense{bit}.sa_in) v(xcore.xsense{bit}.sa_inb)" for bit in range(BITS)]
     lines += ["* Solver settings for a 4,100-device run of 2.8 us. Device bypass and a relative",
               "* tolerance of 2e-3 cut the analysis time of a 10-cycle run from 110 s to 73 s, and",
               "* a 26-cycle run at ss_cold gave storage-node voltages within 3 mV of a run without.",
               "* xtrtol restores the usual truncation tolerance, which ngspice drops to 1 whenever",
-              "* an XSPICE device is present (here only the controller and its bridges).",
+              "* an XSPICE device is present (here only the controller and its bridges). Keep it",
+              "* at 7, because 10 moved the access time at tt by 2.6% and SAE's input by 98 mV.",
+              f"* A maximum step of {MAX_STEP_PS / 1000:g} ns left the access time and supply current at tt within 0.1%.",
               ".options klu bypass=1 reltol=2e-3", ""]
-    # the cell measures read only saved vectors
-    cell_nodes = [f"v({cell_node(row, column)}.q)" for row in range(ROWS) for column in range(ROWS)]
-    lines += [".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(saved + cell_nodes),
-              f"tran {STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p", "set filetype=binary",
-              "write macro.raw " + " ".join(saved), ".endc", ".end"]
+    lines += [".control", "set num_threads=1", f"set xtrtol={TRUNCATION_TOLERANCE}"]
+
+    # Read every storage node once, while the run is paused after the early accesses, so
+    # that 256 nodes need not be saved over the whole run. The value is the pull-down's
+    # drain-source voltage, read through the kit's device name inside its wrapper. A run
+    # that stops short of the pause, or a name that does not resolve, prints no cell, and
+    # the post script then fails.
+    pause_end_ns = check_ns + MAX_STEP_PS / 1000
+    lines += [f"stop when time > {check_ns:g}e-9", "save " + " ".join(saved),
+              f"tran {STEP_PS}p {stop_ns:g}n 0 {MAX_STEP_PS}p",
+              "let paused_at = time[length(time) - 1]",
+              f"if paused_at > {check_ns:g}e-9 and paused_at <= {pause_end_ns:g}e-9"]
+    for row in range(ROWS):
+        for column in range(ROWS):
+            device = f"@m.{cell_node(row, column)}.xpdl.msky130_fd_pr__nfet_01v8"
+            lines += [f"let cell_r{row}c{column} = {device}[vds]", f"print cell_r{row}c{column}"]
+
+    # the pause is the first entry of the stop and save list
+    lines += ["delete 1", "resume", "end", "rusage all"]
+
+    lines += ["set filetype=binary", "write macro.raw " + " ".join(saved), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
