@@ -138,3 +138,168 @@ Array supply left unconnected
    named rail instead of vdd. With ngbehavior=hs the 100-, 101-, 102- and 120-port decks
    gave the same results as without it. Every block is placed inside the core, so
    tests/test_port_count.py fails on any subcircuit in circuits/ with more than 99 ports.
+
+CPU time
+--------
+
+The six macro runs hold most of the CPU time of a CI run. For a 2-core machine to finish
+within CI's 120 minutes, every bench together must stay under 190 CPU minutes, and the
+CI run of 2026-12-25 (schematic netlists, four cores) took about 202 minutes without its
+faults: 9,072 s for the macro runs, 3,006 s for the trim bench and 63 s for the bit-cell
+benches. The macro run therefore has to lose at least 8% of its CPU time, and only solver
+settings and saved vectors may change, never the pattern or the stimulus.
+
+``make check`` lets signoff run as many simulations at once as there are cores, and no more
+than the free memory holds at about 4.5 GB a macro run (MemAvailable in /proc/meminfo).
+On a 2-core machine with 10 GB free that is two at once. Set JOBS to choose another count.
+
+Settings were tried one at a time on the 10-cycle deck that make macro-short types out,
+and the promising ones then on full runs of the pattern at tt. Every run here is on
+schematic netlists, on 2026-12-25, with signoff sim at tt and 1.8 V only (``--at
+vdd=1.8``) on a copy of the deck with its options edited. Other simulations shared the
+machine, and 10-cycle runs with the reference settings took between 111 s and 159 s of
+CPU time from one run to the next, so the tables also give ngspice's own counts of
+transient iterations and time points (``rusage all``), which do not depend on the load.
+The first timing, with ``make macro-short CYCLES=10``, took 124 s from start to end at
+tt, of which 74 s were the analysis.
+
+.. list-table:: 10-cycle runs
+   :header-rows: 1
+
+   * - Change
+     - CPU (s)
+     - Iterations
+     - Time points (rejected)
+     - Effect
+   * - none
+     - 111
+     - 4,102
+     - 867 (94)
+     - reference
+   * - chgtol=1e-13
+     - 90
+     - 2,980
+     - 583 (2)
+     - SAE rose up to 156 ps early in the calibration cycles, not kept
+   * - xtrtol=10
+     - 105
+     - 3,738
+     - 771 (55)
+     - SAE edges moved by up to 75 ps, tried on a full run
+   * - 1 ns maximum step
+     - 141
+     - 3,954
+     - 829 (94)
+     - SAE edges within 12 ps apart from one cycle (58 ps), tried on a full run
+   * - abstol=1e-10
+     - 140
+     - 4,042
+     - 864 (93)
+     - 1.5% fewer iterations, not kept
+   * - vntol=1e-5
+     - 155
+     - 4,257
+     - 877 (96)
+     - more iterations, not kept
+   * - method=gear
+     - 119
+     - 4,673
+     - 1,074 (120)
+     - more iterations and time points, not kept
+   * - 1 ns maximum step and itl4=20
+     - 112
+     - 3,954
+     - 829 (94)
+     - no change from the step alone, so the rejected points fail the truncation test, not
+       convergence
+   * - 1 ns maximum step and xmu=0.4
+     - 120
+     - 4,215
+     - 800 (86)
+     - more iterations, not kept
+
+The 10-cycle run ends before the first judged read, and its calibration decisions are
+made on equal inputs, so they differ between any two settings. SAE edges, which come from
+the clock through the replica chain, were compared instead. The first access cycle after
+calibration (SAE near 101.6 ns) moved more than the others under every change.
+
+The deck used to save the 256 storage nodes for the whole run, only for 256 measures to
+read them at one instant. It now pauses the run just after that instant (``stop when``),
+reads each cell's pull-down drain-source voltage, deletes the pause and resumes. On a
+12-cycle run the values agreed with the measured ones within 0.7 uV and every saved
+waveform within 0.6 mV. A run that never reaches the pause, or a device name that does not
+resolve, prints no cell, and the post script then fails with the count of missing cells
+(checked on the 10-cycle run and on a small deck with a wrong name). Side by side, the
+12-cycle run took 164 s with the pause and 159 s with the saved nodes, and a 10-cycle run
+without the storage nodes took 152 s against 159 s, so the saving itself costs little.
+v(cal_mode), which no script reads, is no longer saved either.
+
+.. list-table:: Full runs at tt
+   :header-rows: 1
+
+   * - Deck
+     - CPU (s)
+     - Iterations
+     - Time points (rejected)
+     - Access (ns)
+     - Supply (mA)
+     - Least at SAE (mV)
+     - Effect
+   * - saved storage nodes, 0.5 ns step (the deck before these changes)
+     - 1,626
+     - 120,640
+     - 23,605 (3,035)
+     - 2.1838
+     - 0.21623
+     - 584.2
+     - reference
+   * - pause, 0.5 ns step
+     - 1,583
+     - not counted
+     - not counted
+     - 2.1839
+     - 0.21623
+     - 584.1
+     - kept
+   * - pause, 1 ns step
+     - 1,493
+     - 119,764
+     - 23,115 (3,091)
+     - 2.1839
+     - 0.21631
+     - 588.2
+     - kept
+   * - pause, 2 ns step
+     - 1,622
+     - 121,124
+     - 23,030 (3,043)
+     - 2.1838
+     - 0.21644
+     - 585.6
+     - no fewer iterations than 1 ns, not kept
+   * - pause, xtrtol=10
+     - 1,385
+     - 109,394
+     - 20,702 (2,179)
+     - 2.1267
+     - 0.21796
+     - 486.6
+     - access time 2.6% short, not kept
+
+CPU is the user time of the whole signoff sim command. Every full run read the pattern
+with zero bit errors and zero early changes, and its 256 storage nodes agreed with the
+reference within 1 uV. The access time is allowed to move by 1% and the supply current by
+2%. The reference ran side by side with the 2 ns run, the 1 ns run with the xtrtol=10
+run, and the 0.5 ns run with the 10-cycle trials, so CPU seconds compare only within a
+pair. Per transient iteration the reference took 12.97 ms and the 2 ns run 12.85 ms, so
+saving the storage nodes cost about 1%. The committed deck, run with ``signoff sim
+signoff/kabru_bank.toml macro --corner tt --at vdd=1.8``, gave the same counts and figures
+as the 1 ns run and took 1,642 s from start to end, against 1,512 s for the same work
+half an hour earlier.
+
+The kept changes (pause, 1 ns step, one saved trace fewer) therefore take about 1% fewer
+iterations and 2% fewer time points than the reference, and about 2% of its CPU time.
+That falls well short of the 8% that the budget needs. With six macro runs 2% shorter, a
+CI run would still take about 199 CPU minutes. None of the solver settings that cut
+deeper held the access time within 1%. Of a full run's 1,640 s, about 45 s go to reading
+the netlist and 30 s to the operating point, and no setting tried here touches either.
