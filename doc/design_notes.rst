@@ -268,7 +268,7 @@ v(cal_mode), which no script reads, is no longer saved either.
      - 2.1839
      - 0.21631
      - 588.2
-     - kept
+     - held at tt, failed at 1.5 V, not kept
    * - pause, 2 ns step
      - 1,622
      - 121,124
@@ -292,14 +292,16 @@ reference within 1 uV. The access time is allowed to move by 1% and the supply c
 2%. The reference ran side by side with the 2 ns run, the 1 ns run with the xtrtol=10
 run, and the 0.5 ns run with the 10-cycle trials, so CPU seconds compare only within a
 pair. Per transient iteration the reference took 12.97 ms and the 2 ns run 12.85 ms, so
-saving the storage nodes cost about 1%. The committed deck, run with ``signoff sim
-signoff/kabru_bank.toml macro --corner tt --at vdd=1.8``, gave the same counts and figures
-as the 1 ns run and took 1,642 s from start to end, against 1,512 s for the same work
+saving the storage nodes cost about 1%. The deck with the 1 ns step, run with ``signoff
+sim signoff/kabru_bank.toml macro --corner tt --at vdd=1.8``, gave the same counts and
+figures as the 1 ns run and took 1,642 s from start to end, against 1,512 s for the same work
 half an hour earlier.
 
-The kept changes (pause, 1 ns step, one saved trace fewer) therefore take about 1% fewer
-iterations and 2% fewer time points than the reference, and about 2% of its CPU time.
-That falls well short of the 8% that the budget needs. With six macro runs 2% shorter, a
-CI run would still take about 199 CPU minutes. None of the solver settings that cut
+The 1 ns step then failed at 1.5 V. With the committed deck, ``signoff sim
+signoff/kabru_bank.toml macro --corner tt --at vdd=1.5`` gave an access time of 3.218 ns,
+while the deck before these changes and the pause with a 0.5 ns step both gave 3.0918 ns
+(zero bit errors in all three), so the step went back to 0.5 ns. The kept changes (pause,
+one saved trace fewer) save about 1% of the CPU time, far short of the 8% that the budget
+needs. A CI run would still take about 200 CPU minutes. None of the solver settings that cut
 deeper held the access time within 1%. Of a full run's 1,640 s, about 45 s go to reading
 the netlist and 30 s to the operating point, and no setting tried here touches either.
