@@ -189,7 +189,7 @@ def deck_text(limit=None):
               "* xtrtol restores the usual truncation tolerance, which ngspice drops to 1 whenever",
               "* an XSPICE device is present (here only the controller and its bridges). Keep it",
               "* at 7, because 10 moved the access time at tt by 2.6% and SAE's input by 98 mV.",
-              "* A 1 ns maximum step moved the access time at tt and 1.5 V by 4%, so keep 0.5 ns.",
+              "* A 1 ns maximum step moved the access time at 1.5 V (tt) by 4%, so keep 0.5 ns.",
               ".options klu bypass=1 reltol=2e-3", ""]
     lines += [".control", "set num_threads=1", f"set xtrtol={TRUNCATION_TOLERANCE}"]
 
