@@ -202,7 +202,7 @@ Findings of the review of the first cut
        port named like a parameter (vdd) on a subcircuit of more than 100 ports.
      - Correct the comment and the note.
      - A pytest case that fails when a subcircuit in circuits/ has more than 100 ports.
-     - FC1_STATE
+     - Done: scripts/array.py (so circuits/array.spice) and the design note give the cause, reproduced with small resistor decks on 2026-12-25: inside another subcircuit an instance loses its 100th and later nodes whose names are parameters' (vdd). tests/test_port_count.py fails on any subcircuit in circuits/ with more than 99 ports, since a 100-port one with vdd last fails too.
    * - FC-2
      - serious
      - A trim code found at 1.62 V and -40 C leaves 12.03 mV at 1.98 V and 105 C.
