@@ -696,3 +696,16 @@ one saved trace fewer) save about 1% of the CPU time, far short of the 8% that t
 needs. A CI run would still take about 200 CPU minutes. None of the solver settings that cut
 deeper held the access time within 1%. Of a full run's 1,640 s, about 45 s go to reading
 the netlist and 30 s to the operating point, and no setting tried here touches either.
+
+The CI run with the drawn column (``bash .ci/run`` on a clean clone, 2026-12-25, 8 cores,
+JOBS=5) ran the macro at five corners in 1,836 s (tt), 1,807 s (ss_cold), 1,816 s (ff_hot),
+2,049 s (sf_cold) and 1,826 s (fs_hot) of ngspice time each, 9,334 s in all; the tt run at
+1.5 V was not timed, because a later run emptied the results folder before its log was
+read. The extracted column adds about a quarter to each macro run (1,836 s against the
+schematic's 1,483 s at tt). A trim run on the extracted column took about 100 s (95 s at tt,
+102 s at ff_hot and 112 s at ss_cold, in the drawn column's own configuration), so the 35
+trim runs take about 3,500 s. With the bit-cell benches and their mismatch rows (about
+500 s), the faults (about 850 s) and the sixth macro run (about 1,850 s), the whole is about
+16,000 s, 265 CPU minutes, against the budget of 190. This is a miss: a 2-core machine would
+need about 135 minutes, past CI's 120. The spec check took 3,521 s and the faults 326 s of
+wall time, and the whole run about 75 minutes.

@@ -30,7 +30,7 @@ Findings of the first review
      - tests/test_calibration_search.py runs the controller in Icarus against a
        behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
        beyond the range. The trim bench's offset_after_mv over 30 samples.
-     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column: DR1_EXTRACTED
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column the worst offset after trim over the same 30 samples at tt was 1.71 mV (CI run with the drawn column, 2026-12-25); the trim bench stops at ss_cold and sf_cold (signoff/pending).
    * - DR-2
      - serious
      - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
@@ -167,7 +167,13 @@ and the sign-off tool's help, with hand estimates and no simulation.
      - JOBS from the core count and free memory, macro CPU cut by solver settings and saved
        nodes, every bench's CPU time recorded, sum under 190 minutes.
      - CPU seconds of every bench from one CI run, below and in the design notes.
-     - LR4_STATE
+     - Open. JOBS follows the core count and the free memory (5 in the CI run with the drawn
+       column, 2026-12-25, on 8 cores and 23 GB), and that run took about 75 minutes. The
+       sum is missed: the macro runs at five corners took 9,334 CPU s (1,807 to 2,049 s
+       each, about a quarter more than on the schematic, because of the extracted column),
+       the trim bench about 100 s a run over 35 runs, and the whole is estimated at about
+       265 CPU minutes against 190. Solver settings and saved vectors saved about 1% (design
+       notes, CPU time).
    * - LR-5
      - minor
      - With rst_n low from time zero and released before the first clock edge, Icarus sees no
@@ -279,8 +285,8 @@ The pattern was not shortened.
 
 Each macro run holds about 3.8 GB, because ngspice keeps a copy of the kit's model cards
 for each of the 4,100 device instances. Six macro runs at once do not fit in 24 GB (one
-was stopped by the kernel in the first full run), so signoff runs with four cores (make
-check, JOBS=4).
+was stopped by the kernel in the first full run), so signoff ran with four cores (make
+check, JOBS=4); the Makefile now takes JOBS from the core count and the free memory.
 
 Seconds of each bench in that CI run, summed over its runs. Each run is one ngspice thread,
 and the figure is the time from its deck to its last output, which equals its CPU time

@@ -60,38 +60,63 @@ inside a macro that is otherwise schematic.
 
 ## Results
 
-Every figure below is from schematic transistors (no block is drawn yet), from the
-`signoff run signoff/kabru_bank.toml` of `bash .ci/run` on a clean clone on 2026-12-25,
-nominal sample unless a sample count is given. Its verdict was `SIGNOFF OPEN`: every
-binding row on transistors was met at every corner, and what stays open (the model, the
-controller's own bench, reset test and flow, and the drawn sense column) is listed in
-`signoff/pending`.
+Two runs give the figures below, both `bash .ci/run` on a clean clone on 2026-12-25,
+nominal sample unless a sample count is given:
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|---|
-| Pattern bit errors | 0 | 0 | 0 | 0 | 0 | 0 |
-| Cells changed before calibration is done | 0 | 0 | 0 | 0 | 0 | 0 |
-| Read access time (ns) | at most 6 | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
-| Amplifier input at SAE, least (mV) | none | 584 | 428 | 761 | 402 | 668 |
-| Supply current, alternating reads and writes (mA) | at most 0.5 at tt | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
-| Read static noise margin (mV) | at least 180 | 655 | 621 | 631 | 516 | 746 |
-| Write margin (mV) | at least 500 | 844 | 658 | 1029 | 791 | 889 |
-| Half-select disturb (mV) | at most 300 | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
-| Trim step, largest (mV) | at most 6 | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
+- schematic: the first cut's run, with every block as a schematic;
+- extracted: the run with the drawn sense column, whose extracted netlist (capacitance
+  only) stands in the macro and trim benches, inside a macro that is otherwise schematic.
+  The bit-cell rows do not involve the sense column and are the same in both.
 
-At 1.5 V and tt the pattern also ran with zero bit errors (stretch row), with a read access
-time of 3.09 ns. Over 30 mismatch samples at tt, the offset before trim was at most
-15.5 mV, the offset after trim at most 1.98 mV (limit 6 mV, stretch 3 mV), and the trim
-range exceeded the untrimmed offset by at least 12.9 mV. Both planted faults were caught:
-the pull-up sized like the write path gave a write margin of 263 mV at fs_hot, and the
-2-weight trim unit with the LSB's device count gave a step of 10.4 mV at ff_hot.
+In the extracted run the macro met every binding row at every corner. The trim bench on the
+extracted column stops at ss_cold and sf_cold, where inputs under about 5 mV stay
+unresolved for 3 ns after SAE, so the trim step there is open; that run's verdict was
+`SIGNOFF FAIL` only because signoff counts the trim-unit fault as catching nothing while the
+trim step is open at two corners, and that item is now listed in `signoff/pending` as
+signoff asks. The drawn column's own configuration ended `SIGNOFF OPEN`, with DRC, LVS,
+extraction and its layout fault passed and the trim step at ss_cold open.
 
-Not yet met or not yet built: the trim code holds only at the supply and temperature at
-which it was found (12.0 mV left at the opposite extreme, against 6 mV), and a reversed
-trim bit order is caught by the trim step but not by the offset after trim. Both are in
-`signoff/pending` with their figures.
+| Row | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| Pattern bit errors | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| | | extracted | 0 | 0 | 0 | 0 | 0 |
+| Cells changed before calibration is done | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
+| | | extracted | 0 | 0 | 0 | 0 | 0 |
+| Read access time (ns) | at most 6 | schematic | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
+| | | extracted | 2.78 | 4.30 | 2.18 | 3.68 | 2.55 |
+| Amplifier input at SAE, least (mV) | none | schematic | 584 | 428 | 761 | 402 | 668 |
+| | | extracted | 348 | 266 | 428 | 269 | 372 |
+| Supply current, alternating reads and writes (mA) | at most 0.5 at tt | schematic | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
+| | | extracted | 0.325 | 0.282 | 0.402 | 0.277 | 0.384 |
+| Trim step, largest (mV) | at most 6 | schematic | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
+| | | extracted | 3.06 | open | 4.23 | open | 3.48 |
+| Read static noise margin (mV) | at least 180 | schematic | 655 | 621 | 631 | 516 | 746 |
+| Write margin (mV) | at least 500 | schematic | 844 | 658 | 1029 | 791 | 889 |
+| Half-select disturb (mV) | at most 300 | schematic | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
 
-The plots below are from the same run.
+Over 30 mismatch samples at tt, extracted, the offset before trim was at most 16.9 mV, the
+offset after trim at most 1.71 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
+the untrimmed offset by at least 4.5 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
+and tt the pattern ran with zero bit errors in both runs (stretch row). In the extracted run
+the bit cell's own mismatch rows were met as well: over 30 samples the least read SNM at
+sf_cold, the least write margin at ss_cold and the largest disturb at fs_hot stayed within
+their limits (their figures are in the design notes, Crossings and bit-cell mismatch). The
+pull-up sized like the write path was caught by the write margin in both runs.
+
+The drawn column costs time and current: its wiring (about 36 fF on each integrating node
+and 37 fF on each output node) slows the latch, lowers the step and adds about 0.1 mA at tt.
+With mismatch off its offset before trim is 2.6 to 3.1 mV at tt, ff_hot and fs_hot. The
+design notes (Drawn sense column) give the attempts made and what stays open.
+
+Not yet met or not yet built, each in `signoff/pending` with its figures: the trim step at
+ss_cold and sf_cold on the extracted column, the trim code holding only at the supply and
+temperature at which it was found (12.0 mV left at the opposite extreme, against 6 mV), a
+reversed trim bit order caught by the trim step but not by the offset after trim, and the
+model, the controller's own bench, reset test and flow.
+
+![The drawn sense column](doc/figures/sense_column_layout.png)
+
+The plots below are from the first cut's run, on the schematic.
 
 ![Read and write cycles at tt](doc/figures/read_cycle_tt.png)
 
