@@ -1,7 +1,7 @@
 * StrongARM sense amplifier with sign-magnitude trim
 
 .subckt sense_amp sa_in sa_inb sae trim0 trim1 trim2 trim3 round_en dout vdd vss
-* tail, 6 um, SAE to dout within about 0.7 ns at tt with the SR latch and output driver
+* tail, 6 um, SAE to dout within about 0.7 ns at tt on the schematic with the SR latch and driver
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair, 2 um2 a device so the worst of 30 untrimmed offsets at ss_cold fits 7.5 steps
