@@ -417,7 +417,8 @@ build/trim_mismatch/CORNER.log, and its values in build/trim_mismatch/CORNER/spe
 A corner takes about 13 minutes on 3 cores.
 
 The figures below come from ``make trim-mismatch`` of 2026-12-25, on the schematic sense
-column. The offset before trim is the threshold at trim zero, and its mean and sigma are
+column, before the column was drawn (``make trim-mismatch TRIM_VIEW=--schematic`` gives the
+same runs now that the configuration holds the drawn column). The offset before trim is the threshold at trim zero, and its mean and sigma are
 those of the signed threshold over the 30 samples (sigma with n - 1). The largest step is
 taken over the 30 samples, while the trim_step row judges the nominal sample alone. The
 bench resolves a threshold to 0.2 mV (0.1 mV after trim).
