@@ -153,7 +153,7 @@ Other targets run outside CI and record their results in `build/`:
 | `make macro-short` | a 10-cycle macro run at tt, timed |
 | `make dr5` | the trim bench at tt with the trim bits reversed and with the sign reversed, on copies |
 | `make trim-drift` | trim codes calibrated at one supply and temperature extreme, measured at the other |
-| `make trim-mismatch` | the trim bench over 30 mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot |
+| `make trim-mismatch` | the trim bench over 30 mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot, on the extracted column (`TRIM_VIEW=--schematic` for the schematic one) |
 | `make dr5-mismatch` | both trim wiring patches over the 30 samples at tt, on the schematic |
 | `make crossings` | every block's shortest bench and the macro at the three supply and temperature crossings |
 | `make kickback` | kickback and floating-input offset of the extracted sense column at tt and ss_cold |
