@@ -5,6 +5,7 @@
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * input pair, 2 um2 a device so the worst of 30 untrimmed offsets at ss_cold fits 7.5 steps
+* on the schematic
 xinp intp sa_in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinn intn sa_inb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -15,7 +16,7 @@ xdin2 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.5
 xdin3 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch pairs, 3 um2 a device, drawn as eight fingers of 1.26 um. The drawn column's wiring
-* puts about 35 fF on each output node, and at ss_cold a quarter of this width left a 5 mV
+* puts about 37 fF on each output node, and at ss_cold a quarter of this width left a 5 mV
 * decision unresolved 2 ns after SAE, with both outputs stalled near 0.75 V.
 xlnp outn outp intp vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 xlnn outp outn intn vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
@@ -32,18 +33,18 @@ xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=
 xdlp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdlp3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
-* integrating node reset, 4 um for the drawn column's wiring, whose 35 fF a node left the
+* integrating node reset, 4 um for the drawn column's wiring, whose 36 fF a node left the
 * trim bench's decisions at ss_cold depending on the previous one with 2 um
 xrip intp sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrin intn sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output node reset, 2 um against about 27 fF of wiring a node
+* output node reset, 2 um against about 37 fF of wiring a node
 xrop outp sae vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xron outn sae vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * fixed load, same device type and length as the trim units so the step ratio holds over corners.
-* Two units a side: the drawn column's wiring adds about 35 fF to each integrating node, and
-* the six units that it replaced kept the step near the schematic's.
+* Two units a side: the drawn column's wiring adds about 36 fF to each integrating node, and
+* with eight units the step at tt fell from 3.91 mV to 2.80 mV.
 xfixp0 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixp1 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn0 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
