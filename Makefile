@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift plots crossings crossing kickback layout-picture clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift trim-drift-window plots crossings crossing kickback layout-picture clean
 
 all: generated cosim layout
 
@@ -132,6 +132,13 @@ plots:
 # trim code frozen from the opposite supply and temperature extreme, outside CI
 trim-drift: all
 	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
+
+# a code found at 1.8 V and 27 C, measured around that point, for the datasheet's drift window
+DRIFT_SEEDS ?= 11 12 13
+DRIFT_JOBS ?= 2
+trim-drift-window: all
+	set -o pipefail; $(PYTHON) scripts/trim_drift.py --window --seeds $(DRIFT_SEEDS) -j $(DRIFT_JOBS) 2>&1 \
+		| tee build/trim_drift_window.log
 
 # supply and temperature crossings of the corners, outside CI
 CROSSINGS := ss_1v62_105c ff_1v62_105c ff_1v98_m40c

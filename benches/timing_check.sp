@@ -278,15 +278,33 @@ boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd}
 .tran 10p 68n
 
 * delays from the clock edge
-.meas tran clk_rwl_3 trig v(clk) val={vdd/2} rise=1 td=34n targ v(rwl3) val={vdd/2} rise=1 td=34n
-.meas tran clk_rwl_4 trig v(clk) val={vdd/2} rise=1 td=44n targ v(rwl5) val={vdd/2} rise=1 td=44n
-.meas tran clk_rwl_5 trig v(clk) val={vdd/2} rise=1 td=54n targ v(rwl3) val={vdd/2} rise=1 td=54n
-.meas tran clk_sae_0 trig v(clk) val={vdd/2} rise=1 td=4n targ v(sae) val={vdd/2} rise=1 td=4n
-.meas tran clk_sae_6 trig v(clk) val={vdd/2} rise=1 td=64n targ v(sae) val={vdd/2} rise=1 td=64n
-.meas tran clk_sae_3 trig v(clk) val={vdd/2} rise=1 td=34n targ v(sae) val={vdd/2} rise=1 td=34n
-.meas tran clk_sae_4 trig v(clk) val={vdd/2} rise=1 td=44n targ v(sae) val={vdd/2} rise=1 td=44n
-.meas tran clk_sae_5 trig v(clk) val={vdd/2} rise=1 td=54n targ v(sae) val={vdd/2} rise=1 td=54n
-.meas tran clk_wl_2 trig v(clk) val={vdd/2} rise=1 td=24n targ v(wl5) val={vdd/2} rise=1 td=24n
+.meas tran clk_rwl_3_start when v(clk)={vdd/2} rise=1 from=34n to=45n
+.meas tran clk_rwl_3_end when v(rwl3)={vdd/2} rise=1 from=34n to=45n
+.meas tran clk_rwl_3 param='clk_rwl_3_end-clk_rwl_3_start'
+.meas tran clk_rwl_4_start when v(clk)={vdd/2} rise=1 from=44n to=55n
+.meas tran clk_rwl_4_end when v(rwl5)={vdd/2} rise=1 from=44n to=55n
+.meas tran clk_rwl_4 param='clk_rwl_4_end-clk_rwl_4_start'
+.meas tran clk_rwl_5_start when v(clk)={vdd/2} rise=1 from=54n to=65n
+.meas tran clk_rwl_5_end when v(rwl3)={vdd/2} rise=1 from=54n to=65n
+.meas tran clk_rwl_5 param='clk_rwl_5_end-clk_rwl_5_start'
+.meas tran clk_sae_0_start when v(clk)={vdd/2} rise=1 from=4n to=15n
+.meas tran clk_sae_0_end when v(sae)={vdd/2} rise=1 from=4n to=15n
+.meas tran clk_sae_0 param='clk_sae_0_end-clk_sae_0_start'
+.meas tran clk_sae_6_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_sae_6_end when v(sae)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_sae_6 param='clk_sae_6_end-clk_sae_6_start'
+.meas tran clk_sae_3_start when v(clk)={vdd/2} rise=1 from=34n to=45n
+.meas tran clk_sae_3_end when v(sae)={vdd/2} rise=1 from=34n to=45n
+.meas tran clk_sae_3 param='clk_sae_3_end-clk_sae_3_start'
+.meas tran clk_sae_4_start when v(clk)={vdd/2} rise=1 from=44n to=55n
+.meas tran clk_sae_4_end when v(sae)={vdd/2} rise=1 from=44n to=55n
+.meas tran clk_sae_4 param='clk_sae_4_end-clk_sae_4_start'
+.meas tran clk_sae_5_start when v(clk)={vdd/2} rise=1 from=54n to=65n
+.meas tran clk_sae_5_end when v(sae)={vdd/2} rise=1 from=54n to=65n
+.meas tran clk_sae_5 param='clk_sae_5_end-clk_sae_5_start'
+.meas tran clk_wl_2_start when v(clk)={vdd/2} rise=1 from=24n to=35n
+.meas tran clk_wl_2_end when v(wl5)={vdd/2} rise=1 from=24n to=35n
+.meas tran clk_wl_2 param='clk_wl_2_end-clk_wl_2_start'
 .meas tran clk_to_rwl_ps param='1e12*max(max(clk_rwl_3,clk_rwl_4),clk_rwl_5)'
 .meas tran clk_to_sae_ps param='1e12*max(max(clk_sae_3,clk_sae_4),clk_sae_5)'
 .meas tran clk_to_sae_cal_ps param='1e12*max(clk_sae_0,clk_sae_6)'
@@ -294,21 +312,31 @@ boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd}
 .meas tran clk_to_wl_ps param='1e12*clk_wl_2'
 
 * read bitline 100 mV below the precharge level, from RWL at 50%
-.meas tran bitline_3 trig v(rwl3) val={vdd/2} rise=1 td=34n targ v(rbl0) val={vdd-0.1} fall=1 td=34n
-.meas tran bitline_4 trig v(rwl5) val={vdd/2} rise=1 td=44n targ v(rblb0) val={vdd-0.1} fall=1 td=44n
-.meas tran bitline_5 trig v(rwl3) val={vdd/2} rise=1 td=54n targ v(rbl0) val={vdd-0.1} fall=1 td=54n
+.meas tran bitline_3_start when v(rwl3)={vdd/2} rise=1 from=34n to=45n
+.meas tran bitline_3_end when v(rbl0)={vdd-0.1} fall=1 from=34n to=45n
+.meas tran bitline_3 param='bitline_3_end-bitline_3_start'
+.meas tran bitline_4_start when v(rwl5)={vdd/2} rise=1 from=44n to=55n
+.meas tran bitline_4_end when v(rblb0)={vdd-0.1} fall=1 from=44n to=55n
+.meas tran bitline_4 param='bitline_4_end-bitline_4_start'
+.meas tran bitline_5_start when v(rwl3)={vdd/2} rise=1 from=54n to=65n
+.meas tran bitline_5_end when v(rbl0)={vdd-0.1} fall=1 from=54n to=65n
+.meas tran bitline_5 param='bitline_5_end-bitline_5_start'
 .meas tran bitline_100mv_ps param='1e12*max(max(bitline_3,bitline_4),bitline_5)'
 .meas tran sae_slack_ps param='sae_minus_rwl_ps-bitline_100mv_ps'
 
 * amplifier input at SAE, signed so that a wrong read is negative
-.meas tran sa_input_3 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 td=34n
-.meas tran sa_input_4 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 td=44n
-.meas tran sa_input_5 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 td=54n
+.meas tran sa_input_3 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 from=34n to=45n
+.meas tran sa_input_4 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 from=44n to=55n
+.meas tran sa_input_5 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 from=54n to=65n
 .meas tran sa_input_mv param='1e3*min(min((-sa_input_3),sa_input_4),(-sa_input_5))'
 
 * access time to dout at 50%, in each read that changes dout
-.meas tran access_4 trig v(clk) val={vdd/2} rise=1 td=44n targ v(dout0) val={vdd/2} rise=1 td=44n
-.meas tran access_5 trig v(clk) val={vdd/2} rise=1 td=54n targ v(dout0) val={vdd/2} fall=1 td=54n
+.meas tran access_4_start when v(clk)={vdd/2} rise=1 from=44n to=55n
+.meas tran access_4_end when v(dout0)={vdd/2} rise=1 from=44n to=55n
+.meas tran access_4 param='access_4_end-access_4_start'
+.meas tran access_5_start when v(clk)={vdd/2} rise=1 from=54n to=65n
+.meas tran access_5_end when v(dout0)={vdd/2} fall=1 from=54n to=65n
+.meas tran access_5 param='access_5_end-access_5_start'
 .meas tran timing_access_ns param='1e9*max(access_4,access_5)'
 
 * data read, and the column 0 cells after the writes and at the end
@@ -373,14 +401,30 @@ boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd}
 .meas tran glitch_mv param='1e3*max(max(max(max(max(max(max(max(max(max(max(max(max(glitch_wl_0,glitch_rwl_0),glitch_wl_1),glitch_rwl_1),glitch_wl_2),glitch_rwl_2),glitch_wl_3),glitch_rwl_3),glitch_wl_4),glitch_rwl_4),glitch_wl_5),glitch_rwl_5),glitch_wl_6),glitch_rwl_6)'
 
 * precharge against the word lines, pre_n at 90% before a line reaches 10% and after it falls
-.meas tran lead_2 trig v(pre_n) val={0.9*vdd} rise=1 td=24n targ v(wl5) val={0.1*vdd} rise=1 td=24n
-.meas tran lag_2 trig v(wl5) val={0.1*vdd} fall=1 td=24n targ v(pre_n) val={0.9*vdd} fall=1 td=24n
-.meas tran lead_3 trig v(pre_n) val={0.9*vdd} rise=1 td=34n targ v(rwl3) val={0.1*vdd} rise=1 td=34n
-.meas tran lag_3 trig v(rwl3) val={0.1*vdd} fall=1 td=34n targ v(pre_n) val={0.9*vdd} fall=1 td=34n
-.meas tran lead_4 trig v(pre_n) val={0.9*vdd} rise=1 td=44n targ v(rwl5) val={0.1*vdd} rise=1 td=44n
-.meas tran lag_4 trig v(rwl5) val={0.1*vdd} fall=1 td=44n targ v(pre_n) val={0.9*vdd} fall=1 td=44n
-.meas tran lead_5 trig v(pre_n) val={0.9*vdd} rise=1 td=54n targ v(rwl3) val={0.1*vdd} rise=1 td=54n
-.meas tran lag_5 trig v(rwl3) val={0.1*vdd} fall=1 td=54n targ v(pre_n) val={0.9*vdd} fall=1 td=54n
+.meas tran lead_2_start when v(pre_n)={0.9*vdd} rise=1 from=24n to=35n
+.meas tran lead_2_end when v(wl5)={0.1*vdd} rise=1 from=24n to=35n
+.meas tran lead_2 param='lead_2_end-lead_2_start'
+.meas tran lag_2_start when v(wl5)={0.1*vdd} fall=1 from=24n to=35n
+.meas tran lag_2_end when v(pre_n)={0.9*vdd} fall=1 from=24n to=35n
+.meas tran lag_2 param='lag_2_end-lag_2_start'
+.meas tran lead_3_start when v(pre_n)={0.9*vdd} rise=1 from=34n to=45n
+.meas tran lead_3_end when v(rwl3)={0.1*vdd} rise=1 from=34n to=45n
+.meas tran lead_3 param='lead_3_end-lead_3_start'
+.meas tran lag_3_start when v(rwl3)={0.1*vdd} fall=1 from=34n to=45n
+.meas tran lag_3_end when v(pre_n)={0.9*vdd} fall=1 from=34n to=45n
+.meas tran lag_3 param='lag_3_end-lag_3_start'
+.meas tran lead_4_start when v(pre_n)={0.9*vdd} rise=1 from=44n to=55n
+.meas tran lead_4_end when v(rwl5)={0.1*vdd} rise=1 from=44n to=55n
+.meas tran lead_4 param='lead_4_end-lead_4_start'
+.meas tran lag_4_start when v(rwl5)={0.1*vdd} fall=1 from=44n to=55n
+.meas tran lag_4_end when v(pre_n)={0.9*vdd} fall=1 from=44n to=55n
+.meas tran lag_4 param='lag_4_end-lag_4_start'
+.meas tran lead_5_start when v(pre_n)={0.9*vdd} rise=1 from=54n to=65n
+.meas tran lead_5_end when v(rwl3)={0.1*vdd} rise=1 from=54n to=65n
+.meas tran lead_5 param='lead_5_end-lead_5_start'
+.meas tran lag_5_start when v(rwl3)={0.1*vdd} fall=1 from=54n to=65n
+.meas tran lag_5_end when v(pre_n)={0.9*vdd} fall=1 from=54n to=65n
+.meas tran lag_5 param='lag_5_end-lag_5_start'
 .meas tran pre_lead_ps param='1e12*min(min(min(lead_2,lead_3),lead_4),lead_5)'
 .meas tran pre_lag_ps param='1e12*min(min(min(lag_2,lag_3),lag_4),lag_5)'
 .meas tran overlap_integral integ v(overlap) from=5n to=68n
@@ -397,19 +441,45 @@ boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd}
 .meas tran register_errors param='register_0+register_1+register_2+register_3+register_4+register_5+register_6'
 
 * slowest clock to q, last edge, where every register input toggles
-.meas tran clk_q_addr0 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ca0) val={vdd/2} rise=1 td=64n
-.meas tran clk_q_addr1 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ca1) val={vdd/2} rise=1 td=64n
-.meas tran clk_q_addr2 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra0) val={vdd/2} fall=1 td=64n
-.meas tran clk_q_addr3 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra1) val={vdd/2} fall=1 td=64n
-.meas tran clk_q_addr4 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra2) val={vdd/2} rise=1 td=64n
-.meas tran clk_q_addr5 trig v(clk) val={vdd/2} rise=1 td=64n targ v(ra3) val={vdd/2} rise=1 td=64n
-.meas tran clk_q_din0 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q0) val={vdd/2} fall=1 td=64n
-.meas tran clk_q_din1 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q1) val={vdd/2} fall=1 td=64n
-.meas tran clk_q_din2 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q2) val={vdd/2} rise=1 td=64n
-.meas tran clk_q_din3 trig v(clk) val={vdd/2} rise=1 td=64n targ v(din_q3) val={vdd/2} fall=1 td=64n
-.meas tran clk_q_we trig v(clk) val={vdd/2} rise=1 td=64n targ v(xtiming.we_q) val={vdd/2} rise=1 td=64n
-.meas tran clk_q_access_en trig v(clk) val={vdd/2} rise=1 td=64n targ v(round_en) val={vdd/2} fall=1 td=64n
-.meas tran clk_q_cal_mode trig v(clk) val={vdd/2} rise=1 td=64n targ v(xtiming.cal_q) val={vdd/2} rise=1 td=64n
+.meas tran clk_q_addr0_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr0_end when v(ca0)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr0 param='clk_q_addr0_end-clk_q_addr0_start'
+.meas tran clk_q_addr1_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr1_end when v(ca1)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr1 param='clk_q_addr1_end-clk_q_addr1_start'
+.meas tran clk_q_addr2_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr2_end when v(ra0)={vdd/2} fall=1 from=64n to=68n
+.meas tran clk_q_addr2 param='clk_q_addr2_end-clk_q_addr2_start'
+.meas tran clk_q_addr3_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr3_end when v(ra1)={vdd/2} fall=1 from=64n to=68n
+.meas tran clk_q_addr3 param='clk_q_addr3_end-clk_q_addr3_start'
+.meas tran clk_q_addr4_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr4_end when v(ra2)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr4 param='clk_q_addr4_end-clk_q_addr4_start'
+.meas tran clk_q_addr5_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr5_end when v(ra3)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_addr5 param='clk_q_addr5_end-clk_q_addr5_start'
+.meas tran clk_q_din0_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_din0_end when v(din_q0)={vdd/2} fall=1 from=64n to=68n
+.meas tran clk_q_din0 param='clk_q_din0_end-clk_q_din0_start'
+.meas tran clk_q_din1_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_din1_end when v(din_q1)={vdd/2} fall=1 from=64n to=68n
+.meas tran clk_q_din1 param='clk_q_din1_end-clk_q_din1_start'
+.meas tran clk_q_din2_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_din2_end when v(din_q2)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_din2 param='clk_q_din2_end-clk_q_din2_start'
+.meas tran clk_q_din3_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_din3_end when v(din_q3)={vdd/2} fall=1 from=64n to=68n
+.meas tran clk_q_din3 param='clk_q_din3_end-clk_q_din3_start'
+.meas tran clk_q_we_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_we_end when v(xtiming.we_q)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_we param='clk_q_we_end-clk_q_we_start'
+.meas tran clk_q_access_en_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_access_en_end when v(round_en)={vdd/2} fall=1 from=64n to=68n
+.meas tran clk_q_access_en param='clk_q_access_en_end-clk_q_access_en_start'
+.meas tran clk_q_cal_mode_start when v(clk)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_cal_mode_end when v(xtiming.cal_q)={vdd/2} rise=1 from=64n to=68n
+.meas tran clk_q_cal_mode param='clk_q_cal_mode_end-clk_q_cal_mode_start'
 .meas tran clk_to_q_ps param='1e12*max(max(max(max(max(max(max(max(max(max(max(max(clk_q_addr0,clk_q_addr1),clk_q_addr2),clk_q_addr3),clk_q_addr4),clk_q_addr5),clk_q_din0),clk_q_din1),clk_q_din2),clk_q_din3),clk_q_we),clk_q_access_en),clk_q_cal_mode)'
 
 .end

@@ -53,6 +53,11 @@ def stop_ns():
     return edge_ns(len(CYCLES) - 1) + TAIL_NS
 
 
+# Measures of a cycle start 1 ns ahead of its edge, so the clock's own crossing is inside.
+def cycle_start_ns(index):
+    return edge_ns(index) - 1.0
+
+
 def cycle_end_ns(index):
     return min(edge_ns(index + 1), stop_ns())
 
@@ -251,9 +256,18 @@ def selected_lines():
     return sorted(found)
 
 
-def delay(name, trigger, trigger_edge, target, target_edge, after_ns):
-    return (f".meas tran {name} trig {trigger} {trigger_edge} td={ns(after_ns)} "
-            f"targ {target} {target_edge} td={ns(after_ns)}")
+def crossing(node, edge):
+    level, direction = edge.split()
+    return f"{node}={level.removeprefix('val=')} {direction}"
+
+
+# Bound both events to their own cycle, so that an event missing there fails the measure
+# instead of picking up the next cycle's.
+def delay(name, trigger, trigger_edge, target, target_edge, index):
+    window = f"from={ns(cycle_start_ns(index))} to={ns(cycle_end_ns(index))}"
+    return [f".meas tran {name}_start when {crossing(trigger, trigger_edge)} {window}",
+            f".meas tran {name}_end when {crossing(target, target_edge)} {window}",
+            f".meas tran {name} param='{name}_end-{name}_start'"]
 
 
 def measure_lines():
@@ -266,18 +280,15 @@ def measure_lines():
     clock = ("v(clk)", f"{half} rise=1")
     lines = []
 
-    def before(index):
-        return edge_ns(index) - 1.0
-
     lines.append("* delays from the clock edge")
     for index in read_cycles:
         row = CYCLES[index]["row"]
-        lines.append(delay(f"clk_rwl_{index}", *clock, f"v(rwl{row})", f"{half} rise=1", before(index)))
+        lines += delay(f"clk_rwl_{index}", *clock, f"v(rwl{row})", f"{half} rise=1", index)
     for index in calibration_cycles + read_cycles:
-        lines.append(delay(f"clk_sae_{index}", *clock, "v(sae)", f"{half} rise=1", before(index)))
+        lines += delay(f"clk_sae_{index}", *clock, "v(sae)", f"{half} rise=1", index)
     for index in write_cycles:
         row = CYCLES[index]["row"]
-        lines.append(delay(f"clk_wl_{index}", *clock, f"v(wl{row})", f"{half} rise=1", before(index)))
+        lines += delay(f"clk_wl_{index}", *clock, f"v(wl{row})", f"{half} rise=1", index)
     lines += [
         f".meas tran clk_to_rwl_ps param='1e12*{nested('max', [f'clk_rwl_{i}' for i in read_cycles])}'",
         f".meas tran clk_to_sae_ps param='1e12*{nested('max', [f'clk_sae_{i}' for i in read_cycles])}'",
@@ -291,8 +302,8 @@ def measure_lines():
         row = CYCLES[index]["row"]
         # rbl falls when the cell holds 0, rblb when it holds 1
         falling = "rblb0" if reads[index] else "rbl0"
-        lines.append(delay(f"bitline_{index}", f"v(rwl{row})", f"{half} rise=1",
-                           f"v({falling})", "val={vdd-0.1} fall=1", before(index)))
+        lines += delay(f"bitline_{index}", f"v(rwl{row})", f"{half} rise=1",
+                       f"v({falling})", "val={vdd-0.1} fall=1", index)
     lines += [f".meas tran bitline_100mv_ps param='1e12*{nested('max', [f'bitline_{i}' for i in read_cycles])}'",
               ".meas tran sae_slack_ps param='sae_minus_rwl_ps-bitline_100mv_ps'", ""]
 
@@ -300,7 +311,7 @@ def measure_lines():
     signed = []
     for index in read_cycles:
         lines.append(f".meas tran sa_input_{index} find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') "
-                     f"when v(sae)={{vdd/2}} rise=1 td={ns(before(index))}")
+                     f"when v(sae)={{vdd/2}} rise=1 from={ns(cycle_start_ns(index))} to={ns(cycle_end_ns(index))}")
         signed.append(f"sa_input_{index}" if reads[index] else f"(-sa_input_{index})")
     lines += [f".meas tran sa_input_mv param='1e3*{nested('min', signed)}'", ""]
 
@@ -308,7 +319,7 @@ def measure_lines():
     changes = [index for previous, index in zip(read_cycles, read_cycles[1:]) if reads[index] != reads[previous]]
     for index in changes:
         direction = "rise" if reads[index] else "fall"
-        lines.append(delay(f"access_{index}", *clock, "v(dout0)", f"{half} {direction}=1", before(index)))
+        lines += delay(f"access_{index}", *clock, "v(dout0)", f"{half} {direction}=1", index)
     lines += [f".meas tran timing_access_ns param='1e9*{nested('max', [f'access_{i}' for i in changes])}'", ""]
 
     lines.append("* data read, and the column 0 cells after the writes and at the end")
@@ -363,10 +374,9 @@ def measure_lines():
     for index in accessed:
         kind, row = selected_line(CYCLES[index])
         line = f"v({kind}{row})"
-        lines.append(delay(f"lead_{index}", "v(pre_n)", "val={0.9*vdd} rise=1", line, "val={0.1*vdd} rise=1",
-                           before(index)))
-        lines.append(delay(f"lag_{index}", line, "val={0.1*vdd} fall=1", "v(pre_n)", "val={0.9*vdd} fall=1",
-                           before(index)))
+        lines += delay(f"lead_{index}", "v(pre_n)", "val={0.9*vdd} rise=1", line, "val={0.1*vdd} rise=1",
+                       index)
+        lines += delay(f"lag_{index}", line, "val={0.1*vdd} fall=1", "v(pre_n)", "val={0.9*vdd} fall=1", index)
     lines += [f".meas tran pre_lead_ps param='1e12*{nested('min', [f'lead_{i}' for i in accessed])}'",
               f".meas tran pre_lag_ps param='1e12*{nested('min', [f'lag_{i}' for i in accessed])}'",
               f".meas tran overlap_integral integ v(overlap) from={ns(edge_ns(0))} to={ns(stop_ns())}",
@@ -385,7 +395,7 @@ def measure_lines():
     levels = input_levels()
     for name, output in REGISTERS.items():
         direction = "rise" if levels[name][last] else "fall"
-        lines.append(delay(f"clk_q_{name}", *clock, f"v({output})", f"{half} {direction}=1", before(last)))
+        lines += delay(f"clk_q_{name}", *clock, f"v({output})", f"{half} {direction}=1", last)
     lines.append(f".meas tran clk_to_q_ps param='1e12*{nested('max', [f'clk_q_{name}' for name in REGISTERS])}'")
     return lines
 

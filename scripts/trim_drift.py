@@ -5,6 +5,7 @@ import argparse
 import os
 import re
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -13,6 +14,12 @@ sys.path.insert(0, str(ROOT / "benches"))
 import trim  # noqa: E402
 
 EXTREMES = {"cold": (1.62, -40), "hot": (1.98, 105)}
+NOMINAL = (1.8, 27)
+
+# conditions around the nominal point, one quantity at a time and then the four extremes
+WINDOW = [(1.8, -40), (1.8, -7), (1.8, 60), (1.8, 105),
+          (1.62, 27), (1.71, 27), (1.89, 27), (1.98, 27),
+          (1.62, -40), (1.62, 105), (1.98, -40), (1.98, 105)]
 SEEDS = (11, 12, 13, 14, 15)
 CELLS = ["bitcell", "precharge", "column_mux", "write_driver", "sense_amp"]
 LIMIT_MV = 6.0
@@ -50,8 +57,8 @@ def cells_text(pdk):
     return "\n".join(parts)
 
 
-def runner(folder, pdk, seed, corner):
-    vdd, temp = EXTREMES[corner]
+def runner(folder, pdk, seed, condition):
+    vdd, temp = EXTREMES[condition] if isinstance(condition, str) else condition
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     netlist = folder / "cells.spice"
@@ -60,22 +67,20 @@ def runner(folder, pdk, seed, corner):
     return trim.Runner(folder, header, netlist, vdd)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default=str(ROOT / "build" / "trim_drift"))
-    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
-    arguments = parser.parse_args()
-    pdk = os.environ.get("PDK_ROOT")
-    if not pdk:
-        raise SystemExit("trim_drift: PDK_ROOT is not set")
-    if not trim.CONTROLLER.is_file():
-        raise SystemExit(f"trim_drift: {trim.CONTROLLER} is missing, run make cosim")
+def frozen_offset(folder, pdk, seed, sign, magnitude, condition):
+    measure = runner(folder, pdk, seed, condition)
+    search = trim.Search("drift", sign, magnitude, 1, -trim.AFTER_SPAN_MV, trim.AFTER_SPAN_MV,
+                         trim.AFTER_RESOLUTION_MV)
+    measure.bisect([search], "drift")
+    return search.threshold
 
+
+def extremes(out, pdk, seeds):
     worst = 0.0
     rows = []
-    for seed in arguments.seeds:
+    for seed in seeds:
         for calibrated, measured in (("cold", "hot"), ("hot", "cold")):
-            base = Path(arguments.out).resolve() / f"seed{seed}_{calibrated}_to_{measured}"
+            base = out / f"seed{seed}_{calibrated}_to_{measured}"
 
             # calibrate at one extreme
             print(f"seed {seed}: calibrating at {calibrated}", flush=True)
@@ -83,13 +88,9 @@ def main():
 
             # measure with that code frozen at the other
             print(f"seed {seed}: code {sign}/{magnitude}, measuring at {measured}", flush=True)
-            measure = runner(base / "measure", pdk, seed, measured)
-            search = trim.Search("drift", sign, magnitude, 1, -trim.AFTER_SPAN_MV, trim.AFTER_SPAN_MV,
-                                 trim.AFTER_RESOLUTION_MV)
-            measure.bisect([search], "drift")
-            residue = trim.residue(search.threshold)
-            rows.append((seed, calibrated, measured, sign, magnitude, search.threshold))
-            worst = max(worst, residue)
+            offset = frozen_offset(base / "measure", pdk, seed, sign, magnitude, measured)
+            rows.append((seed, calibrated, measured, sign, magnitude, offset))
+            worst = max(worst, trim.residue(offset))
 
     print("| Seed | Calibrated | Measured | Sign | Magnitude | Offset (mV) |")
     print("|---|---|---|---|---|---|")
@@ -98,6 +99,67 @@ def main():
     print(f"worst_drift_residue_mv = {worst:.2f}")
     if worst > LIMIT_MV:
         print(f"over the 6 mV limit by {worst - LIMIT_MV:.2f} mV")
+
+
+def window_task(task):
+    out, pdk, seed, sign, magnitude, condition = task
+    vdd, temp = condition
+    folder = out / f"seed{seed}_{vdd:.2f}v_{temp}c"
+    offset = frozen_offset(folder, pdk, seed, sign, magnitude, condition)
+    print(f"seed {seed}: {vdd:.2f} V {temp} C offset {offset:+.2f} mV", flush=True)
+    return seed, condition, offset
+
+
+def window(out, pdk, seeds, jobs):
+    codes = {}
+    for seed in seeds:
+        # calibrate at the nominal point
+        print(f"seed {seed}: calibrating at {NOMINAL[0]} V {NOMINAL[1]} C", flush=True)
+        (sign, magnitude), _ = runner(out / f"seed{seed}_calibrate", pdk, seed, NOMINAL).calibrate()
+        codes[seed] = (sign, magnitude)
+        print(f"seed {seed}: code {sign}/{magnitude}", flush=True)
+
+    # measure every condition with the code frozen
+    tasks = [(out, pdk, seed, *codes[seed], condition) for seed in seeds for condition in [NOMINAL, *WINDOW]]
+    with ProcessPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(window_task, tasks))
+
+    print(f"| Supply (V) | Temperature (C) | {' | '.join(f'Seed {seed} (mV)' for seed in seeds)} | Worst (mV) |")
+    print("|---|---|" + "---|" * len(seeds) + "---|")
+    outside = []
+    for condition in [NOMINAL, *WINDOW]:
+        offsets = [offset for seed in seeds for seed_, condition_, offset in results
+                   if seed_ == seed and condition_ == condition]
+        worst = max(trim.residue(offset) for offset in offsets)
+        if worst > LIMIT_MV:
+            outside.append(condition)
+        print(f"| {condition[0]:.2f} | {condition[1]} | {' | '.join(f'{offset:+.2f}' for offset in offsets)} "
+              f"| {worst:.2f} |")
+    if outside:
+        print("over 6 mV at: " + ", ".join(f"{vdd:.2f} V {temp} C" for vdd, temp in outside))
+    else:
+        print("every condition within 6 mV")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=str(ROOT / "build" / "trim_drift"))
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    parser.add_argument("--window", action="store_true",
+                        help="calibrate at 1.8 V and 27 C and measure around it, in place of the extremes")
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    arguments = parser.parse_args()
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("trim_drift: PDK_ROOT is not set")
+    if not trim.CONTROLLER.is_file():
+        raise SystemExit(f"trim_drift: {trim.CONTROLLER} is missing, run make cosim")
+
+    out = Path(arguments.out).resolve()
+    if arguments.window:
+        window(out / "window", pdk, arguments.seeds, max(1, arguments.jobs))
+    else:
+        extremes(out, pdk, arguments.seeds)
     return 0
 
 
