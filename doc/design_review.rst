@@ -234,8 +234,13 @@ Findings of the review of the first cut
      - minor
      - benches/timing_check.sp measures delays with td and no end time, and holds no row.
      - Bound each measure to its cycle and give it rows, or move its figures to the datasheet.
-     - None yet.
-     - Open: comes with the datasheet; timing_check still holds no row.
+     - The rows precharge_off_before_word_line, sae_after_read_word_line and
+       word_line_off_before_precharge of signoff/kabru_bank.toml, at every corner.
+     - Done: scripts/timing_check.py writes each delay as two crossings found between 1 ns
+       before its own clock edge and the next edge, so a missing event fails the measure.
+       The bounded deck gave the same figures as before at tt (signoff sim, 2026-12-25,
+       extracted column): precharge released 311 ps ahead of the word line, SAE 419 ps after
+       RWL, word lines off 179 ps before precharge.
    * - FC-6
      - serious
      - Only the trim has mismatch samples, only at tt, and no crossing has run.
