@@ -43,6 +43,16 @@ LEAST_WINDOW_POINTS = 20
 TRIM_LINE = re.compile(r"threshold at trim ([+-]\d+): (-?\d+\.\d+) mV")
 CODE_LINE = re.compile(r"controller code: sign ([01]), magnitude (\d+), first decision ([01])")
 SEED_LINE = re.compile(r"mismatch seed (\d+) from TRIM_MISMATCH_SEED")
+TRIAL_LINE = re.compile(r"trial drop (\S+) V flipped (\S+)")
+
+CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+WRITE_MARGIN_LIMIT_MV = 500
+ACCESS_LIMIT_NS = 6.0
+
+# Read access of the first cut, every block on the schematic: the README's results table,
+# bash .ci/run on a clean clone, 2026-12-25.
+SCHEMATIC_ACCESS_NS = {"tt": 2.18, "ss_cold": 3.34, "ff_hot": 1.72, "sf_cold": 2.75, "fs_hot": 1.98}
+MODEL_ACCESS_LINE = re.compile(r"model_access_ns = (\S+)")
 
 
 class PlotError(RuntimeError):
@@ -71,15 +81,21 @@ def save(figure, path):
 
 
 def netlist_kind(run_root):
-    """Netlist kind of a run, from the netlists folder beside its spec folder; only schematic is recognised."""
+    """Netlist kind of a run, from the netlists folder beside its spec folder.
+
+    Schematic netlists end in .schematic.spice; the only other one recognised is the
+    extracted sense column.
+    """
     folder = run_root.parent / "netlists"
     names = sorted(path.name for path in folder.glob("*.spice"))
     if not names:
         raise PlotError(f"{folder} holds no netlists, so the netlist kind is unknown")
     others = [name for name in names if not name.endswith(".schematic.spice")]
-    if others:
-        raise PlotError(f"{folder}: {', '.join(others)} are not schematic netlists")
-    return "schematic"
+    if not others:
+        return "schematic"
+    if others == ["sense_column.spice"]:
+        return "extracted sense column"
+    raise PlotError(f"{folder}: {', '.join(others)} are not schematic netlists")
 
 
 # Read cycle
@@ -282,6 +298,115 @@ def plot_trim(log_path, header_path, title, png_path):
     save(figure, png_path)
 
 
+# Write margin
+
+def read_trials(path):
+    """(drop in V, flipped) of every bisection trial in a write-margin run log."""
+    trials = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.startswith("trial drop"):
+            continue
+        match = TRIAL_LINE.fullmatch(line.strip())
+        if not match:
+            raise PlotError(f"{path}:{number}: unreadable trial line {line!r}")
+        try:
+            drop, flipped = float(match.group(1)), float(match.group(2))
+        except ValueError as error:
+            raise PlotError(f"{path}:{number}: {error}") from error
+        if flipped not in (0.0, 1.0):
+            raise PlotError(f"{path}:{number}: flipped is {flipped}, not 0 or 1")
+        trials.append((drop, bool(flipped)))
+    if not trials:
+        raise PlotError(f"{path}: no bisection trials")
+    return trials
+
+
+def plot_write_margin(run, png_path):
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    for row, corner in enumerate(CORNERS):
+        trials = read_trials(existing(run / "write_margin" / corner / "run.log"))
+        flipped = [1000 * drop for drop, done in trials if done]
+        held = [1000 * drop for drop, done in trials if not done]
+        if not flipped:
+            raise PlotError(f"{corner}: the cell never flipped")
+        margin = max(flipped)
+        print(f"{corner}: {len(trials)} trials, largest drop that still wrote {margin:.0f} mV")
+        axis.plot(flipped, [row] * len(flipped), linestyle="none", marker="o", color="tab:blue",
+                  label="written" if row == 0 else None)
+        axis.plot(held, [row] * len(held), linestyle="none", marker="x", color="tab:red",
+                  label="not written" if row == 0 else None)
+        axis.annotate(f"{margin:.0f} mV", (margin, row), textcoords="offset points", xytext=(4, 5), fontsize=7)
+    axis.axvline(WRITE_MARGIN_LIMIT_MV, color="black", linewidth=0.8, linestyle="--",
+                 label=f"limit {WRITE_MARGIN_LIMIT_MV} mV")
+    axis.set_yticks(range(len(CORNERS)))
+    axis.set_yticklabels(CORNERS)
+    axis.set_xlabel("WL and WWL below the supply (mV)")
+    axis.grid(linewidth=0.3)
+    axis.legend(loc="lower right", fontsize=7)
+    axis.set_title("Write margin of the bit cell, bisection trials, schematic", fontsize=9)
+    figure.tight_layout()
+    save(figure, png_path)
+
+
+# Access time over corners
+
+def read_access(values_path):
+    """Read access time (ns) by corner from a run's values.csv."""
+    access = {}
+    lines = values_path.read_text().splitlines()
+    if not lines or lines[0].split(",")[:3] != ["row", "where", "value"]:
+        raise PlotError(f"{values_path}: no header row")
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        if fields[0] != "read_access_time":
+            continue
+        if len(fields) < 3:
+            raise PlotError(f"{values_path}:{number}: short line {line!r}")
+        corner = fields[1].split()[0]
+        try:
+            access[corner] = float(fields[2])
+        except ValueError as error:
+            raise PlotError(f"{values_path}:{number}: {error}") from error
+    missing = [corner for corner in CORNERS if corner not in access]
+    if missing:
+        raise PlotError(f"{values_path}: no read access time at {', '.join(missing)}")
+    return access
+
+
+def read_model_access(path):
+    found = [MODEL_ACCESS_LINE.fullmatch(line.strip()) for line in path.read_text().splitlines()]
+    found = [match for match in found if match]
+    if len(found) != 1:
+        raise PlotError(f"{path}: {len(found)} model_access_ns lines, one expected")
+    try:
+        return float(found[0].group(1))
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from error
+
+
+def plot_access(run, png_path):
+    extracted = read_access(existing(run / "values.csv"))
+    model = {corner: read_model_access(existing(run / "model" / corner / "command.log")) for corner in CORNERS}
+    positions = np.arange(len(CORNERS))
+    width = 0.26
+    figure, axis = plt.subplots(figsize=(6.4, 3.6))
+    series = [("schematic", SCHEMATIC_ACCESS_NS, "tab:grey"), ("extracted sense column", extracted, "tab:blue"),
+              ("model", model, "tab:orange")]
+    for index, (label, values, color) in enumerate(series):
+        heights = [values[corner] for corner in CORNERS]
+        print(f"{label}: " + ", ".join(f"{corner} {value:.2f} ns" for corner, value in zip(CORNERS, heights)))
+        axis.bar(positions + (index - 1) * width, heights, width, color=color, label=label)
+    axis.axhline(ACCESS_LIMIT_NS, color="black", linewidth=0.8, linestyle="--", label=f"limit {ACCESS_LIMIT_NS:g} ns")
+    axis.set_xticks(positions)
+    axis.set_xticklabels(CORNERS)
+    axis.set_ylabel("read access, clock to dout (ns)")
+    axis.set_ylim(0, ACCESS_LIMIT_NS * 1.15)
+    axis.legend(loc="upper right", fontsize=7, ncol=2)
+    axis.set_title("Read access time over corners", fontsize=9)
+    figure.tight_layout()
+    save(figure, png_path)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", type=Path, default=DEFAULT_RUN,
@@ -310,6 +435,8 @@ def main():
             existing(run / "trim" / corner / "command.log"), run / "trim" / corner / "header.spice",
             f"Sense-amplifier threshold against trim at {corner}",
             options.out / f"trim_{corner}.png")),
+        ("write margin", lambda: plot_write_margin(run, options.out / "write_margin.png")),
+        ("access time", lambda: plot_access(run, options.out / "access_corners.png")),
     ]
     failures = 0
     for name, job in jobs:

@@ -71,3 +71,48 @@ def test_damaged_raw_fails(tmp_path, damage):
     with pytest.raises(plots.PlotError):
         plots.plot_read_cycle(raw, "synthetic", tmp_path / "read_cycle_tt.png")
     assert not (tmp_path / "read_cycle_tt.png").exists()
+
+
+def test_write_margin_trials_known_answer(tmp_path):
+    print("reading a write-margin log with three trials")
+    log = tmp_path / "run.log"
+    log.write_text("noise\ntrial drop 0 V flipped 1\ntrial drop 0.9 V flipped 0\ntrial drop 0.45 V flipped 1\n")
+    assert plots.read_trials(log) == [(0.0, True), (0.9, False), (0.45, True)]
+
+
+@pytest.mark.parametrize("text", ["no trials at all\n", "trial drop x V flipped 1\n", "trial drop 0.4 V flipped 2\n",
+                                  "trial drop 0.4 V\n"])
+def test_write_margin_garbled_log_fails(tmp_path, text):
+    print(f"reading a garbled write-margin log: {text.strip()!r}")
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(plots.PlotError):
+        plots.read_trials(log)
+
+
+def values_text(rows):
+    return "row,where,value,unit,netlist\n" + "".join(
+        f"read_access_time,{corner} vdd=1.8,{value},ns,schematic\n" for corner, value in rows)
+
+
+def test_access_by_corner_known_answer(tmp_path):
+    print("reading read access times of five corners from values.csv")
+    values = tmp_path / "values.csv"
+    rows = [("tt", 2.78), ("ss_cold", 4.30), ("ff_hot", 2.18), ("sf_cold", 3.68), ("fs_hot", 2.55)]
+    values.write_text(values_text(rows) + "supply_current,tt vdd=1.8,0.325,mA,schematic\n")
+    assert plots.read_access(values) == dict(rows)
+
+
+def test_access_missing_corner_or_garbled_fails(tmp_path):
+    print("reading values.csv with a corner missing, then with a garbled value")
+    values = tmp_path / "values.csv"
+    values.write_text(values_text([("tt", 2.78), ("ss_cold", 4.30)]))
+    with pytest.raises(plots.PlotError):
+        plots.read_access(values)
+    values.write_text(values_text([("tt", "fast"), ("ss_cold", 4.30), ("ff_hot", 2.18), ("sf_cold", 3.68),
+                                   ("fs_hot", 2.55)]))
+    with pytest.raises(plots.PlotError):
+        plots.read_access(values)
+    values.write_text("")
+    with pytest.raises(plots.PlotError):
+        plots.read_access(values)
