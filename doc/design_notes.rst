@@ -710,3 +710,115 @@ trim runs take about 3,500 s. With the bit-cell benches and their mismatch rows 
 16,000 s, 265 CPU minutes, against the budget of 190. This is a miss: a 2-core machine would
 need about 135 minutes, past CI's 120. The spec check took 3,521 s and the faults 326 s of
 wall time, and the whole run about 75 minutes.
+
+Controller bench and reset test
+-------------------------------
+
+The logic bench runs the calibration controller's RTL in Icarus with the real-number
+amplifier and macro models. It compiles and runs two testbenches, and it prints the count of
+failed checks (``failures``) and of controller outputs found unknown or off their reset
+value (``reset_unknowns``). You run it with::
+
+   signoff sim signoff/kabru_bank.toml logic --corner tt --out build/logic_tt -j 1
+
+Both rows sit at tt only, because no process corner, supply or temperature bears on RTL and
+the models. The bench needs iverilog and vvp on the path and model/kabru_bank_model.sv in the
+tree. A missing tool or source, a compile error, a time-out, a line that it cannot parse or a
+missing DONE line makes it exit non-zero without a figure. Each testbench's output is kept in
+the run folder as logic_tb.log and reset_tb.log.
+
+Calibration checks
+~~~~~~~~~~~~~~~~~~
+
+benches/logic_tb.sv runs the controller with four kabru_sense_amp_model amplifiers and
+calibrates them once for each line of tests/cases/logic_offsets.txt. The offsets are given
+in steps of the model's first trim bit (0.02, 0.48, 0.52 and 0.98 of a step in both signs, on
+magnitudes 0 to 7, so that every magnitude bit is kept and dropped, and 9.3 and -12 steps
+beyond the range). Each offset is applied as a held input difference, which the model adds to
+its own offset, so the case file can set it at run time. SAE fires 1.9 ns after every rising
+edge, and round_en is cal_done registered on the rising edge, as in the core.
+
+Every calibration is checked for:
+
+* cal_done on the planned falling clock edge
+* the trim word held after cal_done
+* sign and magnitude of every code (magnitude 7 beyond the range)
+* the residue that the model sums at a firing with round_en, at most half a step within 8
+  steps of offset
+
+The controller registers on the falling clock edge. It spends 4 settle cycles and then 4
+decisions, so cal_mode rises on the 4th falling edge after rst_n rises and cal_done on the
+8th. With rst_n released 2 ns after a rising edge, as in the bench, cal_done rises 73 ns
+after release at 100 MHz, and the first access is accepted on the next rising edge.
+
+The access check runs kabru_bank_model with the offsets 9.3, -13.5, 20.0 and -1.4 mV.
+While cal_done is low, it attempts an access on every rising edge, a write of the inverse of
+the stored pattern followed by a read of the same word. It does so after power-up, and again
+with rst_n held low for 128 cycles and through the search of a recalibration. dout must
+keep the value that calibration alone gives it at every clock edge, since in a search cycle
+dout carries the amplifiers' decisions on equal inputs. All 64 words written after the
+first calibration must read back unchanged after the recalibration. The final codes of the
+macro model's amplifiers are checked as above.
+
+Reset test
+~~~~~~~~~~
+
+benches/reset_tb.sv runs the controller with four amplifier models whose offsets give
+nonzero codes. It counts, at each check point, the 18 outputs (cal_mode, trim[15:0],
+cal_done) that are unknown or off their reset value of zero while reset is asserted or just
+released, and the outputs that are unknown at every falling edge of the calibration that
+follows.
+
+.. list-table:: Reset cases
+   :header-rows: 1
+
+   * - Case
+     - Stimulus
+     - Check points
+   * - Power-up
+     - rst_n unknown at time zero, low at 1 ns, released at 3 ns, before the first clock
+       edge at 5 ns
+     - 2 in reset, then 8 falling edges to cal_done
+   * - Reset after calibration
+     - rst_n low 3 cycles after cal_done, across one falling edge
+     - 3 in reset, then 5 falling edges of the search
+   * - Reset during calibration
+     - rst_n low on the 5th falling edge of that search, when the trim word is 4c4c
+       (hexadecimal)
+     - 3 in reset, then 8 falling edges to cal_done
+
+The registers reset on the falling edge of rst_n. A testbench that starts with rst_n low
+shows no such edge, and all 18 outputs stay unknown in Icarus, while a library flop's reset
+acts on the level. The power-up case therefore starts with rst_n unknown, and the RTL is
+unchanged. A second controller with rst_n low from time zero is reported on a NOTE line (18
+of 18 outputs unknown), which is not counted.
+
+Results
+~~~~~~~
+
+Both runs used ``signoff sim signoff/kabru_bank.toml logic --corner tt --out
+build/logic_tt -j 1`` on 2026-12-25, on RTL and the real-number models (no schematic or
+layout is simulated). The faulty run was made on a copy of the tree with
+tests/faults/sar_keeps_wrong_decision.patch applied.
+
+.. list-table:: Logic bench at tt, 2026-12-25
+   :header-rows: 1
+
+   * - Controller
+     - Checks
+     - failures
+     - reset_unknowns
+   * - As designed
+     - 74 calibration and access, 29 reset
+     - 0
+     - 0
+   * - Keeps a bit on the wrong decision
+     - 74 calibration and access, 29 reset
+     - 56
+     - 0
+
+With the fault, every one of the 24 offsets in the case file and the 4 of the macro model
+ends on a wrong code. An offset of 0.02 of a step ends at magnitude 7 with a residue of 7.48
+steps, and the offsets beyond the range end at magnitude 0. cal_done still rises on the 8th
+falling edge and no early access gets through, so the 18 checks of timing and access pass.
+The reset test does not see this fault. The whole bench takes under a second.
