@@ -781,10 +781,10 @@ follows.
      - 2 in reset, then 8 falling edges to cal_done
    * - Reset after calibration
      - rst_n low 3 cycles after cal_done, across one falling edge
-     - 3 in reset, then 5 falling edges of the search
+     - 3 in reset, then 5 falling edges of the recalibration
    * - Reset during calibration
-     - rst_n low on the 5th falling edge of that search, when the trim word is 4c4c
-       (hexadecimal)
+     - rst_n low 5 cycles into that recalibration, after its first decision, when the trim
+       word is 4c4c (hexadecimal)
      - 3 in reset, then 8 falling edges to cal_done
 
 The registers reset on the falling edge of rst_n. A testbench that starts with rst_n low
@@ -818,7 +818,7 @@ tests/faults/sar_keeps_wrong_decision.patch applied.
      - 0
 
 With the fault, every one of the 24 offsets in the case file and the 4 of the macro model
-ends on a wrong code. An offset of 0.02 of a step ends at magnitude 7 with a residue of 7.48
+ends on a wrong code. An offset of 0.02 of a step ends at magnitude 7 with a residue of -7.48
 steps, and the offsets beyond the range end at magnitude 0. cal_done still rises on the 8th
-falling edge and no early access gets through, so the 18 checks of timing and access pass.
+falling edge and no early access gets through, so the 18 checks of timing, trim hold and access pass.
 The reset test does not see this fault. The whole bench takes under a second.
