@@ -133,12 +133,15 @@ plots:
 trim-drift: all
 	$(PYTHON) scripts/trim_drift.py 2>&1 | tee build/trim_drift.log
 
-# a code found at 1.8 V and 27 C, measured around that point, for the datasheet's drift window
-DRIFT_SEEDS ?= 11 12 13
+# Calibrate at DRIFT_AT (supply, temperature) and measure around the nominal point, for the
+# datasheet's drift window.
+DRIFT_AT ?= 1.8 27
+DRIFT_SEEDS ?= 11 12 13 14 15
 DRIFT_JOBS ?= 2
+space := $(empty) $(empty)
 trim-drift-window: all
-	set -o pipefail; $(PYTHON) scripts/trim_drift.py --window --seeds $(DRIFT_SEEDS) -j $(DRIFT_JOBS) 2>&1 \
-		| tee build/trim_drift_window.log
+	set -o pipefail; $(PYTHON) scripts/trim_drift.py --window --at $(DRIFT_AT) --seeds $(DRIFT_SEEDS) -j $(DRIFT_JOBS) 2>&1 \
+		| tee "build/trim_drift_window_$(subst $(space),_,$(DRIFT_AT)).log"
 
 # supply and temperature crossings of the corners, outside CI
 CROSSINGS := ss_1v62_105c ff_1v62_105c ff_1v98_m40c

@@ -110,12 +110,12 @@ def window_task(task):
     return seed, condition, offset
 
 
-def window(out, pdk, seeds, jobs):
+def window(out, pdk, seeds, jobs, reference):
     codes = {}
     for seed in seeds:
-        # calibrate at the nominal point
-        print(f"seed {seed}: calibrating at {NOMINAL[0]} V {NOMINAL[1]} C", flush=True)
-        (sign, magnitude), _ = runner(out / f"seed{seed}_calibrate", pdk, seed, NOMINAL).calibrate()
+        # calibrate at the reference point
+        print(f"seed {seed}: calibrating at {reference[0]} V {reference[1]} C", flush=True)
+        (sign, magnitude), _ = runner(out / f"seed{seed}_calibrate", pdk, seed, reference).calibrate()
         codes[seed] = (sign, magnitude)
         print(f"seed {seed}: code {sign}/{magnitude}", flush=True)
 
@@ -146,7 +146,9 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "trim_drift"))
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--window", action="store_true",
-                        help="calibrate at 1.8 V and 27 C and measure around it, in place of the extremes")
+                        help="calibrate at one point and measure around the nominal one, in place of the extremes")
+    parser.add_argument("--at", type=float, nargs=2, default=list(NOMINAL), metavar=("VDD", "TEMP"),
+                        help="calibration point of the window (default %(default)s)")
     parser.add_argument("-j", "--jobs", type=int, default=1)
     arguments = parser.parse_args()
     pdk = os.environ.get("PDK_ROOT")
@@ -157,7 +159,10 @@ def main():
 
     out = Path(arguments.out).resolve()
     if arguments.window:
-        window(out / "window", pdk, arguments.seeds, max(1, arguments.jobs))
+        vdd, temp = arguments.at
+        reference = (vdd, int(temp) if float(temp).is_integer() else temp)
+        folder = "window" if reference == NOMINAL else f"window_{vdd:.2f}v_{reference[1]}c"
+        window(out / folder, pdk, arguments.seeds, max(1, arguments.jobs), reference)
     else:
         extremes(out, pdk, arguments.seeds)
     return 0
