@@ -822,3 +822,27 @@ ends on a wrong code. An offset of 0.02 of a step ends at magnitude 7 with a res
 steps, and the offsets beyond the range end at magnitude 0. cal_done still rises on the 8th
 falling edge and no early access gets through, so the 18 checks of timing, trim hold and access pass.
 The reset test does not see this fault. The whole bench takes under a second.
+
+Trim drift window
+-----------------
+
+A trim code found at one supply and temperature was kept and the offset measured at
+others with scripts/trim_drift.py, which calibrates through the controller and then
+bisects the threshold with the code frozen and round_en on. The runs were
+``make trim-drift-window`` with DRIFT_AT set to 1.8 V and 27 C, to 1.62 V and -40 C and to
+1.98 V and 105 C, seeds 11 to 15, tt process, schematic sense column, 2026-12-25. Each
+calibration point was measured at the nominal point, at four temperatures at 1.8 V, at four
+supplies at 27 C and at the four extremes of supply and temperature.
+
+Calibrated at 1.8 V and 27 C, the worst offset over the five samples and 13 conditions was
+5.05 mV (seed 13 at 1.62 V and -40 C), so that code holds the specification's 6 mV
+everywhere in the range. Calibrated at 1.98 V and 105 C, two conditions missed: 7.58 mV at
+1.62 V and -40 C and 6.11 mV at 1.8 V and -40 C (both seed 13). Calibrated at 1.62 V and
+-40 C, nine of 13 conditions missed, up to 15.89 mV at 1.98 V and 105 C (seed 13). That
+figure replaces the 12.03 mV of the first cut, whose amplifier had the smaller latch and
+resets.
+
+Every measured condition within 0.09 V and 67 C of its calibration point held 6 mV, and
+every miss lay outside that window. The datasheet gives the table and that window as the
+recalibration rule. The case stays open until the idle-cycle tracking mode is built, since
+a code found cold at low supply still misses at the opposite extreme.

@@ -179,8 +179,12 @@ and the sign-off tool's help, with hand estimates and no simulation.
      - With rst_n low from time zero and released before the first clock edge, Icarus sees no
        reset edge and every output stays unknown.
      - The reset test models power-up with rst_n unknown, then low, then released.
-     - logic.reset_unknowns.
-     - Open: the reset test is not built yet and stands in signoff/pending.
+     - logic.reset_unknowns, from benches/reset_tb.sv run by the logic bench.
+     - Done: the reset test starts with rst_n unknown at time zero, drives it low at 1 ns and
+       releases it at 3 ns, before the first clock edge at 5 ns, then resets after
+       calibration and during it; 29 check points, no output unknown (signoff sim, logic
+       bench, 2026-12-25). A second controller held low from time zero is printed as a note
+       and shows all 18 outputs unknown, as the finding says.
    * - LR-6
      - minor
      - A tracking step in write cycles would see the written column's write bitline swing
@@ -214,8 +218,13 @@ Findings of the review of the first cut
      - A trim code found at 1.62 V and -40 C leaves 12.03 mV at 1.98 V and 105 C.
      - The datasheet gives the drift window and the recalibration rule; the idle-cycle
        tracking mode is the design fix.
-     - scripts/trim_drift.py (make trim-drift).
-     - Open: trim_drift stands in signoff/pending; the datasheet is not written yet.
+     - scripts/trim_drift.py (make trim-drift and make trim-drift-window), its table in the
+       datasheet (Trim drift).
+     - Open by design: the datasheet gives the window, measured on 5 samples at tt on the
+       schematic (2026-12-25). A code found at 1.8 V and 27 C holds 6 mV over the whole range
+       (worst 5.05 mV), and every condition within 0.09 V and 67 C of its calibration point
+       held. Found at 1.62 V and -40 C, a code leaves up to 15.89 mV at 1.98 V and 105 C, so
+       trim_drift stays in signoff/pending until the tracking mode is built.
    * - FC-3
      - serious
      - Which of the 30 samples each trim-wiring patch fails was not recorded.

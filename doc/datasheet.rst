@@ -1,0 +1,329 @@
+kabru-bank datasheet
+====================
+
+kabru-bank is a 256-bit synchronous SRAM macro on SKY130 (sky130A) for the header and
+descriptor buffers of a network switch chip. It stores 64 words of 4 bits in a 16 by 16
+array of WWL12T cells and completes one access in every cycle of a 100 MHz clock. The
+cells of a row are bit-interleaved, so bit b of word w sits in column 4b + w, and a
+multi-cell upset in one row hits four different words. A column-wise write word line
+(WWL) selects the written word, so a write never disturbs the half-selected cells of its
+row or of its columns, and the read ports are decoupled from the storage nodes, so a read
+never flips a cell.
+
+Each of the four StrongARM sense amplifiers carries a 4-bit sign-and-magnitude trim. After
+reset the macro calibrates itself: a SystemVerilog controller searches every trim and
+raises cal_done, and the macro ignores every access until then.
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                addr[5:0] din[3:0] we   clk                rst_n
+                   |         |      |    |                   |
+                   v         v      v    v                   v
+             +-------------------------------+   +------------------------+
+             | timing: input registers,      |<--| calibration controller |
+             | phase logic, SAE replica      |   +------------------------+
+             +-------------------------------+     ^ dout    | trim, cal_mode
+               | ra[3:0]     | ca[1:0]   | pre_n wen sae     v           | cal_done
+               v             v           |                             v
+       +-------------+ +----------------+ |
+       | row decoder | | column decoder | |
+       | WL, RWL     | | WWL, csel      | |
+       +-------------+ +----------------+ |
+               |               |          v
+       +----------------------------------------------+
+       | array: 16 x 16 WWL12T cells                  |
+       +----------------------------------------------+
+               | wbl wblb rbl rblb, four columns a bit
+               v
+       +----------------------------------------------+
+       | sense column x4: precharge, 4:1 mux, write   |----> dout[3:0]
+       | driver, trimmed StrongARM, SR latch, driver  |
+       +----------------------------------------------+
+
+The sense column is drawn in Magic (layout/sense_column.tcl) and every figure marked
+"extracted" below comes from its extracted netlist, capacitance only, inside a macro that
+is otherwise schematic.
+
+.. image:: figures/sense_column_layout.png
+   :alt: The drawn sense column, 16 um wide
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 100 MHz clock, 50% duty. Inputs are captured on the rising edge
+   * - rst_n
+     - in
+     - Active-low asynchronous reset of the controller. Calibration starts when it is
+       released
+   * - addr[5:0]
+     - in
+     - addr[5:2] selects the row, addr[1:0] the word in the row
+   * - din[3:0]
+     - in
+     - Write data
+   * - we
+     - in
+     - 1 writes din to addr, 0 reads addr. Every cycle after calibration is an access
+   * - dout[3:0]
+     - out
+     - Read data, held until the next read
+   * - cal_done
+     - out
+     - 1 once every trim is set. Accesses before it are ignored
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V
+
+Operating range
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Least
+     - Nominal
+     - Greatest
+   * - Supply vdd (V)
+     - 1.62
+     - 1.80
+     - 1.98
+   * - Junction temperature (C)
+     - -40
+     - 27
+     - 105
+   * - Clock frequency (MHz)
+     -
+     - 100
+     - 100
+
+The macro is characterised at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
+-40 C), ff_hot (ff, 1.98 V, 105 C), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs, 1.98 V,
+105 C). At 1.5 V and tt the pattern still reads back without error, outside the
+guaranteed range.
+
+Operation
+---------
+
+Every access takes one clock cycle. The rising edge captures addr, din and we. In a read,
+the row's read word line (RWL) rises, every column of the row discharges one of its read
+bitlines, the 4:1 mux passes the addressed word's four columns to the amplifiers, and SAE
+fires from a replica of the decode path. dout changes within the read access time and is
+held by an SR latch until the next read. In a write, WL rises on the row and WWL on the
+written word's four columns, and only the cells with both raised are written. The falling
+edge ends the word lines and SAE and starts the precharge of every bitline.
+
+Reset and calibration
+   Hold rst_n low for at least one falling clock edge, then release it. The controller
+   waits four cycles, then runs four calibration cycles in which no word line rises,
+   precharge and equalize stay on, and every amplifier decides on two equal inputs. The
+   first decision sets the trim's sign against the offset, and the next three set the
+   magnitude bits from the most significant. cal_done rises on the eighth falling edge
+   after rst_n is released, and the rising edge after it captures the first access. When
+   cal_done rises, a half-step unit joins the trim on the trimmed side, so the offset left
+   is within half a step of zero. Writes and reads presented before cal_done are ignored:
+   the array keeps its contents and dout does not change.
+
+Recalibration
+   A trim code holds the amplifier's offset within 6 mV only near the supply and
+   temperature at which it was found (see Trim drift). Pulse rst_n to recalibrate. The
+   contents of the array are kept, since reset acts on the controller only, but no access
+   is accepted until cal_done rises again, ten cycles later.
+
+Timing diagram
+--------------
+
+Reset, calibration, one write and one read, with rising edges every 10 ns (R) and falling
+edges between them (F):
+
+.. code-block:: text
+
+   clk        _|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|
+   rst_n      __________/`````````````````````````````````````````````
+   cal_mode   ____________________________/```````````````````/________
+   cal_done   ____________________________________________________/````
+                          F1  F2  F3  F4  F5  F6  F7  F8
+   addr, din, we  ------- ignored ---------------------------X W X R X
+   dout       ---- previous value held -----------------------------X Q
+
+F1 to F8 are the falling edges after the release. cal_mode is set at F4, so the
+amplifiers fire in the four cycles that follow, and the controller reads their decisions
+at F5 to F8. W is a write, captured on the first rising edge after F8, and R a read of
+the same address on the next edge, whose data Q is valid on dout one read access time
+after that edge.
+
+Timing
+------
+
+The phase logic's own figures, clock edge at 50% to the named signal at 50% unless
+stated, come from the timing bench (benches/timing_check.sp, typed out by
+scripts/timing_check.py) with the extracted sense column. Each delay is found within its
+own cycle. The three hazard margins are rows of the project's configuration and must stay
+positive at every corner.
+
+FILL_TIMING_TABLE
+
+Results
+-------
+
+Each row gives the figure from three sources: the first cut with every block as a
+schematic (bash .ci/run on a clean clone, 2026-12-25), the macro with the drawn sense
+column extracted (FILL_EXTRACTED_RUN), and the real-number model (model/kabru_bank_model.sv,
+run by the model bench in the same run, with parameters from block simulations at the same
+corner on the extracted column).
+
+FILL_RESULTS_TABLE
+
+.. image:: figures/access_corners.png
+   :alt: Read access time over corners, schematic, extracted and model
+
+The read static noise margin is the smaller lobe's largest square on the read butterfly,
+with the read word line high. The write margin is how far WL and WWL can both be lowered
+below the supply and still flip the cell.
+
+.. image:: figures/butterfly_tt.png
+   :alt: Read butterfly of the bit cell at tt
+
+.. image:: figures/write_margin.png
+   :alt: Write margin trials at every corner
+
+Trim
+----
+
+Each amplifier's offset is nulled by a binary-weighted trim of nfet_01v8 gate-capacitor
+units on its integrating nodes, with a sign bit that chooses the side. The step is the
+input-referred change of threshold between neighbouring codes, and the largest step over
+the codes must stay under 6 mV.
+
+.. image:: figures/trim_tt.png
+   :alt: Threshold against signed trim code at tt
+
+FILL_TRIM_TEXT
+
+Trim drift
+----------
+
+The trim is found once, after reset. A unit's step follows the input pair's overdrive,
+while threshold mismatch does not, so a code found at one supply and temperature is off at
+another. The table gives the largest offset left over five mismatch samples when the code
+found at one point (the column heading) is kept at another (the row), from
+``make trim-drift-window`` with DRIFT_AT set to each calibration point (scripts/trim_drift.py,
+tt process, schematic sense column, seeds 11 to 15, 2026-12-25). Figures over the 6 mV
+limit are marked with an asterisk.
+
+.. list-table:: Offset left with a frozen code (mV), worst of five samples
+   :header-rows: 1
+   :widths: 14 16 20 20 20
+
+   * - Supply (V)
+     - Temperature (C)
+     - Found at 1.62 V, -40 C
+     - Found at 1.80 V, 27 C
+     - Found at 1.98 V, 105 C
+   * - 1.62
+     - -40
+     - 1.30
+     - 5.05
+     - 7.58 *
+   * - 1.62
+     - 27
+     - 3.44
+     - 2.94
+     - 5.99
+   * - 1.62
+     - 105
+     - 6.31 *
+     - 1.19
+     - 4.41
+   * - 1.71
+     - 27
+     - 5.90
+     - 1.83
+     - 5.20
+   * - 1.80
+     - -40
+     - 5.41
+     - 2.74
+     - 6.11 *
+   * - 1.80
+     - -7
+     - 6.96 *
+     - 1.86
+     - 5.26
+   * - 1.80
+     - 27
+     - 8.36 *
+     - 1.07
+     - 4.53
+   * - 1.80
+     - 60
+     - 9.57 *
+     - 0.86
+     - 3.88
+   * - 1.80
+     - 105
+     - 11.12 *
+     - 1.60
+     - 3.06
+   * - 1.89
+     - 27
+     - 10.91 *
+     - 1.22
+     - 3.82
+   * - 1.98
+     - -40
+     - 11.03 *
+     - 1.95
+     - 4.53
+   * - 1.98
+     - 27
+     - 13.49 *
+     - 2.30
+     - 3.18
+   * - 1.98
+     - 105
+     - 15.89 *
+     - 4.03
+     - 1.86
+
+A code found at the nominal point held 6 mV over the whole operating range. A code found
+cold at low supply is the most sensitive, because the step there is the smallest, so the
+code is the largest and overcorrects once the step grows with the supply. Every condition
+measured within 0.09 V and 67 C of its calibration point stayed within 6 mV, and every
+condition that exceeded 6 mV lay outside that window.
+
+Calibrate near 1.8 V and 27 C when you can. A code found there needs no recalibration
+anywhere in the operating range. A code found elsewhere holds while the supply stays
+within 0.09 V and the temperature within 67 C of the point where cal_done rose. Outside
+that window, pulse rst_n to recalibrate. Note that the window rests on five samples at the
+tt process and on the points in the table, not on a continuous sweep.
+
+Model
+-----
+
+model/kabru_bank_model.sv is a real-number SystemVerilog model of the macro with its pins.
+It runs the controller's own RTL and four amplifier models (model/sense_amp_model.sv), each
+with an offset, the measured weights of its trim bits and a resolve time that grows with
+the logarithm of the input's smallness, so it calibrates like the transistors and leaves a
+residue. Each read's access time is the sum of its blocks: clock buffer and register,
+decode and word line, bitline discharge, SAE replica, regeneration and output.
+
+FILL_MODEL_TEXT
+
+Known limitations
+-----------------
+
+FILL_LIMITATIONS
