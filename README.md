@@ -15,6 +15,10 @@ sense column (precharge, mux, write driver and trimmed sense amplifier) is drawn
 the kit's device generators, and the macro and trim benches simulate its extracted netlist
 inside a macro that is otherwise schematic.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), tells you how to use the macro: its
+pins, timing, operating range, calibration and recalibration rule, and its figures per
+corner from the schematic, the extracted layout and the real-number model.
+
 ## Block diagram
 
 ```
@@ -144,7 +148,9 @@ bash .ci/run      # installs the packages, then runs make check: generated files
 committed ones, runs the pytest suite and then `signoff run` on each configuration in
 `signoff/`. While designing, run one bench at one corner with
 `make bench BENCH=trim CORNER=ss_cold`. The timing check of the decoders and phase logic
-(`make bench BENCH=timing_check`) holds no row, so `signoff run` leaves it out.
+(`make bench BENCH=timing_check`) holds three rows of the project's own at every corner:
+precharge released before the word line rises, SAE after RWL, and the word lines off
+before precharge starts.
 
 Other targets run outside CI and record their results in `build/`:
 
@@ -153,6 +159,7 @@ Other targets run outside CI and record their results in `build/`:
 | `make macro-short` | a 10-cycle macro run at tt, timed |
 | `make dr5` | the trim bench at tt with the trim bits reversed and with the sign reversed, on copies |
 | `make trim-drift` | trim codes calibrated at one supply and temperature extreme, measured at the other |
+| `make trim-drift-window` | a trim code calibrated at DRIFT_AT (default 1.8 V, 27 C), measured at 13 supply and temperature points over five samples, for the datasheet's drift window |
 | `make trim-mismatch` | the trim bench over 30 mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot, on the extracted column (`TRIM_VIEW=--schematic` for the schematic one) |
 | `make dr5-mismatch` | both trim wiring patches over the 30 samples at tt, on the schematic |
 | `make crossings` | every block's shortest bench and the macro at the three supply and temperature crossings |
