@@ -192,3 +192,8 @@ layout-picture: layout
 
 clean:
 	rm -rf build
+
+# route the controller through the stock flow, figures at its slow and fast Liberty corners
+.PHONY: flow
+flow:
+	$(PYTHON) scripts/flow.py
