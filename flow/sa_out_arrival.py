@@ -100,7 +100,8 @@ def decisions(vectors, vdd):
                 continue
             moments = all_crossings(time, vectors[latch_node(bit, low[0])], vdd / 2, edge, sample_time)
             if not moments:
-                raise ArrivalError(f"out{low[0]} of amplifier {bit} low without a crossing after {edge / NS:.2f} ns")
+                raise ArrivalError(f"out{low[0]} of amplifier {bit} low without a crossing "
+                                   f"after {edge / NS:.2f} ns")
             found.append(dict(edge_ns=edge / NS, bit=bit, resolved_ns=(moments[-1] - edge) / NS))
     return found
 
@@ -123,7 +124,7 @@ def latch_delays(vectors, vdd):
                 continue
             rising = sample(time, vectors[f"dout{bit}"], stop) > vdd / 2
             side = "n" if rising else "p"
-            falls = [item for item in all_crossings(time, vectors[latch_node(bit, side)], vdd / 2, moment, edges[-1])]
+            falls = all_crossings(time, vectors[latch_node(bit, side)], vdd / 2, moment, edges[-1])
             if not falls:
                 raise ArrivalError(f"dout{bit} moved after {moment / NS:.2f} ns with no latch output edge")
             delays.append(dict(edge_ns=moment / NS, bit=bit, delay_ns=(edges[-1] - falls[-1]) / NS,
@@ -206,7 +207,10 @@ def main():
         return 1
 
     for item in calibration:
-        state = "undecided at the falling edge" if item["resolved_ns"] is None else f"resolved {item['resolved_ns']:.3f} ns"
+        if item["resolved_ns"] is None:
+            state = "undecided at the falling edge"
+        else:
+            state = f"resolved {item['resolved_ns']:.3f} ns"
         print(f"calibration cycle at {item['edge_ns']:7.2f} ns  amplifier {item['bit']}  {state}")
     for item in delays:
         print(f"read at {item['edge_ns']:7.2f} ns  dout{item['bit']}  latch to dout {item['delay_ns']:.3f} ns")

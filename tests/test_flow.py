@@ -121,7 +121,8 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_main_fails_without_figures(tmp_path, monkeypatch, capsys):
-    monkeypatch.setattr(sys, "argv", ["flow.py", "--reports-only", "--out", str(run_folder(tmp_path, slack=False))])
+    folder = run_folder(tmp_path, slack=False)
+    monkeypatch.setattr(sys, "argv", ["flow.py", "--reports-only", "--out", str(folder)])
     assert flow.main() == 1
     output = capsys.readouterr().out
     assert "_slack_ns =" not in output
@@ -161,7 +162,8 @@ def ramps(events, start_level):
 
 
 def waveforms(decided, reads=(), dout_events=None, sae_edges=CALIBRATION_EDGES, done_ns=95.0):
-    """Macro vectors: decided[(edge, bit)] = (side, ns after the edge); reads = (edge, bit, latch ns, dout ns)."""
+    """Macro vectors. decided maps (edge, bit) to (latch side, ns after the edge), and each read
+    is (edge, bit, latch ns, dout ns)."""
     clock_events = []
     for edge in range(10, int(STOP_NS), 10):
         clock_events += [(edge, VDD), (edge + 5, 0.0)]
