@@ -710,3 +710,64 @@ trim runs take about 3,500 s. With the bit-cell benches and their mismatch rows 
 16,000 s, 265 CPU minutes, against the budget of 190. This is a miss: a 2-core machine would
 need about 135 minutes, past CI's 120. The spec check took 3,521 s and the faults 326 s of
 wall time, and the whole run about 75 minutes.
+
+Routed controller
+-----------------
+
+The calibration controller goes through the stock OpenROAD flow on sky130hd with ``make
+flow``, which runs scripts/flow.py on flow/config.mk and flow/constraint.sdc in
+build/flow/run. The script prints the router's violations and the worst setup and hold
+slack over both Liberty corners after routing, from parasitics extracted on the routed
+layout. It prints no figure and exits non-zero when the flow fails or takes more than 20
+minutes, or when a report is missing or holds a line that it cannot read. In CI the same
+script is the command bench ``flow``, whose rows sit at tt alone.
+
+============================= ==============================================================
+Setting                       Value
+============================= ==============================================================
+Clock                         10 ns, 0.1 ns uncertainty, propagated after the clock tree
+Corners (CORNERS)             slow (ss_100C_1v60) and fast (ff_n40C_1v95), repaired and timed
+Derate                        0.95 early, 1.05 late, on cells and nets
+HOLD_SLACK_MARGIN             0.1 ns
+Floorplan                     CORE_UTILIZATION 30, PLACE_DENSITY 0.6
+sa_out[3:0]                   arrives 0 to 3.70 ns after the rising edge, 0.44 ns slew
+rst_n                         released 0 to 2.5 ns after the rising edge
+trim, cal_mode, cal_done      must settle 1.5 ns before the rising edge, 1.8 fF load
+============================= ==============================================================
+
+The controller samples sa_out on the falling edge, so its arrival is timed from the
+amplifier's decision in a calibration cycle, not from the 6 ns access limit. The figure was
+measured with ``flow/arrival.sh``, a 12-cycle macro run at ss_cold (1.62 V, -40 C) with the
+extracted sense column that saves the latch outputs, run on 2026-12-25 (218 s of CPU time).
+A decision that resolved crossed mid-rail on the latch output at most 2.60 ns after the
+clock edge, and the SR latch and driver took 1.09 ns more in a read of the same run, so
+dout is valid at 3.69 ns. That sum uses the set side of the latch, which is one stage
+longer than the reset side. SAE fires about 2.05 ns after the edge in calibration against
+2.65 to 2.9 ns in a read, so the figure is below the read access time of the full run at
+ss_cold (4.30 ns, ``signoff sim signoff/kabru_bank.toml macro --corner ss_cold --at
+vdd=1.62 --at temp=-40``). A flow run with 4.30 ns and no input slew, the first constraints
+tried, missed setup by 0.21 ns at the slow corner.
+
+Note that two of the four decisions at ss_cold (the sign decision at code 0 and the last
+one) did not resolve at all, in any of the four amplifiers (the full run, which does not
+save the latch outputs, kept dout low through all four decisions as well). Both latch
+outputs stayed near 0.65 V until SAE fell after the falling edge, so dout kept its old
+value and the controller read that. Why the last decision, at a large trim code, stayed
+undecided was not found. No input delay bounds such a case, and a latch that resolves just
+before the falling edge can move sa_out inside the registers' setup window. It is the slow
+resolution that leaves the trim step of the drawn column open at ss_cold (Drawn sense
+column), seen from the controller.
+
+``signoff sim signoff/kabru_bank.toml flow --corner tt`` on 2026-12-25 gave:
+
+================== ========== ========== =========
+Figure             slow       fast       Result
+================== ========== ========== =========
+Setup slack (ns)   0.0829     0.8306     0.0829
+Hold slack (ns)    0.6815     0.1427     0.1427
+Route violations                         0
+================== ========== ========== =========
+
+The worst setup path runs from sa_out[0] through the input buffer, three gates and a
+falling-edge register of the magnitude at the slow corner. The run took 80 s of CPU time
+(69 s user, 11 s system) and 78 s from start to end, on one thread.
