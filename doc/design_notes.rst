@@ -214,6 +214,143 @@ Extracted capacitances
    31.3 fF, sa_inb 31.0 fF, tail 20.2 fF, sae 20.1 fF. The column is 16 um wide and 198 um
    tall (3168 um2), with 173 devices and 617 fF of wiring in all.
 
+Latch resolution at ss_cold
+---------------------------
+
+The figures in this section come from ``scripts/latch_study.py``, run on 2026-12-25 with the
+corner headers that ``signoff sim signoff/kabru_bank.toml trim --corner CORNER --samples 0``
+writes (nominal sample). Each deck holds the amplifier's inputs through 1 kohm at VDD with a
+small differential, drives SAE through 200 ohm with 0.1 ns edges and 6 ns high, and resolves
+10 mV of the opposite sign in the cycle before. The resolve time runs from SAE at half supply
+to the latch outputs half a supply apart. Two kinds of deck were run:
+
+- Schematic with coupled wiring: circuits/sense_amp.spice with the extracted wiring of intp,
+  intn, outp and outn split by neighbour (10.2 fF from outp to outn, 5.7 fF from each output
+  to the far integrating node, 6.6 fF from intp to intn, 3.0 fF from each input to its near
+  output, the rest to ground), made exactly symmetric.
+- Extracted: the drawn column's extracted netlist (capacitance only), column 0 selected.
+
+You can repeat a run with the header.spice and cells.spice that a trim run leaves in its
+folder, for example::
+
+   python3 scripts/latch_study.py --header ss_cold=build/trim_ss_cold/spec/trim/ss_cold/header.spice \
+       --coupled --variant base --variant pfet_lvt --mv 1 --mv -1 --out build/latch_study/cures -j 2
+
+``--extracted CELLS`` runs the extracted column instead (``--extracted-pfet lvt`` or ``l015``
+changes its latch pfets), ``--ground cwpn`` moves one coupling capacitor to ground,
+``--probe`` prints the latch devices' operating points, and ``--threshold`` bisects the input
+at which the decision changes (with ``--pfet-shift`` or ``--trim-plus-one``).
+
+Outputs stall in weak inversion
+   The stall is slow regeneration, not a stable balance. At ss_cold the latch devices have
+   Vtn + abs(Vtp) = 1.82 V against a 1.62 V supply, so near the common mode where both
+   outputs meet, both devices of each inverter are in weak inversion. The loop gain there is
+   still about 4,700, but the transconductance is so small that the time constant grows
+   almost twenty-fold. The integrating nodes have discharged to under 1 mV, and the resets,
+   the tail and the SR latch play no part. The nfet current exceeds the pfet current, so both
+   outputs creep down by about 20 mV/ns. The table gives the schematic with coupled wiring at
+   0.25 mV.
+
+   ================================ ===================== =====================
+   Figure                           ss_cold, SAE + 3 ns   tt, SAE + 0.5 ns
+   ================================ ===================== =====================
+   outp, outn (V)                   0.644, 0.614          0.732, 0.724
+   Latch nfet Vgs, Vth (V)          0.64, 0.726           0.717, 0.651
+   Latch pfet Vsg, abs(Vth) (V)     0.98, 1.089           1.07, 0.949
+   nfet, pfet drain current (uA)    1.8, 0.5              37.7, 29.5
+   gm of nfet and pfet, a side (uS) 49                    928
+   Loop gain of the pair            about 4,700           about 4,600
+   80 fF / gm (ns)                  1.65                  0.09
+   Fitted growth time constant (ns) 2.35                  0.14
+   ================================ ===================== =====================
+
+Coupling sets how early the stall is reached
+   With the wiring lumped to ground (36 fF on each integrating node, 37 fF on each output) a
+   1 mV input resolves in 1.35 ns at ss_cold. With the same wiring split by neighbour it takes
+   4.71 ns. The coupling slows the first, nfet-driven phase, so the outputs are still only a
+   few millivolts apart when their common mode reaches 0.65 V. The table gives the resolve
+   time for 1 mV at ss_cold with one group of coupling capacitors moved to ground.
+
+   ========================================== ==============
+   Coupling moved to ground                   Resolve (ns)
+   ========================================== ==============
+   none                                       4.71
+   outp to outn (10.2 fF)                     2.16
+   outputs to integrating nodes               3.04
+   inputs to outputs                          4.81
+   SAE to integrating nodes                   4.88
+   intp to intn                               4.49
+   all of them                                1.43
+   ========================================== ==============
+
+   The extracted column has its threshold between 2 and 3 mV at ss_cold. It resolves 2 mV in
+   4.77 ns and 3 mV in 5.18 ns, both beyond the 3 ns window, against 0.7 to 0.9 ns at tt.
+   Note that 0.1 fF of difference between the intp and intn wiring moved the threshold of the
+   coupled schematic by about 1.3 mV at ss_cold.
+
+Cures
+   Each change was tried alone on the schematic with coupled wiring. Both signs of 1 mV gave
+   the same resolve time within 10 ps. Kickback is the largest departure of the input
+   difference from the applied one while SAE is high. Most of it comes after the outputs
+   split. Charge is drawn from the supply over one cycle.
+
+   ================================= ========= ======= ======== ================ ===============
+   Change                            ss_cold   tt      ff_hot   Kickback (mV)    Charge (fC)
+                                     (ns)      (ns)    (ns)     ss, tt, ff       ss, tt, ff
+   ================================= ========= ======= ======== ================ ===============
+   none                              4.71      0.96    0.635    8.2, 15.7, 22.7  445, 534, 688
+   nfet latch L 0.15                 3.12      0.735   0.495    9.9, 19.4, 28.5  425, 505, 637
+   pfet latch L 0.15                 1.48      0.54    0.46     17.5, 29.6, 40.0 430, 535, 719
+   both latch pairs L 0.15           1.13      0.425   0.355    21.1, 37.1, 50.6 410, 499, 657
+   latch pairs 5.04 um               over 6    1.27    0.785    0.4, 11.2, 16.4  326, 466, 608
+   tail 12 um                        5.59      0.94    0.59     8.6, 16.4, 23.9  452, 544, 705
+   pull-down pair 2 um, 0.2 ns       over 6    1.525   1.01     0.3, 15.5, 22.4  513, 875, 1162
+   pull-down pair 0.84 um, 1.0 ns    2.11      0.965   not run  8.1, 15.7        548, 660
+   pfet latch pfet_01v8_lvt, L 0.35  0.665     0.54    0.53     22.2, 28.1, 32.4 466, 616, 847
+   both pairs LVT                    0.545     0.48    0.49     23.7, 30.5, 35.0 471, 625, 859
+   outp to outn coupling to ground   2.16      0.815   0.575
+   the same and pfet latch L 0.15    1.06      0.49    0.42
+   ================================= ========= ======= ======== ================ ===============
+
+   The pull-down pair pulls both outputs down through two nfets gated by an ideal 0.35 ns
+   pulse that starts the stated time after SAE. A 0.84 um pair at 0.2 ns took 5.36 ns at
+   ss_cold, and a 0.42 um pair at 0.2 ns and a 2 um pair at 1.0 ns left 1 mV unresolved. A wide pair removes the difference along with the
+   common mode, and the pulse would have to track the corner.
+
+   On the extracted column, with only the latch pfet fingers changed and the wiring as drawn,
+   the worst resolve time of +1, -1, +3 and +5 mV is as follows.
+
+   ================================= ========= ======= ========
+   Latch pfets                       ss_cold   tt      ff_hot
+                                     (ns)      (ns)    (ns)
+   ================================= ========= ======= ========
+   as drawn (pfet_01v8, L 0.3)       5.18      0.89    not run
+   pfet_01v8, L 0.15                 1.79      0.77    0.535
+   pfet_01v8_lvt, L 0.35             0.885     0.725   0.705
+   ================================= ========= ======= ========
+
+   The column as drawn was run at +1, -1, +5 and -5 mV at tt. At sf_cold the schematic with
+   coupled wiring resolves 1 mV in 4.48 ns as drawn, 1.16 ns with L 0.15 pfets and 0.605 ns
+   with LVT pfets.
+
+   The pfet changes cost offset and kickback, not trim step. A 10 mV gate offset on one latch
+   pfet moved the threshold by 0.31 mV at ss_cold and 0.47 mV at tt as drawn, by 0.16 mV and
+   1.40 mV with L 0.15, and by 0.94 mV and 1.40 mV with LVT pfets (bisection to 0.16 mV). At
+   L 0.15 the pfet's own threshold spread also grows by the square root of two. The
+   threshold at trim code +1 was 1.95 mV at ss_cold, 3.36 mV at tt and 4.61 mV at ff_hot as
+   drawn, and stayed within 0.16 mV of these with either pfet change. Shorter nfets moved it
+   by 0.16 mV at ss_cold and tt. LVT pfets need the LVT implant over the pfet latch rows and
+   its spacing to the other pfets, which was not checked against DRC.
+
+Recommendation
+   Draw the latch pfets as pfet_01v8_lvt at L 0.35 with the same eight fingers of 1.26 um,
+   which brings Vtn + abs(Vtp) to about 1.32 V at ss_cold. If the LVT implant can't be
+   placed, use L 0.15 on the latch pfets. In either case put a VSS track between the outp and
+   outn trunks and keep each output off the far integrating node, because the outp to outn
+   coupling alone costs about 2.5 ns at ss_cold. A larger tail, narrower latch pairs and a
+   timed pull-down pair do not help. After a change, extract the column again and rerun the
+   trim bench at ss_cold and sf_cold.
+
 Crossings and bit-cell mismatch, schematic
 ------------------------------------------
 
