@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift plots crossings crossing kickback layout-picture clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short model-tt bench dr5 dr5-mismatch trim-mismatch trim-drift plots crossings crossing kickback layout-picture clean
 
 all: generated cosim layout
 
@@ -76,6 +76,25 @@ macro-short: all
 	sed 's|benches/macro.sp|build/short/benches/macro.sp|' $(CONFIG) > build/short/signoff/macro_short.toml
 	sed -i '1a name = "macro_short"' build/short/signoff/macro_short.toml
 	/usr/bin/time -v $(SIGNOFF) sim build/short/signoff/macro_short.toml macro --corner tt 2>&1 | tee build/short/macro.log
+
+# model bench at tt, then on a copy with the 2-weight trim unit built from the LSB's devices
+# (schematic and layout, GDS rebuilt), whose trim step the model must show
+MODEL_FAULT := trim_two_weight_unit
+model-tt: cosim layout
+	@mkdir -p build/model; status=0; \
+	echo "== model at tt"; \
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt -j 1 > build/model/tt.log 2>&1 || status=1; \
+	cat build/model/tt.log; \
+	copy=build/model/$(MODEL_FAULT); rm -rf $$copy; mkdir -p $$copy; \
+	rsync -a --exclude build --exclude .git --exclude work ./ $$copy/; \
+	patch -p1 -d $$copy < tests/faults/$(MODEL_FAULT).patch || exit 1; \
+	$(MAKE) -C $$copy cosim layout || exit 1; \
+	echo "== model at tt with $(MODEL_FAULT)"; \
+	(cd $$copy && $(SIGNOFF) sim $(CONFIG) model --corner tt --out build/model/tt -j 1) \
+		> build/model/$(MODEL_FAULT).log 2>&1 || status=1; \
+	cat build/model/$(MODEL_FAULT).log; \
+	grep -H "trim_step_mv" build/model/tt.log build/model/$(MODEL_FAULT).log || status=1; \
+	exit $$status
 
 # trim bit order and sign reversed on copies, run once at tt outside CI
 DR5_PATCHES := trim_bits_reversed trim_sign_reversed

@@ -4,21 +4,22 @@
 
 module kabru_bank_model #(
     // clock buffer and register, clock edge to registered address
-    parameter real CLOCK_REGISTER_NS    = 0.35,
+    parameter real CLOCK_REGISTER_NS    = 0.28,
     // predecode, row decode and RWL rise, registered address to RWL at half supply
-    parameter real DECODE_WORDLINE_NS   = 0.40,
+    parameter real DECODE_WORDLINE_NS   = 0.96,
     // SAE replica, clock edge to SAE at half supply, in a read and in a calibration cycle
-    parameter real SENSE_ENABLE_NS      = 1.60,
-    parameter real CALIBRATION_SENSE_ENABLE_NS = 1.00,
-    // read bitline, one cell's read current into the bitline with its 16 cells
-    parameter real READ_CURRENT_UA      = 10.0,
-    parameter real BITLINE_CAPACITANCE_FF = 24.4,
-    parameter real SUPPLY_MV            = 1800.0,
+    parameter real SENSE_ENABLE_NS      = 1.66,
+    parameter real CALIBRATION_SENSE_ENABLE_NS = 1.28,
+    // read bitline, one cell's read current into the bitline with its 16 cells, and the
+    // largest differential that the PMOS read mux passes to the amplifier
+    parameter real READ_CURRENT_UA      = 253.0,
+    parameter real BITLINE_CAPACITANCE_FF = 58.7,
+    parameter real SWING_LIMIT_MV       = 348.0,
     // StrongARM resolve time at 100 mV and its time constant
-    parameter real RESOLVE_NS           = 0.60,
-    parameter real TAU_NS               = 0.05,
+    parameter real RESOLVE_NS           = 0.20,
+    parameter real TAU_NS               = 0.03,
     // SR latch and output driver into 20 fF
-    parameter real LATCH_OUTPUT_NS      = 0.64,
+    parameter real LATCH_OUTPUT_NS      = 0.63,
     // amplifier offsets and trim weights
     parameter real OFFSET0_MV           = 0.0,
     parameter real OFFSET1_MV           = 0.0,
@@ -85,13 +86,13 @@ module kabru_bank_model #(
     ) amplifier3 (.input_mv(input_mv[3]), .sae(sae), .trim(trim[15:12]), .round_en(round_en),
                   .decision(decision[3]));
 
-    // differential at the amplifier when SAE fires, linear discharge from RWL up to the supply
+    // differential at the amplifier when SAE fires, linear discharge from RWL up to what the mux passes
     function automatic real bitline_differential(input real sense_ns, input real line_ns);
         real developed;
         developed = READ_CURRENT_UA / BITLINE_CAPACITANCE_FF * (sense_ns - line_ns) * 1.0e3;
         if (developed < 0.0)
             developed = 0.0;
-        return (developed > SUPPLY_MV) ? SUPPLY_MV : developed;
+        return (developed > SWING_LIMIT_MV) ? SWING_LIMIT_MV : developed;
     endfunction
 
     initial begin
