@@ -60,10 +60,11 @@ SLOPE_TO_MV = 250.0
 # every cycle changes dout and times the SR latch and driver.
 RESOLVE_DIFFERENTIALS_MV = [-300.0, 300.0, -100.0, 100.0, -30.0, 30.0]
 THRESHOLD_RESOLUTION_MV = 0.1
+WEIGHT_TOLERANCE_MV = 2 * THRESHOLD_RESOLUTION_MV
 ZERO_SPAN_MV = 15.0
 CODE_SPAN_MV = (-10.0, 40.0)
 TIMING_MEASURES = ["clk_to_rwl_ps", "clk_to_sae_ps", "clk_to_sae_cal_ps", "bitline_100mv_ps", "sa_input_mv",
-                   "sae_rise_ps"]
+                   "sae_rise_ps", "clk_to_pre_ps"]
 ADDRESS_REGISTERS = [f"clk_q_addr{bit}" for bit in range(6)]
 
 
@@ -190,6 +191,11 @@ def trim_weights(thresholds):
     for name, value in weights.items():
         if not math.isfinite(value) or not value > 0:
             raise BenchError(f"trim weight {name} is {value} mV; the code does not move the threshold up")
+    # a unit of more devices never weighs less than one of fewer
+    for lighter, heavier in (("bit0", "bit1"), ("bit1", "bit2")):
+        if weights[heavier] < weights[lighter] - WEIGHT_TOLERANCE_MV:
+            raise BenchError(f"trim weight {heavier} ({weights[heavier]:.2f} mV) is below {lighter} "
+                             f"({weights[lighter]:.2f} mV)")
     return weights
 
 
@@ -321,6 +327,13 @@ def timing_deck(header, netlist):
                      f"targ v(sae) val={{0.9*vdd}} rise=1 td={after}")
     rises.append(f".meas tran sae_rise_ps param='1e12*{timing_check.nested('max', [f'sae_rise_{i}' for i in reads])}'")
 
+    # precharge release in each read, for comparison with the macro's
+    for index in reads:
+        after = timing_check.ns(timing_check.edge_ns(index) - 1.0)
+        rises.append(f".meas tran clk_pre_{index} trig v(clk) val={{vdd/2}} rise=1 td={after} "
+                     f"targ v(pre_n) val={{vdd/2}} rise=1 td={after}")
+    rises.append(f".meas tran clk_to_pre_ps param='1e12*{timing_check.nested('max', [f'clk_pre_{i}' for i in reads])}'")
+
     # the macro bench's solver settings, which halve the CPU time of this deck
     extra = "\n".join(rises) + "\n.options klu bypass=1 reltol=2e-3\n.end"
     text, ends = re.subn(r"(?m)^\.end$", extra, text)
@@ -426,7 +439,7 @@ def macro_deck(header, netlist, sequence, raw_name):
             f"v({macro_bench.cell_node(row, column)}.q)={{vdd*{cells[row][column]}}} "
             f"v({macro_bench.cell_node(row, column)}.qb)={{vdd*{1 - cells[row][column]}}}"
             for column in range(ROWS)))
-    saved = ["v(clk)", "v(access_en)", "v(xcore.sae)"] + [f"v(dout{bit})" for bit in range(BITS)]
+    saved = ["v(clk)", "v(access_en)", "v(xcore.sae)", "v(xcore.pre_n)"] + [f"v(dout{bit})" for bit in range(BITS)]
     lines += ["", ".options klu bypass=1 reltol=2e-3", ".control",
               f"set xtrtol={macro_bench.TRUNCATION_TOLERANCE}",
               "save " + " ".join(saved),
@@ -497,7 +510,7 @@ def sense_enable_source(sources, count, rise_ns):
 # Runs
 
 class CountingRunner(trim.Runner):
-    """The trim bench's runner, counting decisions still unresolved when dout is sampled."""
+    """The trim bench's runner, counting probes still unresolved when dout is sampled."""
 
     undecided = 0
 
@@ -637,9 +650,19 @@ class Bench:
 
     def macro(self, sequence):
         log, cpu = self.ngspice("macro", macro_deck(self.header, self.netlist, sequence, "macro.raw"))
-        names = ["clk", "access_en"] + [f"dout{bit}" for bit in range(BITS)]
+        names = ["clk", "access_en", "xcore.sae", "xcore.pre_n"] + [f"dout{bit}" for bit in range(BITS)]
         vectors = self.raw("macro.raw", names)
-        return transistor_access(vectors, sequence, self.vdd), cpu
+        access = transistor_access(vectors, sequence, self.vdd)
+
+        # report the macro's own precharge release and SAE, which the model does not use
+        time_s = vectors["time"]
+        for index, cycle in judged_reads(sequence):
+            edge = cycle["edge_ns"] * NS
+            moments = [crossing(time_s, vectors[node], self.vdd / 2, edge, edge + 5 * NS, rising=True)
+                       for node in ("xcore.pre_n", "xcore.sae")]
+            spoken = ", ".join("none" if moment is None else f"{(moment - edge) / NS:.3f} ns" for moment in moments)
+            print(f"macro read {index}: pre_n and SAE at {spoken} after the edge", file=sys.stderr)
+        return access, cpu
 
     def model(self, parameters, sequence):
         bench = self.folder / "model_bench.sv"
@@ -714,7 +737,8 @@ def main():
     model_ns, transistor_ns = worst(model), worst(transistor)
     differential = parameters["READ_CURRENT_UA"] / parameters["BITLINE_CAPACITANCE_FF"] * 1e3 * (
         parameters["SENSE_ENABLE_NS"] - parameters["CLOCK_REGISTER_NS"] - parameters["DECODE_WORDLINE_NS"])
-    print(f"timing block: SAE {timing_values['sa_input_mv']:.1f} mV at the amplifier, bitline 100 mV "
+    print(f"timing block: pre_n at {timing_values['clk_to_pre_ps'] * 1e-3:.3f} ns after the edge, "
+          f"{timing_values['sa_input_mv']:.1f} mV at the amplifier when SAE fires, bitline 100 mV "
           f"{timing_values['bitline_100mv_ps']:.1f} ps after RWL", file=sys.stderr)
     print(f"model differential at SAE {min(differential, parameters['SWING_LIMIT_MV']):.1f} mV", file=sys.stderr)
     print(f"access model {model_ns:.4f} ns, transistors {transistor_ns:.4f} ns", file=sys.stderr)
