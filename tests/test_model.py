@@ -170,6 +170,15 @@ def test_trim_weights_need_every_code():
         model.trim_weights(thresholds)
 
 
+def test_trim_weights_out_of_order_fail():
+    # the 4-weight unit lighter than the 2-weight unit, as at a corner where the trim misbehaves
+    with pytest.raises(model.BenchError, match="bit2"):
+        model.trim_weights(dict(THRESHOLDS, bit2=2.0))
+    # equal weights within the search resolution pass, as with the 2-weight unit of one
+    weights = model.trim_weights(dict(THRESHOLDS, bit1=0.9))
+    assert weights["bit1"] == pytest.approx(2.9)
+
+
 def test_largest_step_of_binary_weights():
     assert model.largest_magnitude_step({"bit0": 3.0, "bit1": 6.0, "bit2": 12.0}) == pytest.approx(3.0)
 
@@ -304,11 +313,3 @@ def test_model_read_follows_its_blocks(tmp_path):
     slower = run_model(tmp_path, dict(parameters, READ_CURRENT_UA=50.0))
     assert max(slower) == pytest.approx(1.6 + 0.3 + 0.05 * math.log(100.0 / 398.5) + 0.6, abs=2e-3)
 
-
-def test_trim_weights_out_of_order_fail():
-    # the 4-weight unit lighter than the 2-weight unit, as at a corner where the trim misbehaves
-    with pytest.raises(model.BenchError, match="bit2"):
-        model.trim_weights(dict(THRESHOLDS, bit2=2.0))
-    # equal weights within the search resolution pass, as with the 2-weight unit of one
-    weights = model.trim_weights(dict(THRESHOLDS, bit1=0.9))
-    assert weights["bit1"] == pytest.approx(2.9)
