@@ -2,6 +2,8 @@
 
 `timescale 1ns / 1ps
 
+// Defaults are tt figures of the extracted sense column: the trim step and the amplifier
+// input at SAE of the results table, and the model bench's block runs for the rest.
 module kabru_bank_model #(
     // clock buffer and register, clock edge to registered address
     parameter real CLOCK_REGISTER_NS    = 0.28,
@@ -16,8 +18,8 @@ module kabru_bank_model #(
     parameter real BITLINE_CAPACITANCE_FF = 58.7,
     parameter real SWING_LIMIT_MV       = 348.0,
     // StrongARM resolve time at 100 mV and its time constant
-    parameter real RESOLVE_NS           = 0.20,
-    parameter real TAU_NS               = 0.03,
+    parameter real RESOLVE_NS           = 0.32,
+    parameter real TAU_NS               = 0.053,
     // SR latch and output driver into 20 fF
     parameter real LATCH_OUTPUT_NS      = 0.63,
     // amplifier offsets and trim weights
