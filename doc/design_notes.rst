@@ -823,17 +823,17 @@ Trim-unit fault
 
 ``make model-tt`` runs the bench at tt, then on a copy with
 tests/faults/trim_two_weight_unit.patch applied and its GDS rebuilt (``make layout``), and
-prints trim_step_mv for both. The runs below were made the same way outside the target, with the copy
-in build/fault_copy (rsync of the clone without build/ and .git, ``patch -p1``, ``make
-cosim layout``), on 2026-12-25 at tt, extracted sense column:
+prints trim_step_mv for both. The runs below were made the same way outside the target,
+with the copy in build/fault_copy (rsync of the clone without build/ and .git, ``patch
+-p1``, ``make cosim layout``), on 2026-12-25 at tt, extracted sense column:
 
 =================== ========== ========== ========== ========== ============ ===================
 Netlist             BIT0_MV    BIT1_MV    BIT2_MV    ROUND_MV   trim_step_mv access_error_pct
 =================== ========== ========== ========== ========== ============ ===================
 As designed         3.047      5.732      11.787     1.680      3.047        10.61
-2-weight unit of 1  FBIT0      FBIT1      FBIT2      FROUND     FSTEP        FERR
+2-weight unit of 1  2.910      3.154      11.748     1.543      5.684        10.63
 =================== ========== ========== ========== ========== ============ ===================
 
 With the 2-weight unit built from the LSB's two devices, magnitude 3 carries about two
-units and magnitude 4 four, so the largest step nearly doubles, and the model calibrates
-with those weights.
+units and magnitude 4 four, so the largest step grows from 3.05 mV to 5.68 mV (code 3 to
+4), and the model calibrates with those weights. The fault leaves the access time alone.
