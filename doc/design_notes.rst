@@ -815,7 +815,8 @@ which accepted any positive weight, gave access_error_pct 8.25 at ss_cold (3.789
 4.130 ns) on those same weights.
 
 The bench costs about 6 CPU minutes a corner, of which the macro read run (13 cycles,
-130 ns) takes about 190 s and the timing check deck about 120 s. At five corners it adds
+130 ns) takes about 190 s and the timing check deck about 120 s. The macro read run at tt
+took between 187 s and 239 s in four runs, with other simulations sharing the machine. At five corners it adds
 about 30 CPU minutes to a CI run that already needs about 265 against its budget of 190.
 
 Trim-unit fault
@@ -837,3 +838,5 @@ As designed         3.047      5.732      11.787     1.680      3.047        10.
 With the 2-weight unit built from the LSB's two devices, magnitude 3 carries about two
 units and magnitude 4 four, so the largest step grows from 3.05 mV to 5.68 mV (code 3 to
 4), and the model calibrates with those weights. The fault leaves the access time alone.
+``make model-tt`` was then run once as a whole on 2026-12-25 and gave the same figures in
+both rows.
