@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short model-tt bench dr5 dr5-mismatch trim-mismatch trim-drift plots crossings crossing kickback layout-picture clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift plots crossings crossing kickback layout-picture clean
 
 all: generated cosim layout
 
@@ -80,6 +80,7 @@ macro-short: all
 # model bench at tt, then on a copy with the 2-weight trim unit built from the LSB's devices
 # (schematic and layout, GDS rebuilt), whose trim step the model must show
 MODEL_FAULT := trim_two_weight_unit
+.PHONY: model-tt
 model-tt: cosim layout
 	@mkdir -p build/model; status=0; \
 	echo "== model at tt"; \
