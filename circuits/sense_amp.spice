@@ -15,23 +15,25 @@ xdin1 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.5
 xdin2 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdin3 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* latch pairs, 3 um2 a device, drawn as eight fingers of 1.26 um. The drawn column's wiring
-* puts about 37 fF on each output node, and at ss_cold a quarter of this width left a 5 mV
-* decision unresolved 2 ns after SAE, with both outputs stalled near 0.75 V.
+* latch pairs, drawn as eight fingers of 1.26 um. At ss_cold Vtn + |Vtp| is above the 1.62 V
+* supply, so where the outputs meet both devices sit in weak inversion, and with the drawn
+* column's wiring (37 fF a node, 10 fF between the outputs) near-threshold decisions took
+* about 5 ns. The pfets are at the minimum length to lower |Vtp|, which cut that to about
+* 1.8 ns on the extracted column.
 xlnp outn outp intp vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 xlnn outp outn intn vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
-xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
-xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
+xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=21.74 ps=21.74
+xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=21.74 ps=21.74
 
 * latch dummies, one at each end of the two rows of each latch pair, all terminals on the rail
 xdln0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdln1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdln2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdln3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * integrating node reset, 4 um for the drawn column's wiring, whose 36 fF a node left the
 * trim bench's decisions at ss_cold depending on the previous one with 2 um

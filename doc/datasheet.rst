@@ -174,7 +174,76 @@ scripts/timing_check.py) with the extracted sense column. Each delay is found wi
 own cycle. The three hazard margins are rows of the project's configuration and must stay
 positive at every corner.
 
-FILL_TIMING_TABLE
+.. list-table:: Phase timing (ps), timing bench, extracted sense column
+   :header-rows: 1
+   :widths: 40 12 12 12 12 12
+
+   * - Quantity
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Clock to input register output (slowest of 13)
+     - 362
+     - 522
+     - 289
+     - 450
+     - 345
+   * - Clock to WL, write
+     - 1,297
+     - 1,916
+     - 1,031
+     - 1,670
+     - 1,184
+   * - Clock to RWL, read
+     - 1,237
+     - 1,832
+     - 983
+     - 1,594
+     - 1,129
+   * - Clock to SAE, read
+     - 1,657
+     - 2,460
+     - 1,318
+     - 2,148
+     - 1,507
+   * - Clock to SAE, calibration
+     - 1,282
+     - 1,881
+     - 1,019
+     - 1,651
+     - 1,169
+   * - RWL to 100 mV on the read bitline
+     - 65
+     - 111
+     - 42
+     - 71
+     - 67
+   * - SAE after RWL (hazard row)
+     - 419
+     - 626
+     - 334
+     - 552
+     - 377
+   * - Precharge released before the word line rises (hazard row)
+     - 311
+     - 497
+     - 219
+     - 377
+     - 288
+   * - Word line off before precharge starts (hazard row)
+     - 179
+     - 276
+     - 131
+     - 230
+     - 157
+
+The figures are from ``signoff sim signoff/kabru_bank.toml timing_check --corner CORNER``
+at each corner, 2026-12-25. Thresholds are at 50% of the supply except the hazard rows,
+which take pre_n at 90% and the word line at 10%. The benches present addr, din and we
+2.5 ns ahead of the rising edge and hold them to the next one. The input registers' setup
+and hold were not characterised beyond that, so keep to that window.
 
 Results
 -------
@@ -211,7 +280,40 @@ the codes must stay under 6 mV.
 .. image:: figures/trim_tt.png
    :alt: Threshold against signed trim code at tt
 
-FILL_TRIM_TEXT
+.. list-table:: Trim, nominal sample, largest step (mV)
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Netlist
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - schematic
+     - 3.91
+     - 2.19
+     - 5.28
+     - 2.88
+     - 4.87
+   * - extracted
+     - 3.06
+     - not measured
+     - 4.23
+     - not measured
+     - 3.48
+
+Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
+was at most 16.9 mV and after trim at most 1.71 mV, against a limit of 6 mV, and the trim
+range exceeded the untrimmed offset by at least 4.5 mV. On the schematic, the same 30
+samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim, with at
+least 2.23 mV of range to spare (at ss_cold). The schematic and extracted rows are from the
+two runs named under Results, and the four schematic corners from ``make trim-mismatch
+TRIM_VIEW=--schematic``, 2026-12-25.
+
+At ss_cold and sf_cold the extracted step is not measured, because the amplifier does not
+resolve inputs under about 5 mV within the 3 ns that SAE stays high at 1.62 V and -40 C
+(see Known limitations).
 
 Trim drift
 ----------
@@ -326,4 +428,19 @@ FILL_MODEL_TEXT
 Known limitations
 -----------------
 
-FILL_LIMITATIONS
+Calibration at the cold corners
+   On the extracted column at 1.62 V and -40 C (ss and sf), the amplifier leaves inputs
+   under about 5 mV unresolved within the 3 ns that SAE stays high, and the SR latch then
+   keeps the previous decision. Reads are not affected, since the amplifier sees at least
+   266 mV when SAE fires, but a calibration run there is. In the macro at ss_cold, two of
+   the four decisions of every amplifier stayed unresolved, so the code found there is not
+   a measurement of the offset. Calibrate near 1.8 V and 27 C. A code found there held
+   within 6 mV at 1.62 V and -40 C on the schematic (see Trim drift).
+
+Offset with mismatch off
+   The drawn column has a systematic offset of 2.6 to 3.1 mV at tt, ff_hot and fs_hot,
+   which the trim removes like any other offset.
+
+Trim drift
+   A code found at one extreme of supply and temperature does not hold at the other. Keep
+   to the recalibration window given under Trim drift.

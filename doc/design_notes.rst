@@ -197,9 +197,27 @@ Decisions held over at the cold corners
       threshold at code 0 then agreed from either side within 5 mV, but the searches at
       codes of large magnitude still found no decision change.
 
+   4. The latch pfets at the minimum length (0.15 um in place of 0.3 um, schematic and
+      layout, dummies with them), after the study in Latch resolution at ss_cold. The
+      column still passes DRC and LVS (``signoff run signoff/sense_column.toml --only
+      drc,lvs``). In a 12-cycle macro run at ss_cold with the latch outputs saved
+      (flow/arrival.sh, extracted column, nominal sample, 2026-12-25) every calibration
+      decision of the four amplifiers now resolved (none did for the sign decision
+      before), the sign decision 3.50 ns after the clock edge and the others by 2.73 ns.
+      The trim bench (``signoff sim signoff/kabru_bank.toml trim --corner C --samples 0``)
+      gave a step of 3.06 mV at tt, 4.18 mV at ff_hot and 3.60 mV at fs_hot (3.06, 4.23
+      and 3.48 mV before), but still stopped at ss_cold (no decision change for code -4
+      within -13.9 to 0.6 mV) and sf_cold (code +4). A separate bisection of every code
+      with wide brackets at ss_cold gave steps of 1.5 to 2.5 mV, except that code -1 came
+      out equal to code 0 and code +4 at 0.04 mV at both cold corners, and single probes
+      near the code 0 threshold decided 0, 1, 0 at 1.5, 2.0 and 2.5 mV. Decisions near the
+      threshold therefore still depend on the cycle before by about a millivolt, and late
+      decisions reach dout after the sample, so the bench's searches fail there.
+
    The trim step row at ss_cold and sf_cold, on both configurations, stays in
-   signoff/pending. A cure needs less wiring on the output nodes (a denser latch layout) or a
-   latch that keeps gain at 1.62 V and -40 C.
+   signoff/pending. The remaining cure is in the layout: a VSS track between the outp and
+   outn trunks (10.2 fF between them costs about 2.5 ns at ss_cold) and output trunks kept
+   off the far integrating node.
 
 Offset with mismatch off
    After the changes above, the extracted column's offset before trim with mismatch off is
@@ -343,13 +361,12 @@ Cures
    its spacing to the other pfets, which was not checked against DRC.
 
 Recommendation
-   Draw the latch pfets as pfet_01v8_lvt at L 0.35 with the same eight fingers of 1.26 um,
-   which brings Vtn + abs(Vtp) to about 1.32 V at ss_cold. If the LVT implant can't be
-   placed, use L 0.15 on the latch pfets. In either case put a VSS track between the outp and
-   outn trunks and keep each output off the far integrating node, because the outp to outn
-   coupling alone costs about 2.5 ns at ss_cold. A larger tail, narrower latch pairs and a
-   timed pull-down pair do not help. After a change, extract the column again and rerun the
-   trim bench at ss_cold and sf_cold.
+   The LVT pfets resolve fastest, but the specification names nfet_01v8 and pfet_01v8 for
+   every circuit, so the latch pfets were shortened to L 0.15 instead (attempt 4 under
+   Decisions held over at the cold corners). The layout should also put a VSS track between
+   the outp and outn trunks and keep each output off the far integrating node, because the
+   outp to outn coupling alone costs about 2.5 ns at ss_cold. That change is not made yet. A
+   larger tail, narrower latch pairs and a timed pull-down pair do not help.
 
 Crossings and bit-cell mismatch, schematic
 ------------------------------------------
@@ -930,6 +947,36 @@ acts on the level. The power-up case therefore starts with rst_n unknown, and th
 unchanged. A second controller with rst_n low from time zero is reported on a NOTE line (18
 of 18 outputs unknown), which is not counted.
 
+Results
+~~~~~~~
+
+Both runs used ``signoff sim signoff/kabru_bank.toml logic --corner tt --out
+build/logic_tt -j 1`` on 2026-12-25, on RTL and the real-number models (no schematic or
+layout is simulated). The faulty run was made on a copy of the tree with
+tests/faults/sar_keeps_wrong_decision.patch applied.
+
+.. list-table:: Logic bench at tt, 2026-12-25
+   :header-rows: 1
+
+   * - Controller
+     - Checks
+     - failures
+     - reset_unknowns
+   * - As designed
+     - 74 calibration and access, 29 reset
+     - 0
+     - 0
+   * - Keeps a bit on the wrong decision
+     - 74 calibration and access, 29 reset
+     - 56
+     - 0
+
+With the fault, every one of the 24 offsets in the case file and the 4 of the macro model
+ends on a wrong code. An offset of 0.02 of a step ends at magnitude 7 with a residue of -7.48
+steps, and the offsets beyond the range end at magnitude 0. cal_done still rises on the 8th
+falling edge and no early access gets through, so the 18 checks of timing, trim hold and access pass.
+The reset test does not see this fault. The whole bench takes under a second.
+
 Model
 -----
 
@@ -986,118 +1033,6 @@ access_error_pct is their difference over the transistors' figure.
 Results
 ~~~~~~~
 
-Both runs used ``signoff sim signoff/kabru_bank.toml logic --corner tt --out
-build/logic_tt -j 1`` on 2026-12-25, on RTL and the real-number models (no schematic or
-layout is simulated). The faulty run was made on a copy of the tree with
-tests/faults/sar_keeps_wrong_decision.patch applied.
-
-.. list-table:: Logic bench at tt, 2026-12-25
-   :header-rows: 1
-
-   * - Controller
-     - Checks
-     - failures
-     - reset_unknowns
-   * - As designed
-     - 74 calibration and access, 29 reset
-     - 0
-     - 0
-   * - Keeps a bit on the wrong decision
-     - 74 calibration and access, 29 reset
-     - 56
-     - 0
-
-With the fault, every one of the 24 offsets in the case file and the 4 of the macro model
-ends on a wrong code. An offset of 0.02 of a step ends at magnitude 7 with a residue of -7.48
-steps, and the offsets beyond the range end at magnitude 0. cal_done still rises on the 8th
-falling edge and no early access gets through, so the 18 checks of timing, trim hold and access pass.
-The reset test does not see this fault. The whole bench takes under a second.
-
-Trim drift window
------------------
-
-A trim code found at one supply and temperature was kept and the offset measured at
-others with scripts/trim_drift.py, which calibrates through the controller and then
-bisects the threshold with the code frozen and round_en on. The runs were
-``make trim-drift-window`` with DRIFT_AT set to 1.8 V and 27 C, to 1.62 V and -40 C and to
-1.98 V and 105 C, seeds 11 to 15, tt process, schematic sense column, 2026-12-25. Each
-calibration point was measured at the nominal point, at four temperatures at 1.8 V, at four
-supplies at 27 C and at the four extremes of supply and temperature.
-
-Calibrated at 1.8 V and 27 C, the worst offset over the five samples and 13 conditions was
-5.05 mV (seed 13 at 1.62 V and -40 C), so that code holds the specification's 6 mV
-everywhere in the range. Calibrated at 1.98 V and 105 C, two conditions missed: 7.58 mV at
-1.62 V and -40 C and 6.11 mV at 1.8 V and -40 C (both seed 13). Calibrated at 1.62 V and
--40 C, nine of 13 conditions missed, up to 15.89 mV at 1.98 V and 105 C (seed 13). That
-figure replaces the 12.03 mV of the first cut, whose amplifier had the smaller latch and
-resets.
-
-Every measured condition within 0.09 V and 67 C of its calibration point held 6 mV, and
-every miss lay outside that window. The datasheet gives the table and that window as the
-recalibration rule. The case stays open until the idle-cycle tracking mode is built, since
-a code found cold at low supply still misses at the opposite extreme.
-
-Routed controller
------------------
-
-The calibration controller goes through the stock OpenROAD flow on sky130hd with ``make
-flow``, which runs scripts/flow.py on flow/config.mk and flow/constraint.sdc in
-build/flow/run. The script prints the router's violations and the worst setup and hold
-slack over both Liberty corners after routing, from parasitics extracted on the routed
-layout. It prints no figure and exits non-zero when the flow fails or takes more than 20
-minutes, or when a report is missing or holds a line that it cannot read. In CI the same
-script is the command bench ``flow``, whose rows sit at tt alone.
-
-============================= =======================================================
-Setting                       Value
-============================= ==============================================================
-Clock                         10 ns, 0.1 ns uncertainty, propagated after the clock tree
-Corners (CORNERS)             slow (ss_100C_1v60) and fast (ff_n40C_1v95), repaired and timed
-Derate                        0.95 early, 1.05 late, on cells and nets
-HOLD_SLACK_MARGIN             0.1 ns
-Floorplan                     CORE_UTILIZATION 30, PLACE_DENSITY 0.6
-sa_out[3:0]                   arrives 0 to 3.70 ns after the rising edge, 0.44 ns slew
-rst_n                         released 0 to 2.5 ns after the rising edge
-trim, cal_mode, cal_done      must settle 1.5 ns before the rising edge, 1.8 fF load
-============================= ==============================================================
-
-The controller samples sa_out on the falling edge, so its arrival is timed from the
-amplifier's decision in a calibration cycle, not from the 6 ns access limit. The figure was
-measured with ``flow/arrival.sh``, a 12-cycle macro run at ss_cold (1.62 V, -40 C) with the
-extracted sense column that saves the latch outputs, run on 2026-12-25 (218 s of CPU time).
-A decision that resolved crossed mid-rail on the latch output at most 2.60 ns after the
-clock edge, and the SR latch and driver took 1.09 ns more in a read of the same run, so
-dout is valid at 3.69 ns. That sum uses the set side of the latch, which is one stage
-longer than the reset side. SAE fires about 2.05 ns after the edge in calibration against
-2.65 to 2.9 ns in a read, so the figure is below the read access time of the full run at
-ss_cold (4.30 ns, ``signoff sim signoff/kabru_bank.toml macro --corner ss_cold --at
-vdd=1.62 --at temp=-40``). A flow run with 4.30 ns and no input slew, the first constraints
-tried, missed setup by 0.21 ns at the slow corner.
-
-Note that two of the four decisions at ss_cold (the sign decision at code 0 and the last
-one) did not resolve at all, in any of the four amplifiers (the full run, which does not
-save the latch outputs, kept dout low through all four decisions as well). Both latch
-outputs stayed near 0.65 V until SAE fell after the falling edge, so dout kept its old
-value and the controller read that. Why the last decision, at a large trim code, stayed
-undecided was not found. No input delay bounds such a case, and a latch that resolves just
-before the falling edge can move sa_out inside the registers' setup window. It is the slow
-resolution that leaves the trim step of the drawn column open at ss_cold (Drawn sense
-column), seen from the controller.
-
-``signoff sim signoff/kabru_bank.toml flow --corner tt`` on 2026-12-25 gave:
-
-================== ========== ========== =========
-Figure             slow       fast       Result
-================== ========== ========== =========
-Setup slack (ns)   0.0829     0.8306     0.0829
-Hold slack (ns)    0.6815     0.1427     0.1427
-Route violations                         0
-================== ========== ========== =========
-
-The worst setup path runs from sa_out[0] through the input buffer, three gates and a
-falling-edge register of the magnitude at the slow corner. The run took 80 s of CPU time
-(69 s user, 11 s system) and 78 s from start to end, on one thread.
-=======
 Runs of the model bench with ``signoff sim signoff/kabru_bank.toml model --corner CORNER
 --out build/final/CORNER -j 1``, 2026-12-25, nominal sample, extracted sense column. The
 model's figures are from the model, the others from transistors.
@@ -1171,3 +1106,95 @@ units and magnitude 4 four, so the largest step grows from 3.05 mV to 5.68 mV (c
 4), and the model calibrates with those weights. The fault leaves the access time alone.
 ``make model-tt`` was then run once as a whole on 2026-12-25 and gave the same figures in
 both rows.
+
+Routed controller
+-----------------
+
+The calibration controller goes through the stock OpenROAD flow on sky130hd with ``make
+flow``, which runs scripts/flow.py on flow/config.mk and flow/constraint.sdc in
+build/flow/run. The script prints the router's violations and the worst setup and hold
+slack over both Liberty corners after routing, from parasitics extracted on the routed
+layout. It prints no figure and exits non-zero when the flow fails or takes more than 20
+minutes, or when a report is missing or holds a line that it cannot read. In CI the same
+script is the command bench ``flow``, whose rows sit at tt alone.
+
+============================= ==============================================================
+Setting                       Value
+============================= ==============================================================
+Clock                         10 ns, 0.1 ns uncertainty, propagated after the clock tree
+Corners (CORNERS)             slow (ss_100C_1v60) and fast (ff_n40C_1v95), repaired and timed
+Derate                        0.95 early, 1.05 late, on cells and nets
+HOLD_SLACK_MARGIN             0.1 ns
+Floorplan                     CORE_UTILIZATION 30, PLACE_DENSITY 0.6
+sa_out[3:0]                   arrives 0 to 4.67 ns after the rising edge, 0.44 ns slew
+rst_n                         released 0 to 2.5 ns after the rising edge
+trim, cal_mode, cal_done      must settle 1.5 ns before the rising edge, 1.8 fF load
+============================= ==============================================================
+
+The controller samples sa_out on the falling edge, so its arrival is timed from the
+amplifier's decision in a calibration cycle, not from the 6 ns access limit. The figure is
+measured with ``flow/arrival.sh``, a 12-cycle macro run at ss_cold (1.62 V, -40 C) with the
+extracted sense column that saves the latch outputs (218 s of CPU time). The SR latch and
+driver add the latch-to-dout delay of a read in the same run, since dout changes in few
+calibration cycles.
+
+With the first drawn latch (pfets at L 0.3) the run of 2026-12-25 gave 3.69 ns, because a
+resolved decision crossed mid-rail 2.60 ns after the edge and the latch and driver took
+1.09 ns more. Two of the four decisions (the sign decision at code 0 and the last one) did
+not resolve at all in any amplifier, and dout kept its old value, which no input delay
+bounds. With 3.70 ns the flow met setup with 0.0829 ns at the slow corner and 0.8306 ns at
+the fast one, and hold with 0.6815 ns and 0.1427 ns.
+
+With the latch pfets at L 0.15 (Drawn sense column, attempt 4) every decision resolved in
+the same run, the sign decision last, 3.50 ns after the edge, and the latch and driver took
+1.16 ns, so dout is valid at 4.66 ns, 0.34 ns before the falling edge. That is the macro at
+-40 C. The slow Liberty corner of the flow is at 100 C, so flow/constraint.sdc takes the
+arrival of the same run at ss, 1.62 V and 105 C (``bash flow/arrival.sh 105``), where dout
+changed 3.64 ns after the edge, and sets 3.65 ns. The fast corner (ff, 1.95 V, -40 C) gets
+the same figure, later than its own. ``python3 scripts/flow.py`` on 2026-12-25 gave:
+
+================== ========== ========== =========
+Figure             slow       fast       Result
+================== ========== ========== =========
+Setup slack (ns)   0.1429     0.8721     0.1429
+Hold slack (ns)    0.6818     0.1427     0.1427
+Route violations                         0
+================== ========== ========== =========
+
+The pairing that no row holds is the cold one. A run of the same flow outside CI with the
+slow corner's Liberty file replaced by sky130_fd_sc_hd__ss_n40C_1v60 and an arrival of
+4.67 ns missed setup by 1.04 ns there (hold 0.70 ns, fast corner setup -0.12 ns with the
+same late arrival), because the path from sa_out through the input buffer and three gates
+to a magnitude register needs about 1 ns. The case stands in signoff/pending
+(controller_cold_timing). The cure is in the controller: sample sa_out on the next rising
+edge, where dout has been stable for about 5 ns, and spend two cycles a decision, so
+calibration takes four cycles more. That change reaches the trim bench, the macro pattern,
+the model and the logic bench, and is not made yet.
+
+The worst setup path runs from sa_out[0] through the input buffer, three gates and a
+falling-edge register of the magnitude at the slow corner. The run took 80 s of CPU time
+(69 s user, 11 s system) and 78 s from start to end, on one thread.
+
+Trim drift window
+-----------------
+
+A trim code found at one supply and temperature was kept and the offset measured at
+others with scripts/trim_drift.py, which calibrates through the controller and then
+bisects the threshold with the code frozen and round_en on. The runs were
+``make trim-drift-window`` with DRIFT_AT set to 1.8 V and 27 C, to 1.62 V and -40 C and to
+1.98 V and 105 C, seeds 11 to 15, tt process, schematic sense column, 2026-12-25. Each
+calibration point was measured at the nominal point, at four temperatures at 1.8 V, at four
+supplies at 27 C and at the four extremes of supply and temperature.
+
+Calibrated at 1.8 V and 27 C, the worst offset over the five samples and 13 conditions was
+5.05 mV (seed 13 at 1.62 V and -40 C), so that code holds the specification's 6 mV
+everywhere in the range. Calibrated at 1.98 V and 105 C, two conditions missed: 7.58 mV at
+1.62 V and -40 C and 6.11 mV at 1.8 V and -40 C (both seed 13). Calibrated at 1.62 V and
+-40 C, nine of 13 conditions missed, up to 15.89 mV at 1.98 V and 105 C (seed 13). That
+figure replaces the 12.03 mV of the first cut, whose amplifier had the smaller latch and
+resets.
+
+Every measured condition within 0.09 V and 67 C of its calibration point held 6 mV, and
+every miss lay outside that window. The datasheet gives the table and that window as the
+recalibration rule. The case stays open until the idle-cycle tracking mode is built, since
+a code found cold at low supply still misses at the opposite extreme.

@@ -3,7 +3,9 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-out=build/arrival
+# temperature of the ss, 1.62 V run: -40 by default, 105 for the slow Liberty corner's pairing
+temp=${1:--40}
+out=build/arrival_${temp}
 rm -rf "$out"
 mkdir -p "$out/benches" "$out/signoff"
 
@@ -15,7 +17,7 @@ sed -i '1a name = "macro_arrival"' "$out/signoff/macro_arrival.toml"
 
 # The macro post needs the full pattern and fails on 12 cycles, so only the raw file is read.
 # A run that left no raw file fails below.
-signoff sim "$out/signoff/macro_arrival.toml" macro --corner ss_cold --at vdd=1.62 --at temp=-40 \
+signoff sim "$out/signoff/macro_arrival.toml" macro --corner ss_cold --at vdd=1.62 --at "temp=$temp" \
     --out "$out/run" -j 1 > "$out/signoff.log" 2>&1 || echo "signoff sim exited with $? (the short run's post is expected to fail)"
 
-python3 flow/sa_out_arrival.py "$out/run/spec/macro/ss_cold_temp_-40.0_vdd_1.62/macro.raw" --vdd 1.62
+python3 flow/sa_out_arrival.py "$out/run/spec/macro/ss_cold_temp_${temp}.0_vdd_1.62/macro.raw" --vdd 1.62

@@ -12,13 +12,14 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # Time sa_out from the amplifier's output in a calibration cycle, not from the 6 ns access
-# limit. The controller samples it on the falling edge at 5 ns. In a 12-cycle macro run at
-# ss_cold with the latch outputs saved (flow/arrival.sh, extracted sense column, 2026-12-25)
-# a calibration decision that resolved crossed mid-rail on the latch output 2.60 ns after
-# the clock edge, and the SR latch and driver took 1.09 ns more in a read of the same run,
-# so dout is valid at 3.69 ns. Two of the four decisions did not resolve before the falling
-# edge and left dout held, which no input delay can bound.
-set sa_out_latest 3.70
+# limit. The controller samples it on the falling edge at 5 ns. The slow Liberty corner is
+# at 100 C, so it takes the macro's arrival at ss, 1.62 V and 105 C: in a 12-cycle macro run
+# with the latch outputs saved (flow/arrival.sh 105, extracted sense column, 2026-12-25)
+# dout changed 3.64 ns after the clock edge in a calibration cycle. The fast corner (ff,
+# 1.95 V, -40 C) gets the same figure, which is later than its own. At ss, 1.62 V and -40 C
+# the sign decision reaches dout at 4.66 ns (flow/arrival.sh), which no Liberty corner of
+# this flow pairs with.
+set sa_out_latest 3.65
 set_input_delay -clock clk -max $sa_out_latest [get_ports {sa_out[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {sa_out[*]}]
 
