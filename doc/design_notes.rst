@@ -228,8 +228,9 @@ Offset with mismatch off
 
 Extracted capacitances
    From ``signoff run signoff/sense_column.toml --only drc,lvs,pex`` on the committed
-   layout, wiring only: intp 36.0 fF, intn 35.9 fF, outp 37.0 fF, outn 37.1 fF, sa_in
-   31.3 fF, sa_inb 31.0 fF, tail 20.2 fF, sae 20.1 fF. The column is 16 um wide and 198 um
+   layout, wiring only: intp 36.0 fF, intn 36.0 fF, outp 37.8 fF, outn 38.0 fF (10.4 fF of
+   it between outp and outn), sa_in 31.2 fF, sa_inb 30.9 fF, tail 20.2 fF, sae 20.1 fF.
+   Before the latch pfets were shortened, outp and outn had 37.0 fF and 37.1 fF. The column is 16 um wide and 198 um
    tall (3168 um2), with 173 devices and 617 fF of wiring in all.
 
 Latch resolution at ss_cold
