@@ -112,11 +112,15 @@ and 37 fF on each output node) slows the latch, lowers the step and adds about 0
 With mismatch off its offset before trim is 2.6 to 3.1 mV at tt, ff_hot and fs_hot. The
 design notes (Drawn sense column) give the attempts made and what stays open.
 
-Not yet met or not yet built, each in `signoff/pending` with its figures: the trim step at
-ss_cold and sf_cold on the extracted column, the trim code holding only at the supply and
-temperature at which it was found (12.0 mV left at the opposite extreme, against 6 mV), a
-reversed trim bit order caught by the trim step but not by the offset after trim, and the
-model, the controller's own bench, reset test and flow.
+Not yet met, each in `signoff/pending` with its figures: the trim step at ss_cold and
+sf_cold on the extracted column, where the trim bench's searches still fail, and with it
+the model's agreement there, whose bench measures the trim weights the same way; the
+controller's timing at ss, 1.62 V and -40 C, where the sign decision of calibration
+reaches dout 4.66 ns after the clock edge and the falling edge samples it at 5 ns; the trim
+code holding only near the supply and temperature at which it was found (the datasheet
+gives the recalibration window); a reversed trim bit order caught by the trim step but not
+by the offset after trim; the drawn column's offset with mismatch off; and the CPU budget
+of a 2-core CI machine.
 
 ![The drawn sense column](doc/figures/sense_column_layout.png)
 
@@ -166,6 +170,9 @@ Other targets run outside CI and record their results in `build/`:
 | `make kickback` | kickback and floating-input offset of the extracted sense column at tt and ss_cold |
 | `make layout-picture` | doc/figures/sense_column_layout.png from the drawn column's GDS |
 | `make plots` | the datasheet's plots in doc/figures, from the last full signoff run in build/ |
+| `make model-tt` | the model bench at tt, then on a copy with the trim-unit fault, with the trim step of both |
+| `make flow` | the controller through the stock OpenROAD flow, with route violations and slack at the slow and fast Liberty corners |
+| `bash flow/arrival.sh [TEMP]` | a 12-cycle macro run at ss and 1.62 V (default -40 C) that gives the amplifier output's arrival for the flow's constraints |
 
 ## Layout of the project
 
@@ -174,6 +181,8 @@ Other targets run outside CI and record their results in `build/`:
 | circuits/ | one block a file, SPICE. array.spice (a half array of 8 rows, placed twice by the core) is typed out by scripts/array.py |
 | layout/ | sense_column.tcl, the Magic script that draws the sense column; `make layout` writes build/layout/sense_column.gds |
 | rtl/ | calibration_controller.sv |
+| model/ | the real-number SystemVerilog model of the macro and of its sense amplifier |
+| flow/ | the controller's OpenROAD flow configuration, constraints and the arrival measurement |
 | benches/ | ngspice decks and their Python measurement scripts; macro.sp is typed out by scripts/macro_bench.py |
 | signoff/ | the configurations (kabru_bank.toml for the macro, sense_column.toml for the drawn column's DRC, LVS and extraction), the locked limits and the pending list |
 | tests/ | pytest tests of the measurement scripts and the controller, their inputs in tests/cases/, planted faults in tests/faults/ |
