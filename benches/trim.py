@@ -34,13 +34,16 @@ RESET_RELEASE_NS = 8.5
 SAE_DELAY_NS = 1.9
 CALIBRATION_CYCLES = 9
 
-# Measurement cycles (ns). SAE stays high for 3 ns, about what a read leaves it at ss_cold, and
-# the 1.7 ns reset phase is shorter than the macro's, about 5 ns at 100 MHz, to save CPU time.
+# Measurement cycles (ns). SAE stays high for 3 ns, about what a read leaves it at ss_cold.
+# The code and the inputs change at the start of a cycle and SAE rises 3 ns later: at 1.6 ns
+# the steering of the 8-unit group had not settled at ss_cold and sf_cold, and decisions came
+# out wrong by up to a whole code. The macro gives the trim about 7 ns, from the falling edge
+# to the next SAE, and the reset phase here is still shorter than its 5 ns to save CPU time.
 MEASURE_START_NS = 1.0
-MEASURE_PERIOD_NS = 4.8
-MEASURE_SAE_NS = 1.6
+MEASURE_PERIOD_NS = 6.2
+MEASURE_SAE_NS = 3.0
 MEASURE_SAE_WIDTH_NS = 3.0
-MEASURE_SAMPLE_NS = 4.55
+MEASURE_SAMPLE_NS = 5.95
 EDGE_NS = 0.1
 TRAN_STEP_PS = 1000
 WARM_UP_CYCLES = [(0, 0, 0, -30.0), (0, 0, 0, 30.0)]

@@ -17,23 +17,23 @@ xdin3 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.5
 
 * latch pairs, drawn as eight fingers of 1.26 um. At ss_cold Vtn + |Vtp| is above the 1.62 V
 * supply, so where the outputs meet both devices sit in weak inversion, and with the drawn
-* column's wiring (37 fF a node, 10 fF between the outputs) near-threshold decisions took
-* about 5 ns. The pfets are at the minimum length to lower |Vtp|, which cut that to about
-* 1.8 ns on the extracted column.
+* column's wiring (37 fF a node, 10 fF between the outputs) a 2 mV decision takes about
+* 5 ns. Pfets at 0.15 um cut that to about 1.8 ns but raised the worst offset at tt from
+* 17 mV to 31 mV, past the trim range, so the length stays at 0.3 um.
 xlnp outn outp intp vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 xlnn outp outn intn vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
-xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=21.74 ps=21.74
-xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.15 ad=2.923 as=2.923 pd=21.74 ps=21.74
+xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
+xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 
 * latch dummies, one at each end of the two rows of each latch pair, all terminals on the rail
 xdln0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdln1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdln2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdln3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdlp3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * integrating node reset, 4 um for the drawn column's wiring, whose 36 fF a node left the
 * trim bench's decisions at ss_cold depending on the previous one with 2 um

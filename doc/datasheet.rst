@@ -134,36 +134,40 @@ Reset and calibration
    magnitude bits from the most significant. cal_done rises on the eighth falling edge
    after rst_n is released, and the rising edge after it captures the first access. When
    cal_done rises, a half-step unit joins the trim on the trimmed side, so the offset left
-   is within half a step of zero. Writes and reads presented before cal_done are ignored:
-   the array keeps its contents and dout does not change.
+   is within half a step of zero. Writes and reads presented before cal_done are ignored,
+   and the array keeps its contents. dout follows the amplifiers' calibration decisions
+   until cal_done rises and holds no read data before the first read.
 
 Recalibration
    A trim code holds the amplifier's offset within 6 mV only near the supply and
    temperature at which it was found (see Trim drift). Pulse rst_n to recalibrate. The
    contents of the array are kept, since reset acts on the controller only, but no access
-   is accepted until cal_done rises again, ten cycles later.
+   is accepted until cal_done rises again, on the eighth falling edge after the release.
 
 Timing diagram
 --------------
 
-Reset, calibration, one write and one read, with rising edges every 10 ns (R) and falling
-edges between them (F):
+Reset, calibration, one write and one read. One character is 1.25 ns, so a cycle is eight
+characters, with the rising edges marked R and the falling edges after the release of rst_n
+marked F:
 
 .. code-block:: text
 
-   clk        _|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|R|F|
-   rst_n      __________/`````````````````````````````````````````````
-   cal_mode   ____________________________/```````````````````/________
-   cal_done   ____________________________________________________/````
-                          F1  F2  F3  F4  F5  F6  F7  F8
-   addr, din, we  ------- ignored ---------------------------X W X R X
-   dout       ---- previous value held -----------------------------X Q
+               R0      R1      R2      R3      R4      R5      R6      R7      R8      R9      R10     R11
+   clk         /---\___/---\___/---\___/---\___/---\___/---\___/---\___/---\___/---\___/---\___/---\___/---\___
+   rst_n       __________/-------------------------------------------------------------------------------------
+   cal_mode    ____________________________________/-------------------------------\___________________________
+   cal_done    ____________________________________________________________________/---------------------------
+                           F1      F2      F3      F4      F5      F6      F7      F8
+   addr din we xxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxxx==W=======R=====xxxxxxxxxx
+   dout        ???????????????????????????????????????????????????????????????????????????????????Q============
 
-F1 to F8 are the falling edges after the release. cal_mode is set at F4, so the
-amplifiers fire in the four cycles that follow, and the controller reads their decisions
-at F5 to F8. W is a write, captured on the first rising edge after F8, and R a read of
-the same address on the next edge, whose data Q is valid on dout one read access time
-after that edge.
+rst_n is held low across the falling edge of cycle 0 and released 2.5 ns after R1.
+cal_mode is set at F4, so the amplifiers fire in the four cycles that follow, and the
+controller reads their decisions at F5 to F8, where cal_done rises. The inputs are ignored
+until then (x). W is a write captured at R9, and R a read of the same address captured at
+R10, whose data Q is valid on dout one read access time after R10. While cal_done is low,
+dout shows the amplifiers' calibration decisions and carries no data (?).
 
 Timing
 ------
@@ -416,14 +420,24 @@ tt process and on the points in the table, not on a continuous sweep.
 Model
 -----
 
-model/kabru_bank_model.sv is a real-number SystemVerilog model of the macro with its pins.
-It runs the controller's own RTL and four amplifier models (model/sense_amp_model.sv), each
-with an offset, the measured weights of its trim bits and a resolve time that grows with
-the logarithm of the input's smallness, so it calibrates like the transistors and leaves a
-residue. Each read's access time is the sum of its blocks: clock buffer and register,
-decode and word line, bitline discharge, SAE replica, regeneration and output.
+model/kabru_bank_model.sv is a real-number SystemVerilog model of the macro with its pins,
+for system simulation. It runs the controller's own RTL and four amplifier models
+(model/sense_amp_model.sv), each with an offset, the weights of its three trim bits and
+the half-step unit, and a resolve time that grows with the logarithm of the input's
+smallness, so it calibrates like the transistors and leaves a residue. A read's access
+time is the sum of its blocks: clock buffer and register, decode and word line, bitline
+discharge to the differential at SAE, SAE replica, regeneration, SR latch and driver.
+Compile it with its two sources:
 
-FILL_MODEL_TEXT
+.. code-block:: text
+
+   iverilog -g2012 model/kabru_bank_model.sv model/sense_amp_model.sv rtl/calibration_controller.sv your_testbench.sv
+
+Its parameter defaults are the tt block figures. Set the offsets (OFFSET0_MV to OFFSET3_MV)
+to study calibration, and take the other parameters for another corner from the model
+bench's printout at that corner.
+
+FILL_MODEL_TABLE
 
 Known limitations
 -----------------

@@ -199,25 +199,33 @@ Decisions held over at the cold corners
 
    4. The latch pfets at the minimum length (0.15 um in place of 0.3 um, schematic and
       layout, dummies with them), after the study in Latch resolution at ss_cold. The
-      column still passes DRC and LVS (``signoff run signoff/sense_column.toml --only
-      drc,lvs``). In a 12-cycle macro run at ss_cold with the latch outputs saved
-      (flow/arrival.sh, extracted column, nominal sample, 2026-12-25) every calibration
-      decision of the four amplifiers now resolved (none did for the sign decision
-      before), the sign decision 3.50 ns after the clock edge and the others by 2.73 ns.
-      The trim bench (``signoff sim signoff/kabru_bank.toml trim --corner C --samples 0``)
-      gave a step of 3.06 mV at tt, 4.18 mV at ff_hot and 3.60 mV at fs_hot (3.06, 4.23
-      and 3.48 mV before), but still stopped at ss_cold (no decision change for code -4
-      within -13.9 to 0.6 mV) and sf_cold (code +4). A separate bisection of every code
-      with wide brackets at ss_cold gave steps of 1.5 to 2.5 mV, except that code -1 came
-      out equal to code 0 and code +4 at 0.04 mV at both cold corners, and single probes
-      near the code 0 threshold decided 0, 1, 0 at 1.5, 2.0 and 2.5 mV. Decisions near the
-      threshold therefore still depend on the cycle before by about a millivolt, and late
-      decisions reach dout after the sample, so the bench's searches fail there.
+      column passed DRC and LVS. In a 12-cycle macro run at ss_cold with the latch outputs
+      saved (flow/arrival.sh, extracted column, nominal sample, 2026-12-25) every
+      calibration decision of the four amplifiers resolved, the sign decision 3.50 ns after
+      the clock edge. But the trim bench over the 30 samples at tt (``signoff sim
+      signoff/kabru_bank.toml trim --corner tt -j 3``) gave sample 7 an offset of 31.1 mV
+      before trim and 9.86 mV after, with the range 9.7 mV short of it, because the short
+      pfets' mismatch reaches the input through the latch. The change was taken back.
+   5. The latch pfets at 0.2 um, on a copy. The trim step at ss_cold could be measured
+      (3.48 mV), but over the first 16 of the 30 samples at tt sample 16 had 20.9 mV before
+      trim and the range exceeded it by only 0.41 mV (16.8 mV and 4.4 mV at worst with
+      0.3 um), so it was not taken either. The run was stopped there.
 
-   The trim step row at ss_cold and sf_cold, on both configurations, stays in
-   signoff/pending. The remaining cure is in the layout: a VSS track between the outp and
-   outn trunks (10.2 fF between them costs about 2.5 ns at ss_cold) and output trunks kept
-   off the far integrating node.
+   The same runs showed that the trim bench itself made the cold corners worse. It changed
+   the trim code at the start of each measurement cycle and fired SAE 1.6 ns later, and at
+   ss_cold and sf_cold the steering of the 8-unit group had not settled by then. Probes at
+   ss_cold (latch pfets at 0.15 um) with codes alternating between cycles decided wrongly
+   in 6 of 14 cycles with 1.6 ns and in none with 3.0 ns, and every code's threshold then
+   fell in line. The macro gives the trim about 7 ns, from the falling edge to the next SAE.
+   The bench now fires SAE 3.0 ns after the code changes, in 6.2 ns cycles. With the latch
+   as drawn (0.3 um) that gave a trim step of 2.96 mV at sf_cold, the first figure there on
+   the extracted column, while at ss_cold the bench still stops on an undecided bracket end
+   (code -6), since a 2 mV input there takes about 5 ns to resolve.
+
+   The trim step row at ss_cold, on both configurations, stays in signoff/pending. The
+   remaining cure is in the layout: a VSS track between the outp and outn trunks (10.2 fF
+   between them costs about 2.5 ns at ss_cold) and output trunks kept off the far
+   integrating node, which speeds the latch without the short pfets' mismatch.
 
 Offset with mismatch off
    After the changes above, the extracted column's offset before trim with mismatch off is
@@ -228,9 +236,8 @@ Offset with mismatch off
 
 Extracted capacitances
    From ``signoff run signoff/sense_column.toml --only drc,lvs,pex`` on the committed
-   layout, wiring only: intp 36.0 fF, intn 36.0 fF, outp 37.8 fF, outn 38.0 fF (10.4 fF of
-   it between outp and outn), sa_in 31.2 fF, sa_inb 30.9 fF, tail 20.2 fF, sae 20.1 fF.
-   Before the latch pfets were shortened, outp and outn had 37.0 fF and 37.1 fF. The column is 16 um wide and 198 um
+   layout, wiring only: intp 36.0 fF, intn 35.9 fF, outp 37.0 fF, outn 37.1 fF, sa_in
+   31.3 fF, sa_inb 31.0 fF, tail 20.2 fF, sae 20.1 fF. The column is 16 um wide and 198 um
    tall (3168 um2), with 173 devices and 617 fF of wiring in all.
 
 Latch resolution at ss_cold
@@ -363,11 +370,12 @@ Cures
 
 Recommendation
    The LVT pfets resolve fastest, but the specification names nfet_01v8 and pfet_01v8 for
-   every circuit, so the latch pfets were shortened to L 0.15 instead (attempt 4 under
-   Decisions held over at the cold corners). The layout should also put a VSS track between
-   the outp and outn trunks and keep each output off the far integrating node, because the
-   outp to outn coupling alone costs about 2.5 ns at ss_cold. That change is not made yet. A
-   larger tail, narrower latch pairs and a timed pull-down pair do not help.
+   every circuit. Shorter latch pfets were tried in the macro and the trim bench (attempts 4
+   and 5 under Decisions held over at the cold corners) and raised the offset past what the
+   trim covers, so they were not kept. The layout should put a VSS track between the outp
+   and outn trunks and keep each output off the far integrating node, because the outp to
+   outn coupling alone costs about 2.5 ns at ss_cold. That change is not made yet. A larger
+   tail, narrower latch pairs and a timed pull-down pair do not help.
 
 Crossings and bit-cell mismatch, schematic
 ------------------------------------------
@@ -1139,20 +1147,19 @@ extracted sense column that saves the latch outputs (218 s of CPU time). The SR 
 driver add the latch-to-dout delay of a read in the same run, since dout changes in few
 calibration cycles.
 
-With the first drawn latch (pfets at L 0.3) the run of 2026-12-25 gave 3.69 ns, because a
-resolved decision crossed mid-rail 2.60 ns after the edge and the latch and driver took
-1.09 ns more. Two of the four decisions (the sign decision at code 0 and the last one) did
-not resolve at all in any amplifier, and dout kept its old value, which no input delay
-bounds. With 3.70 ns the flow met setup with 0.0829 ns at the slow corner and 0.8306 ns at
-the fast one, and hold with 0.6815 ns and 0.1427 ns.
+At ss, 1.62 V and -40 C the run of 2026-12-25 gave 3.69 ns, because a resolved decision
+crossed mid-rail 2.60 ns after the edge and the latch and driver took 1.09 ns more. Two of
+the four decisions (the sign decision at code 0 and the last one) did not resolve at all
+in any amplifier, and dout kept its old value, which no input delay bounds
+(calibration_cold_unresolved in signoff/pending). With the latch pfets at 0.15 um (Drawn
+sense column, attempt 4, not kept) every decision resolved, the sign decision reaching
+dout at 4.66 ns, 0.34 ns before the falling edge.
 
-With the latch pfets at L 0.15 (Drawn sense column, attempt 4) every decision resolved in
-the same run, the sign decision last, 3.50 ns after the edge, and the latch and driver took
-1.16 ns, so dout is valid at 4.66 ns, 0.34 ns before the falling edge. That is the macro at
--40 C. The slow Liberty corner of the flow is at 100 C, so flow/constraint.sdc takes the
-arrival of the same run at ss, 1.62 V and 105 C (``bash flow/arrival.sh 105``), where dout
-changed 3.64 ns after the edge, and sets 3.65 ns. The fast corner (ff, 1.95 V, -40 C) gets
-the same figure, later than its own. ``python3 scripts/flow.py`` on 2026-12-25 gave:
+The flow's slow Liberty corner is at 100 C, so flow/constraint.sdc takes the arrival at
+ss, 1.62 V and 105 C (``bash flow/arrival.sh 105``), where every decision resolved and dout
+changed at most 3.64 ns after the edge, and sets 3.65 ns. The fast corner (ff, 1.95 V,
+-40 C) gets the same figure, later than its own. ``python3 scripts/flow.py`` on 2026-12-25
+gave:
 
 ================== ========== ========== =========
 Figure             slow       fast       Result
@@ -1162,15 +1169,14 @@ Hold slack (ns)    0.6818     0.1427     0.1427
 Route violations                         0
 ================== ========== ========== =========
 
-The pairing that no row holds is the cold one. A run of the same flow outside CI with the
-slow corner's Liberty file replaced by sky130_fd_sc_hd__ss_n40C_1v60 and an arrival of
-4.67 ns missed setup by 1.04 ns there (hold 0.70 ns, fast corner setup -0.12 ns with the
-same late arrival), because the path from sa_out through the input buffer and three gates
-to a magnitude register needs about 1 ns. The case stands in signoff/pending
-(controller_cold_timing). The cure is in the controller: sample sa_out on the next rising
-edge, where dout has been stable for about 5 ns, and spend two cycles a decision, so
-calibration takes four cycles more. That change reaches the trim bench, the macro pattern,
-the model and the logic bench, and is not made yet.
+The pairing that no row holds is the cold one. Runs of the same flow outside CI with the
+slow corner's Liberty file replaced by sky130_fd_sc_hd__ss_n40C_1v60 gave a setup slack of
+-0.066 ns with an arrival of 3.70 ns (the resolved decisions at -40 C), and -1.04 ns with 4.67 ns, because
+the path from sa_out through the input buffer and three gates to a magnitude register
+needs about 1 ns there. The cure for both cold cases is in the controller: sample sa_out on
+the next rising edge, where dout has been stable for about 5 ns, and spend two cycles a
+decision, so calibration takes four cycles more. That change reaches the trim bench, the
+macro pattern, the model and the logic bench, and is not made yet.
 
 The worst setup path runs from sa_out[0] through the input buffer, three gates and a
 falling-edge register of the magnitude at the slow corner. The run took 80 s of CPU time

@@ -70,25 +70,24 @@ set mirror {intp intn outp outn sa_in sa_inb setb rstb sdp0 sdn0 sdp1 sdn1 sdp2 
 
 # pfet latch, integrating and output node resets; then pfet latch and output inverters
 set core_first [llength $rowdefs]
-proc units {prefix count left gate drain right {length 0.3}} {
+proc units {prefix count left gate drain right} {
     set fingers {}
     for {set i 0} {$i < $count} {incr i} {
-        lappend fingers [fet ${prefix}${i}a 1.26 $length $left $gate $drain] \
-            [fet ${prefix}${i}b 1.26 $length $drain $gate $right]
+        lappend fingers [fet ${prefix}${i}a 1.26 0.3 $left $gate $drain] [fet ${prefix}${i}b 1.26 0.3 $drain $gate $right]
     }
     return $fingers
 }
-set latch_p_a [units lpa 2 vdd outp outn vdd 0.15]
-set latch_p_b [units lpb 2 vdd outn outp vdd 0.15]
-set latch_p_c [units lpc 2 vdd outn outp vdd 0.15]
-set latch_p_d [units lpd 2 vdd outp outn vdd 0.15]
+set latch_p_a [units lpa 2 vdd outp outn vdd]
+set latch_p_b [units lpb 2 vdd outn outp vdd]
+set latch_p_c [units lpc 2 vdd outn outp vdd]
+set latch_p_d [units lpd 2 vdd outp outn vdd]
 lappend rowdefs [list pfet [list {ntap vdd} [fet ripa 2.0 0.15 vdd sae intp] [fet ripb 2.0 0.15 intp sae vdd] \
     [fet ron 2.0 0.15 outn sae vdd] [fet rop 2.0 0.15 vdd sae outp] [fet rinb 2.0 0.15 vdd sae intn] \
     [fet rina 2.0 0.15 intn sae vdd] {ntap vdd}]]
-lappend rowdefs [list pfet [concat [list {ntap vdd} [fet dlp_l 1.26 0.15 vdd vdd vdd]] $latch_p_a $latch_p_b \
-    [list [fet dlp_r 1.26 0.15 vdd vdd vdd] {ntap vdd}]]]
-lappend rowdefs [list pfet [concat [list {ntap vdd} [fet iop 1.68 0.15 vdd outn setb] [fet dlp_m 1.26 0.15 vdd vdd vdd]] \
-    $latch_p_c $latch_p_d [list [fet dlp_n 1.26 0.15 vdd vdd vdd] [fet irp 1.68 0.15 rstb outp vdd] {ntap vdd}]] flip]
+lappend rowdefs [list pfet [concat [list {ntap vdd} [fet dlp_l 1.26 0.3 vdd vdd vdd]] $latch_p_a $latch_p_b \
+    [list [fet dlp_r 1.26 0.3 vdd vdd vdd] {ntap vdd}]]]
+lappend rowdefs [list pfet [concat [list {ntap vdd} [fet iop 1.68 0.15 vdd outn setb] [fet dlp_m 1.26 0.3 vdd vdd vdd]] \
+    $latch_p_c $latch_p_d [list [fet dlp_n 1.26 0.3 vdd vdd vdd] [fet irp 1.68 0.15 rstb outp vdd] {ntap vdd}]] flip]
 
 # nfet latch with the output inverters' nfets, then nfet latch
 lappend rowdefs [list nfet [concat [list {ptap vss} [fet ion 0.84 0.15 vss outn setb] [fet dln_l 1.26 0.3 vss vss vss]] \
