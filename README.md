@@ -68,17 +68,16 @@ Two runs give the figures below, both `bash .ci/run` on a clean clone on 2026-12
 nominal sample unless a sample count is given:
 
 - schematic: the first cut's run, with every block as a schematic;
-- extracted: the run with the drawn sense column, whose extracted netlist (capacitance
-  only) stands in the macro and trim benches, inside a macro that is otherwise schematic.
-  The bit-cell rows do not involve the sense column and are the same in both.
+- extracted: the final run of the day (86 minutes on 8 cores), with the drawn sense
+  column, whose extracted netlist (capacitance only) stands in the macro, trim, model and
+  timing benches inside a macro that is otherwise schematic. The bit-cell rows do not
+  involve the sense column and are the same in both.
+- model: the real-number model in the extracted run's model bench, with parameters from
+  block runs at the same corner.
 
-In the extracted run the macro met every binding row at every corner. The trim bench on the
-extracted column stops at ss_cold and sf_cold, where inputs under about 5 mV stay
-unresolved for 3 ns after SAE, so the trim step there is open; that run's verdict was
-`SIGNOFF FAIL` only because signoff counts the trim-unit fault as catching nothing while the
-trim step is open at two corners, and that item is now listed in `signoff/pending` as
-signoff asks. The drawn column's own configuration ended `SIGNOFF OPEN`, with DRC, LVS,
-extraction and its layout fault passed and the trim step at ss_cold open.
+The extracted run ended `SIGNOFF OPEN` on both configurations. Every row was met except the
+trim step at ss_cold, where the trim bench stops, and the trim-unit fault, which signoff
+cannot count while that row is open. Both stand in `signoff/pending`.
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
@@ -88,24 +87,32 @@ extraction and its layout fault passed and the trim step at ss_cold open.
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Read access time (ns) | at most 6 | schematic | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
 | | | extracted | 2.78 | 4.30 | 2.18 | 3.68 | 2.55 |
+| | | model | 2.49 | 3.80 | 1.95 | 3.30 | 2.25 |
+| Model against transistors (%) | at most 15 | model | 10.6 | 8.0 | 10.0 | 8.6 | 11.6 |
 | Amplifier input at SAE, least (mV) | none | schematic | 584 | 428 | 761 | 402 | 668 |
 | | | extracted | 348 | 266 | 428 | 269 | 372 |
 | Supply current, alternating reads and writes (mA) | at most 0.5 at tt | schematic | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
 | | | extracted | 0.325 | 0.282 | 0.402 | 0.277 | 0.384 |
 | Trim step, largest (mV) | at most 6 | schematic | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
-| | | extracted | 3.06 | open | 4.23 | open | 3.48 |
+| | | extracted | 2.95 | open | 4.14 | 2.96 | 3.51 |
 | Read static noise margin (mV) | at least 180 | schematic | 655 | 621 | 631 | 516 | 746 |
 | Write margin (mV) | at least 500 | schematic | 844 | 658 | 1029 | 791 | 889 |
 | Half-select disturb (mV) | at most 300 | schematic | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
+| Precharge off before the word line (ps) | at least 0 | extracted | 311 | 497 | 219 | 377 | 288 |
+| SAE after RWL (ps) | at least 0 | extracted | 419 | 626 | 334 | 552 | 377 |
+| Word line off before precharge (ps) | at least 0 | extracted | 179 | 276 | 131 | 230 | 157 |
 
-Over 30 mismatch samples at tt, extracted, the offset before trim was at most 16.9 mV, the
-offset after trim at most 1.71 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
-the untrimmed offset by at least 4.5 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
-and tt the pattern ran with zero bit errors in both runs (stretch row). In the extracted run
-the bit cell's own mismatch rows were met as well: over 30 samples the least read SNM at
-sf_cold, the least write margin at ss_cold and the largest disturb at fs_hot stayed within
-their limits (their figures are in the design notes, Crossings and bit-cell mismatch). The
-pull-up sized like the write path was caught by the write margin in both runs.
+Over 30 mismatch samples at tt, extracted, the offset before trim was at most 16.8 mV, the
+offset after trim at most 1.57 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
+the untrimmed offset by at least 4.4 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
+and tt the pattern ran with zero bit errors in both runs (stretch row). The bit cell's
+mismatch rows (30 samples each at its binding corner) were met, with the figures in the
+design notes (Crossings and bit-cell mismatch). The controller's bench had no failure and
+its reset test no unknown output, and the routed controller had no route violation, a
+worst setup slack of 0.143 ns and a worst hold slack of 0.143 ns. Every planted fault
+was caught except the trim-unit fault (see above): the pull-up sized like the write path
+by the write margin, the controller's wrong-decision fault by the logic bench (56
+failures) and the input-pair dummy on sa_in by LVS.
 
 The drawn column costs time and current: its wiring (about 36 fF on each integrating node
 and 37 fF on each output node) slows the latch, lowers the step and adds about 0.1 mA at tt.
@@ -124,11 +131,15 @@ of a 2-core CI machine.
 
 ![The drawn sense column](doc/figures/sense_column_layout.png)
 
-The plots below are from the first cut's run, on the schematic.
+The plots below are from the extracted run, written by `make plots` from its results.
+
+![Read access time over corners](doc/figures/access_corners.png)
 
 ![Read and write cycles at tt](doc/figures/read_cycle_tt.png)
 
 ![Read butterfly of the bit cell at tt](doc/figures/butterfly_tt.png)
+
+![Write margin trials at every corner](doc/figures/write_margin.png)
 
 ![Trim thresholds against code at tt](doc/figures/trim_tt.png)
 
