@@ -254,11 +254,119 @@ Results
 
 Each row gives the figure from three sources: the first cut with every block as a
 schematic (bash .ci/run on a clean clone, 2026-12-25), the macro with the drawn sense
-column extracted (FILL_EXTRACTED_RUN), and the real-number model (model/kabru_bank_model.sv,
+column extracted (bash .ci/run on a clean clone, 2026-12-25, the final run of the day), and the real-number model (model/kabru_bank_model.sv,
 run by the model bench in the same run, with parameters from block simulations at the same
 corner on the extracted column).
 
-FILL_RESULTS_TABLE
+.. list-table:: Results per corner
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 12
+
+   * - Quantity
+     - Source
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - Pattern bit errors (limit 0)
+     - schematic
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - 
+     - extracted
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Read access time, clock to dout (ns, at most 6)
+     - schematic
+     - 2.18
+     - 3.34
+     - 1.72
+     - 2.75
+     - 1.98
+   * - 
+     - extracted
+     - 2.78
+     - 4.30
+     - 2.18
+     - 3.68
+     - 2.55
+   * - 
+     - model
+     - 2.49
+     - 3.80
+     - 1.95
+     - 3.30
+     - 2.25
+   * - Model against transistors (%, at most 15)
+     - model
+     - 10.6
+     - 8.0
+     - 10.0
+     - 8.6
+     - 11.6
+   * - Amplifier input at SAE, least (mV)
+     - schematic
+     - 584
+     - 428
+     - 761
+     - 402
+     - 668
+   * - 
+     - extracted
+     - 348
+     - 266
+     - 428
+     - 269
+     - 372
+   * - Supply current, reads and writes alternating (mA, at most 0.5 at tt)
+     - schematic
+     - 0.216
+     - 0.188
+     - 0.279
+     - 0.185
+     - 0.267
+   * - 
+     - extracted
+     - 0.325
+     - 0.282
+     - 0.402
+     - 0.277
+     - 0.384
+   * - Read static noise margin (mV, at least 180)
+     - schematic
+     - 655
+     - 621
+     - 631
+     - 516
+     - 746
+   * - Write margin (mV, at least 500)
+     - schematic
+     - 844
+     - 658
+     - 1,029
+     - 791
+     - 889
+   * - Half-select disturb (mV, at most 300)
+     - schematic
+     - 37.6
+     - 25.9
+     - 44.4
+     - 25.6
+     - 59.1
+
+The model's access time is shorter than the transistors' at every corner, by 8 to 12%,
+mostly because SAE fires about 0.1 ns later in the macro than in the timing block from
+which the model takes it. Over 30 mismatch samples each at their own corners (sf_cold,
+ss_cold and fs_hot), the bit cell's least read SNM was 428 mV, its least write margin
+589 mV and its largest disturb 72 mV, on the schematic. At 1.5 V and tt the pattern read
+back without error in both runs.
 
 .. image:: figures/access_corners.png
    :alt: Read access time over corners, schematic, extracted and model
@@ -301,22 +409,22 @@ the codes must stay under 6 mV.
      - 2.88
      - 4.87
    * - extracted
-     - 3.06
+     - 2.95
      - not measured
-     - 4.23
-     - not measured
-     - 3.48
+     - 4.14
+     - 2.96
+     - 3.51
 
 Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
-was at most 16.9 mV and after trim at most 1.71 mV, against a limit of 6 mV, and the trim
-range exceeded the untrimmed offset by at least 4.5 mV. On the schematic, the same 30
+was at most 16.8 mV and after trim at most 1.57 mV, against a limit of 6 mV, and the trim
+range exceeded the untrimmed offset by at least 4.4 mV. On the schematic, the same 30
 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim, with at
 least 2.23 mV of range to spare (at ss_cold). The schematic and extracted rows are from the
 two runs named under Results, and the four schematic corners from ``make trim-mismatch
 TRIM_VIEW=--schematic``, 2026-12-25.
 
-At ss_cold and sf_cold the extracted step is not measured, because the amplifier does not
-resolve inputs under about 5 mV within the 3 ns that SAE stays high at 1.62 V and -40 C
+At ss_cold the extracted step is not measured, because the amplifier does not resolve
+inputs of a few millivolts within the 3 ns that SAE stays high at ss, 1.62 V and -40 C
 (see Known limitations).
 
 Trim drift
@@ -437,19 +545,129 @@ Its parameter defaults are the tt block figures. Set the offsets (OFFSET0_MV to 
 to study calibration, and take the other parameters for another corner from the model
 bench's printout at that corner.
 
-FILL_MODEL_TABLE
+.. list-table:: Model parameters from the model bench of the extracted run
+   :header-rows: 1
+   :widths: 34 13 13 13 13 13
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ff_hot
+     - sf_cold
+     - fs_hot
+   * - CLOCK_REGISTER_NS
+     - 0.281
+     - 0.421
+     - 0.219
+     - 0.361
+     - 0.261
+   * - DECODE_WORDLINE_NS
+     - 0.956
+     - 1.410
+     - 0.763
+     - 1.233
+     - 0.867
+   * - SENSE_ENABLE_NS
+     - 1.657
+     - 2.460
+     - 1.318
+     - 2.148
+     - 1.507
+   * - CALIBRATION_SENSE_ENABLE_NS
+     - 1.280
+     - 1.879
+     - 1.020
+     - 1.651
+     - 1.164
+   * - READ_CURRENT_UA
+     - 253.1
+     - 165.8
+     - 338.9
+     - 283.7
+     - 205.0
+   * - BITLINE_CAPACITANCE_FF
+     - 58.7
+     - 54.5
+     - 58.8
+     - 52.5
+     - 59.7
+   * - SWING_LIMIT_MV
+     - 845
+     - 542
+     - 1168
+     - 523
+     - 1166
+   * - RESOLVE_NS
+     - 0.321
+     - 0.470
+     - 0.249
+     - 0.369
+     - 0.315
+   * - TAU_NS
+     - 0.053
+     - 0.093
+     - 0.033
+     - 0.074
+     - 0.039
+   * - LATCH_OUTPUT_NS
+     - 0.628
+     - 1.023
+     - 0.462
+     - 0.901
+     - 0.521
+   * - BIT0_MV
+     - 2.91
+     - 4.40
+     - 4.15
+     - 1.10
+     - 3.45
+   * - BIT1_MV
+     - 5.79
+     - 4.40
+     - 8.25
+     - 5.01
+     - 6.87
+   * - BIT2_MV
+     - 11.60
+     - 11.41
+     - 16.41
+     - 8.13
+     - 13.65
+   * - ROUND_MV
+     - 1.49
+     - 4.40
+     - 2.05
+     - 0.37
+     - 1.74
+   * - trim_step_mv (printed)
+     - 2.91
+     - 4.40
+     - 4.15
+     - 3.91
+     - 3.45
+
+Note that the trim weights at ss_cold and sf_cold are not trustworthy: they are bisected
+on decisions that are slow to resolve there (see Known limitations), and bit 0 comes out
+equal to bit 1 at ss_cold. The access time does not depend on them.
 
 Known limitations
 -----------------
 
-Calibration at the cold corners
-   On the extracted column at 1.62 V and -40 C (ss and sf), the amplifier leaves inputs
-   under about 5 mV unresolved within the 3 ns that SAE stays high, and the SR latch then
-   keeps the previous decision. Reads are not affected, since the amplifier sees at least
+Calibration at the cold corner
+   On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves inputs of a few
+   millivolts unresolved within the 3 ns that SAE stays high, and the SR latch then keeps
+   the previous decision. Reads are not affected, since the amplifier sees at least
    266 mV when SAE fires, but a calibration run there is. In the macro at ss_cold, two of
    the four decisions of every amplifier stayed unresolved, so the code found there is not
    a measurement of the offset. Calibrate near 1.8 V and 27 C. A code found there held
    within 6 mV at 1.62 V and -40 C on the schematic (see Trim drift).
+
+Controller timing at the cold corner
+   The routed controller meets 100 MHz at the slow (ss, 1.60 V, 100 C) and fast (ff,
+   1.95 V, -40 C) library corners with the amplifier's arrival at the matching
+   temperature. With the ss library at -40 C, which pairs with the cold corner, it misses
+   setup by 0.066 ns (a run outside CI). Keep the cold corner in mind if you close the
+   controller's timing in your own flow.
 
 Offset with mismatch off
    The drawn column has a systematic offset of 2.6 to 3.1 mV at tt, ff_hot and fs_hot,

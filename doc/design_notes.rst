@@ -874,6 +874,33 @@ trim runs take about 3,500 s. With the bit-cell benches and their mismatch rows 
 need about 135 minutes, past CI's 120. The spec check took 3,521 s and the faults 326 s of
 wall time, and the whole run about 75 minutes.
 
+
+The final CI run of 2026-12-25 (``bash .ci/run`` on a clean clone, 8 cores, 4 runs at once
+from the free memory) took 18,221 CPU s in all, 17,969 s user and 252 s system, measured
+with ``/usr/bin/time -v`` around the whole command, and 86 minutes of wall time. The table
+gives what its logs hold for each bench. The ngspice figures are the simulator's own
+analysis times, which leave out parsing (about 2 minutes a macro run), and the rest are
+estimates from the runs' file times and the development runs of the same day.
+
+================================ ============== ======================================
+Bench                            CPU s          Source
+================================ ============== ======================================
+macro, 5 corners and 1.5 V       10,161         ngspice analysis time (1,479 to 1,887 s a run)
+trim, 35 runs                    about 3,900    about 110 s a run, from file times
+model, 5 corners                 about 1,800    its own timing of each block run and the read run
+timing_check, 5 corners          955            ngspice analysis time
+bit-cell benches and mismatch    about 500      development runs
+faults (3)                       about 1,000    548 s of wall time on up to 4 cores
+sense_column configuration       about 150      105 s of wall time for its trim rows
+flow                             about 80       development run
+logic                            about 1        development run
+================================ ============== ======================================
+
+The sum is a miss of the budget: 304 CPU minutes against 190, so a 2-core machine would
+need about 150 minutes, past CI's 120. The model and timing rows added about 46 CPU
+minutes to the 265 of the previous CI run, and the longer measurement cycles of the trim
+bench (6.2 ns in place of 4.8 ns) about 10.
+
 Controller bench and reset test
 -------------------------------
 
@@ -1065,7 +1092,7 @@ Macro read run CPU (s)           187        none       190        none       185
 Whole bench CPU (s)              370        163        360        177        388
 ================================ ========== ========== ========== ========== ==========
 
-The model meets the specification's 15% at tt, ff_hot and fs_hot, and always reads early.
+In these runs the model met the specification's 15% at tt, ff_hot and fs_hot, and it always reads early.
 Most of the gap is SAE, which the macro fires later than the timing block does. At tt the
 timing block releases precharge (pre_n at half supply) 0.737 ns after the edge and fires
 SAE at 1.657 ns, while the macro releases precharge at 0.796 ns and fires SAE at 1.720 to
@@ -1076,23 +1103,25 @@ the amplifier. The model's linear bitline reaches SWING_LIMIT_MV (845 mV at tt) 
 while the timing block sees 434 mV at the amplifier when SAE fires, so the model resolves
 about 0.035 ns early at tt.
 
-At ss_cold the bench stops without a figure: the thresholds of the extracted column there
-gave weights of 2.06, 1.86 and 1.10 mV for bits 0, 1 and 2, with two probes unresolved when
-dout was sampled, and the bench fails when a unit of more devices weighs less than one of
-fewer. At sf_cold the weight of bit 0 came out negative (minus 0.63 mV), and the bench
-stops there too. This is the trim bench's open item at the cold corners (decisions near
-threshold that depend on the previous one, or stay unresolved for 3 ns), so the model's
-agreement row is unmet there until the trim is measurable. Cycles of the macro's 10 ns
-period in place of the trim bench's 4.8 ns (about 7 ns of reset) were tried at ss_cold and
-sf_cold and gave weights just as disordered (at sf_cold 3.1 mV for bit 0, then minus 1.2 mV
-for bit 2), so the bench keeps the trim bench's cycles. An earlier version of the bench,
-which accepted any positive weight, gave access_error_pct 8.25 at ss_cold (3.789 ns against
-4.130 ns) on those same weights.
+The table above is from development runs made before the trim bench's measurement cycles
+were lengthened. In them the bench stopped at ss_cold and sf_cold, because the thresholds of
+the extracted column gave weights out of order (2.06, 1.86 and 1.10 mV for bits 0, 1 and 2
+at ss_cold, minus 0.63 mV for bit 0 at sf_cold), and the bench fails when a unit of more
+devices weighs less than one of fewer. Cycles of the macro's 10 ns period were tried there
+and gave weights just as disordered, because SAE still fired 1.6 ns after the code
+changed. Once the trim bench gave the code 3 ns to settle (Drawn sense column), the weights
+came out in order at every corner, and the final CI run of 2026-12-25 gave
+access_error_pct 10.57 (tt), 8.03 (ss_cold), 10.00 (ff_hot), 8.57 (sf_cold) and 11.56
+(fs_hot), with the model at 2.493, 3.798, 1.947, 3.296 and 2.246 ns against the
+transistors' 2.788, 4.130, 2.163, 3.605 and 2.540 ns. The weights at the cold corners are
+still doubtful (bit 0 equal to bit 1 at ss_cold, 4.40 mV, and bit 0 at 1.10 mV against
+5.01 mV for bit 1 at sf_cold), because they are bisected on slow decisions, but the access
+time does not use them.
 
 The bench costs about 6 CPU minutes a corner, of which the macro read run (13 cycles,
 130 ns) takes about 190 s and the timing check deck about 120 s. The macro read run at tt
-took between 187 s and 239 s in four runs, with other simulations sharing the machine. At five corners it adds
-about 30 CPU minutes to a CI run that already needs about 265 against its budget of 190.
+took between 187 s and 239 s in four runs, with other simulations sharing the machine. At
+five corners the bench adds about 30 CPU minutes to CI (CPU time).
 
 Trim-unit fault
 ~~~~~~~~~~~~~~~

@@ -167,13 +167,11 @@ and the sign-off tool's help, with hand estimates and no simulation.
      - JOBS from the core count and free memory, macro CPU cut by solver settings and saved
        nodes, every bench's CPU time recorded, sum under 190 minutes.
      - CPU seconds of every bench from one CI run, below and in the design notes.
-     - Open. JOBS follows the core count and the free memory (5 in the CI run with the drawn
-       column, 2026-12-25, on 8 cores and 23 GB), and that run took about 75 minutes. The
-       sum is missed: the macro runs at five corners took 9,334 CPU s (1,807 to 2,049 s
-       each, about a quarter more than on the schematic, because of the extracted column),
-       the trim bench about 100 s a run over 35 runs, and the whole is estimated at about
-       265 CPU minutes against 190. Solver settings and saved vectors saved about 1% (design
-       notes, CPU time).
+     - Open. JOBS follows the core count and the free memory (4 in the final CI run of
+       2026-12-25, on 8 cores and 23 GB). That run took 18,221 CPU s (304 CPU minutes,
+       measured around the whole of bash .ci/run) and 86 minutes, of which the six macro runs
+       took 10,161 s of ngspice time. The sum is missed against 190 minutes. Solver settings
+       and saved vectors saved about 1% (design notes, CPU time).
    * - LR-5
      - minor
      - With rst_n low from time zero and released before the first clock edge, Icarus sees no
