@@ -222,6 +222,12 @@ Decisions held over at the cold corners
    the extracted column, while at ss_cold the bench still stops on an undecided bracket end
    (code -6), since a 2 mV input there takes about 5 ns to resolve.
 
+   With the longer cycles, ``make trim-mismatch TRIM_CORNERS=sf_cold`` (extracted column,
+   30 samples, 2026-12-25) measured 25 of the 30 samples. The other five (samples 1, 3, 5,
+   7 and 28) stopped on an undecided bracket end, as at ss_cold. On the 25, the offset was
+   at most 15.06 mV before trim (sample 23) and 1.86 mV after, the range exceeded the
+   untrimmed offset by at least 1.76 mV (sample 23), and the largest step was 4.30 mV.
+
    The trim step row at ss_cold, on both configurations, stays in signoff/pending. The
    remaining cure is in the layout: a VSS track between the outp and outn trunks (10.2 fF
    between them costs about 2.5 ns at ss_cold) and output trunks kept off the far
