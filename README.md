@@ -119,15 +119,15 @@ and 37 fF on each output node) slows the latch, lowers the step and adds about 0
 With mismatch off its offset before trim is 2.6 to 3.1 mV at tt, ff_hot and fs_hot. The
 design notes (Drawn sense column) give the attempts made and what stays open.
 
-Not yet met, each in `signoff/pending` with its figures: the trim step at ss_cold and
-sf_cold on the extracted column, where the trim bench's searches still fail, and with it
-the model's agreement there, whose bench measures the trim weights the same way; the
-controller's timing at ss, 1.62 V and -40 C, where the sign decision of calibration
-reaches dout 4.66 ns after the clock edge and the falling edge samples it at 5 ns; the trim
-code holding only near the supply and temperature at which it was found (the datasheet
-gives the recalibration window); a reversed trim bit order caught by the trim step but not
-by the offset after trim; the drawn column's offset with mismatch off; and the CPU budget
-of a 2-core CI machine.
+Not yet met, each in `signoff/pending` with its figures: the trim step at ss_cold on the
+extracted column, where the amplifier resolves a few millivolts too slowly for the trim
+bench's searches, and with it the count of the trim-unit fault; the calibration decisions
+at ss_cold that stay unresolved in the macro; the controller's setup at the ss Liberty
+corner at -40 C, which no row holds; the trim code holding only near the supply and
+temperature at which it was found (the datasheet gives the recalibration window); a
+reversed trim bit order caught by the trim step but not by the offset after trim; the
+drawn column's offset with mismatch off; the incomplete 30-sample runs at the cold corners;
+and the CPU budget of a 2-core CI machine.
 
 ![The drawn sense column](doc/figures/sense_column_layout.png)
 
