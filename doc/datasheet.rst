@@ -419,9 +419,12 @@ Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset be
 was at most 16.8 mV and after trim at most 1.57 mV, against a limit of 6 mV, and the trim
 range exceeded the untrimmed offset by at least 4.4 mV. On the schematic, the same 30
 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim, with at
-least 2.23 mV of range to spare (at ss_cold). The schematic and extracted rows are from the
-two runs named under Results, and the four schematic corners from ``make trim-mismatch
-TRIM_VIEW=--schematic``, 2026-12-25.
+least 2.23 mV of range to spare (at ss_cold), in ``make trim-mismatch`` runs of 2026-12-25
+made before the column was drawn, with the first cut's latch and the trim bench's earlier
+4.8 ns measurement cycles. On the extracted column at sf_cold (``make trim-mismatch
+TRIM_CORNERS=sf_cold``, 2026-12-25), 25 of the 30 samples were measured, with at most
+1.86 mV after trim and at least 1.76 mV of range to spare, and five stopped undecided. The
+schematic and extracted rows of the table are from the two runs named under Results.
 
 At ss_cold the extracted step is not measured, because the amplifier does not resolve
 inputs of a few millivolts within the 3 ns that SAE stays high at ss, 1.62 V and -40 C
@@ -435,8 +438,8 @@ while threshold mismatch does not, so a code found at one supply and temperature
 another. The table gives the largest offset left over five mismatch samples when the code
 found at one point (the column heading) is kept at another (the row), from
 ``make trim-drift-window`` with DRIFT_AT set to each calibration point (scripts/trim_drift.py,
-tt process, schematic sense column, seeds 11 to 15, 2026-12-25). Figures over the 6 mV
-limit are marked with an asterisk.
+tt process, schematic sense column, seeds 11 to 15, 2026-12-25, with the trim bench's
+6.2 ns measurement cycles). Figures over the 6 mV limit are marked with an asterisk.
 
 .. list-table:: Offset left with a frozen code (mV), worst of five samples
    :header-rows: 1
@@ -450,33 +453,33 @@ limit are marked with an asterisk.
    * - 1.62
      - -40
      - 1.30
-     - 5.05
-     - 7.58 *
+     - 5.09
+     - 7.60 *
    * - 1.62
      - 27
-     - 3.44
-     - 2.94
-     - 5.99
+     - 3.47
+     - 2.97
+     - 6.02 *
    * - 1.62
      - 105
      - 6.31 *
-     - 1.19
-     - 4.41
+     - 1.22
+     - 4.47
    * - 1.71
      - 27
      - 5.90
-     - 1.83
-     - 5.20
+     - 1.86
+     - 5.23
    * - 1.80
      - -40
-     - 5.41
-     - 2.74
-     - 6.11 *
+     - 5.43
+     - 2.77
+     - 6.14 *
    * - 1.80
      - -7
-     - 6.96 *
-     - 1.86
-     - 5.26
+     - 7.02 *
+     - 1.89
+     - 5.29
    * - 1.80
      - 27
      - 8.36 *
@@ -484,28 +487,28 @@ limit are marked with an asterisk.
      - 4.53
    * - 1.80
      - 60
-     - 9.57 *
-     - 0.86
+     - 9.65 *
+     - 0.83
      - 3.88
    * - 1.80
      - 105
-     - 11.12 *
-     - 1.60
-     - 3.06
+     - 11.15 *
+     - 1.63
+     - 3.09
    * - 1.89
      - 27
      - 10.91 *
-     - 1.22
-     - 3.82
+     - 1.25
+     - 3.85
    * - 1.98
      - -40
-     - 11.03 *
+     - 11.00 *
      - 1.95
      - 4.53
    * - 1.98
      - 27
      - 13.49 *
-     - 2.30
+     - 2.39
      - 3.18
    * - 1.98
      - 105
@@ -657,8 +660,9 @@ Calibration at the cold corner
    On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves inputs of a few
    millivolts unresolved within the 3 ns that SAE stays high, and the SR latch then keeps
    the previous decision. Reads are not affected, since the amplifier sees at least
-   266 mV when SAE fires, but a calibration run there is. In the macro at ss_cold, two of
-   the four decisions of every amplifier stayed unresolved, so the code found there is not
+   266 mV when SAE fires, but a calibration run there is. In a 12-cycle macro run at
+   ss_cold (flow/arrival.sh, 2026-12-25), two of the four decisions of every amplifier
+   stayed unresolved, so the code found there is not
    a measurement of the offset. Calibrate near 1.8 V and 27 C. A code found there held
    within 6 mV at 1.62 V and -40 C on the schematic (see Trim drift).
 
@@ -670,7 +674,8 @@ Controller timing at the cold corner
    controller's timing in your own flow.
 
 Offset with mismatch off
-   The drawn column has a systematic offset of 2.6 to 3.1 mV at tt, ff_hot and fs_hot,
+   The drawn column has a systematic offset of 2.75 mV at tt, 3.22 mV at ff_hot, 3.81 mV at
+   sf_cold and 2.99 mV at fs_hot (extracted run, nominal sample),
    which the trim removes like any other offset.
 
 Trim drift

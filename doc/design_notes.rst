@@ -222,6 +222,11 @@ Decisions held over at the cold corners
    the extracted column, while at ss_cold the bench still stops on an undecided bracket end
    (code -6), since a 2 mV input there takes about 5 ns to resolve.
 
+   The longer cycles also moved the figures of the trim-unit fault. In the final CI run of
+   2026-12-25 the patch gave a step of 8.44 mV at ff_hot, 7.05 mV at fs_hot and 6.03 mV at
+   sf_cold, but 5.97 mV at tt, just under the 6 mV limit (6.09 mV with the 4.8 ns cycles),
+   so the fault is now caught only at the hotter and skewed corners.
+
    With the longer cycles, ``make trim-mismatch TRIM_CORNERS=sf_cold`` (extracted column,
    30 samples, 2026-12-25) measured 25 of the 30 samples. The other five (samples 1, 3, 5,
    7 and 28) stopped on an undecided bracket end, as at ss_cold. On the 25, the offset was
@@ -236,7 +241,9 @@ Decisions held over at the cold corners
 Offset with mismatch off
    After the changes above, the extracted column's offset before trim with mismatch off is
    2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at fs_hot, against the plan's 1 mV, and was
-   not measured at ss_cold and sf_cold, where the bench stops. The trim removes it with the
+   not measured at ss_cold and sf_cold, where the bench stops. With the longer measurement
+   cycles of the final CI run of 2026-12-25 it is 2.75 mV at tt, 3.22 mV at ff_hot, 3.81 mV
+   at sf_cold and 2.99 mV at fs_hot, and still not measured at ss_cold. The trim removes it with the
    rest of the offset (offset after trim 1.22 mV at tt, 1.13 mV at ff_hot, 1.27 mV at
    fs_hot), but it uses up to one step of the range.
 
@@ -1193,7 +1200,8 @@ dout at 4.66 ns, 0.34 ns before the falling edge.
 The flow's slow Liberty corner is at 100 C, so flow/constraint.sdc takes the arrival at
 ss, 1.62 V and 105 C (``bash flow/arrival.sh 105``), where every decision resolved and dout
 changed at most 3.64 ns after the edge, and sets 3.65 ns. The fast corner (ff, 1.95 V,
--40 C) gets the same figure, later than its own. ``python3 scripts/flow.py`` on 2026-12-25
+-40 C) gets the same figure. Its own arrival, at ff and 1.98 V, was not measured and is
+expected to be earlier. ``python3 scripts/flow.py`` on 2026-12-25
 gave:
 
 ================== ========== ========== =========
@@ -1228,11 +1236,17 @@ bisects the threshold with the code frozen and round_en on. The runs were
 calibration point was measured at the nominal point, at four temperatures at 1.8 V, at four
 supplies at 27 C and at the four extremes of supply and temperature.
 
+The runs were made first with the trim bench's 4.8 ns measurement cycles and then again,
+with the same seeds and conditions, after the cycles were lengthened to 6.2 ns (Drawn sense
+column). The figures below are from the second set. Its worst figures differed from the
+first set's by at most 0.08 mV, with one change of verdict noted below.
+
 Calibrated at 1.8 V and 27 C, the worst offset over the five samples and 13 conditions was
-5.05 mV (seed 13 at 1.62 V and -40 C), so that code holds the specification's 6 mV
-everywhere in the range. Calibrated at 1.98 V and 105 C, two conditions missed: 7.58 mV at
-1.62 V and -40 C and 6.11 mV at 1.8 V and -40 C (both seed 13). Calibrated at 1.62 V and
--40 C, nine of 13 conditions missed, up to 15.89 mV at 1.98 V and 105 C (seed 13). That
+5.09 mV (seed 13 at 1.62 V and -40 C), so that code holds the specification's 6 mV
+everywhere in the range. Calibrated at 1.98 V and 105 C, three conditions missed: 7.60 mV
+at 1.62 V and -40 C, 6.14 mV at 1.8 V and -40 C and 6.02 mV at 1.62 V and 27 C (all seed
+13; the last was 5.99 mV in the first set). Calibrated at 1.62 V and -40 C, nine of 13
+conditions missed, up to 15.89 mV at 1.98 V and 105 C (seed 13). That
 figure replaces the 12.03 mV of the first cut, whose amplifier had the smaller latch and
 resets.
 

@@ -220,7 +220,7 @@ Findings of the review of the first cut
        datasheet (Trim drift).
      - Open by design: the datasheet gives the window, measured on 5 samples at tt on the
        schematic (2026-12-25). A code found at 1.8 V and 27 C holds 6 mV over the whole range
-       (worst 5.05 mV), and every condition within 0.09 V and 67 C of its calibration point
+       (worst 5.09 mV), and every condition within 0.09 V and 67 C of its calibration point
        held. Found at 1.62 V and -40 C, a code leaves up to 15.89 mV at 1.98 V and 105 C, so
        trim_drift stays in signoff/pending until the tracking mode is built.
    * - FC-3

@@ -116,7 +116,8 @@ failures) and the input-pair dummy on sa_in by LVS.
 
 The drawn column costs time and current: its wiring (about 36 fF on each integrating node
 and 37 fF on each output node) slows the latch, lowers the step and adds about 0.1 mA at tt.
-With mismatch off its offset before trim is 2.6 to 3.1 mV at tt, ff_hot and fs_hot. The
+With mismatch off its offset before trim is 2.8 to 3.8 mV at tt, ff_hot, sf_cold and fs_hot
+(extracted run). The
 design notes (Drawn sense column) give the attempts made and what stays open.
 
 Not yet met, each in `signoff/pending` with its figures: the trim step at ss_cold on the
