@@ -2,7 +2,6 @@
 """Model bench: block parameters on transistors, then model against macro on one read sequence."""
 
 import math
-import os
 import re
 import subprocess
 import sys
@@ -18,7 +17,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import macro_bench  # noqa: E402
 import timing_check  # noqa: E402
 import trim  # noqa: E402
-from rawfile import crossing, read_raw, sample  # noqa: E402
+from rawfile import crossing, sample  # noqa: E402
+from spice_run import bench_environment, prepare, read_vectors, run_deck  # noqa: E402
 
 MODEL = ROOT / "model" / "kabru_bank_model.sv"
 AMPLIFIER = ROOT / "model" / "sense_amp_model.sv"
@@ -530,22 +530,13 @@ class Bench:
         self.extracted = re.search(r"(?im)^\s*\.subckt\s+sense_column\b", netlist_text) is not None
         if not self.extracted:
             raise BenchError(f"{netlist} has no sense_column")
-        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        prepare(self.folder)
 
     def ngspice(self, name, text):
         """Run one deck under /usr/bin/time; its log, and the CPU seconds it took."""
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
         timing = self.folder / f"{name}.time"
         started = time.monotonic()
-        result = subprocess.run([TIME_COMMAND, "-f", "%U %S", "-o", timing.name, "ngspice", "-b", path.name],
-                                cwd=self.folder, capture_output=True, text=True)
-        log = result.stdout + result.stderr
-        (self.folder / f"{name}.log").write_text(log)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-        if re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", log):
-            raise BenchError(f"{name}: ngspice reported an error, see {name}.log")
+        log = run_deck(self.folder, name, text, BenchError, prefix=[TIME_COMMAND, "-f", "%U %S", "-o", timing.name])
         try:
             user, system = (float(value) for value in timing.read_text().split()[-2:])
         except (OSError, ValueError) as error:
@@ -554,14 +545,7 @@ class Bench:
         return log, user + system
 
     def raw(self, name, names):
-        try:
-            vectors = read_raw(self.folder / name)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{name}: {error}") from error
-        missing = [node for node in names if node not in vectors]
-        if missing:
-            raise BenchError(f"{name}: raw file lacks {missing}")
-        return vectors
+        return read_vectors(self.folder / name, names, BenchError, label=name)
 
     def timing(self):
         """Clock to registered address, RWL and SAE on the timing block and decoders with real loads."""
@@ -682,10 +666,7 @@ class Bench:
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = bench_environment()
     except (KeyError, ValueError) as error:
         print(f"model: environment incomplete ({error})", file=sys.stderr)
         return 2

@@ -3,14 +3,14 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from rawfile import read_raw, sample  # noqa: E402
+from rawfile import sample  # noqa: E402
+from spice_run import bench_environment, prepare, read_vectors, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATE = ROOT / "benches" / "trim_template.sp"
@@ -365,7 +365,7 @@ class Runner:
         netlist_text = self.netlist.read_text()
         self.has_sense_column = re.search(r"(?im)^\s*\.subckt\s+sense_column\b", netlist_text) is not None
         self.has_bitcell = re.search(r"(?im)^\s*\.subckt\s+bitcell\b", netlist_text) is not None
-        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        prepare(self.folder)
 
     def run(self, name, sources, stop_ns, names):
         self.runs += 1
@@ -374,23 +374,8 @@ class Runner:
         raw = f"{name}.raw"
         text = deck(f"kabru-bank trim bench, {name}", self.header, self.netlist, self.has_sense_column,
                     sources, stop_ns, raw, self.has_bitcell)
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        (self.folder / raw).unlink(missing_ok=True)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-        if re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", result.stdout + result.stderr):
-            raise BenchError(f"{name}: ngspice reported an error, see {name}.log")
-        try:
-            vectors = read_raw(self.folder / raw)
-        except (OSError, ValueError) as error:
-            raise BenchError(f"{name}: {error}") from error
-        missing = [node for node in names if node not in vectors]
-        if missing:
-            raise BenchError(f"{name}: raw file lacks {missing}")
-        return vectors
+        run_deck(self.folder, name, text, BenchError, raw=raw)
+        return read_vectors(self.folder / raw, names, BenchError, label=name)
 
     def calibrate(self):
         sources, stop, (read_ns,) = calibration_sources()
@@ -432,10 +417,7 @@ class Runner:
 
 def main():
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
+        header, netlist, folder, vdd = bench_environment()
     except (KeyError, ValueError) as error:
         print(f"trim: environment incomplete ({error})", file=sys.stderr)
         return 2
