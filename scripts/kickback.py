@@ -3,7 +3,6 @@
 
 import argparse
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 import trim  # noqa: E402
-from rawfile import crossing, read_raw, sample  # noqa: E402
+from rawfile import crossing, sample  # noqa: E402
+from spice_run import prepare, read_vectors, run_deck  # noqa: E402
 
 # Read-like differential for the kickback cycles: the amplifier sees at least 400 mV at SAE
 # in the macro at every corner.
@@ -239,17 +239,6 @@ def probed(text, raw, nodes):
 
 # Runs
 
-def read_vectors(path, names):
-    try:
-        vectors = read_raw(path)
-    except (OSError, ValueError) as error:
-        raise KickbackError(str(error)) from error
-    missing = [name for name in names if name not in vectors]
-    if missing:
-        raise KickbackError(f"{path}: raw file lacks {missing}")
-    return vectors
-
-
 class Runner:
     def __init__(self, folder, header, netlist):
         self.folder = Path(folder)
@@ -264,7 +253,7 @@ class Runner:
         if not match:
             raise KickbackError(f"{header}: no .param vdd")
         self.vdd = float(match.group(1))
-        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        prepare(self.folder)
 
     def run(self, name, cycles):
         self.runs += 1
@@ -275,17 +264,9 @@ class Runner:
         text = trim.deck(f"kabru-bank kickback, {name}", self.header, self.netlist, self.extracted,
                          lines, stop, raw)
         text = probed(text, raw, self.nodes.values())
-        path = self.folder / f"{name}.sp"
-        path.write_text(text)
-        (self.folder / raw).unlink(missing_ok=True)
         print(f"{name}: {len(cycles)} cycles", flush=True)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise KickbackError(f"{name}: ngspice exited with {result.returncode}, see {name}.log")
-        if re.search(r"(?im)^\s*error\b|simulation interrupted|timestep too small", result.stdout + result.stderr):
-            raise KickbackError(f"{name}: ngspice reported an error, see {name}.log")
-        vectors = read_vectors(self.folder / raw, list(self.nodes.values()))
+        run_deck(self.folder, name, text, KickbackError, raw=raw)
+        vectors = read_vectors(self.folder / raw, list(self.nodes.values()), KickbackError)
         return {key: vectors[node] for key, node in self.nodes.items()} | {"time": vectors["time"]}, reads
 
     def decisions(self, vectors, reads):

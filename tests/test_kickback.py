@@ -11,7 +11,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 
 import kickback  # noqa: E402
 
-CASES = ROOT / "tests" / "cases"
 VDD = 1.8
 SAE_NS = 2.0
 
@@ -131,37 +130,6 @@ def test_non_monotonic_decisions_fail():
     decisions = [0, 1, 0, 1, 1, 1, 1]
     with pytest.raises(kickback.KickbackError):
         search.record(list(zip(probes, decisions)))
-
-
-def test_missing_raw_file_fails(tmp_path):
-    with pytest.raises(kickback.KickbackError):
-        kickback.read_vectors(tmp_path / "absent.raw", ["sae"])
-
-
-def test_garbled_raw_file_fails(tmp_path):
-    raw = tmp_path / "case.raw"
-    raw.write_bytes((CASES / "trim_garbled_raw.txt").read_bytes())
-    with pytest.raises(kickback.KickbackError):
-        kickback.read_vectors(raw, ["sae"])
-
-
-def test_truncated_raw_file_fails(tmp_path):
-    raw = tmp_path / "case.raw"
-    raw.write_text("Title: case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
-                   "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(sae)\tvoltage\nValues:\n"
-                   " 0\t0.0\n\t0.0\n 1\t1e-9\n")
-    with pytest.raises(kickback.KickbackError):
-        kickback.read_vectors(raw, ["sae"])
-
-
-def test_raw_file_without_a_probe_fails(tmp_path):
-    raw = tmp_path / "case.raw"
-    raw.write_text("Title: case\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
-                   "No. Points: 2\nVariables:\n\t0\ttime\ttime\n\t1\tv(sae)\tvoltage\nValues:\n"
-                   " 0\t0.0\n\t0.0\n 1\t1e-9\n\t1.8\n")
-    assert kickback.read_vectors(raw, ["sae"])["sae"][1] == pytest.approx(1.8)
-    with pytest.raises(kickback.KickbackError):
-        kickback.read_vectors(raw, ["sae", "xcolumn.sa_in"])
 
 
 def test_trim_log_without_offset_fails():
