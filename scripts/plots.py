@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import macro_bench  # noqa: E402
 import snm  # noqa: E402
 import trim  # noqa: E402
-from rawfile import read_raw  # noqa: E402
+from spice_run import read_vectors  # noqa: E402
 
 # Point matplotlib at a scratch folder when HOME is read-only, or it fails while caching fonts.
 if "MPLCONFIGDIR" not in os.environ and not os.access(os.environ.get("HOME", "/"), os.W_OK):
@@ -108,15 +108,9 @@ def shown_cycles():
 
 
 def plot_read_cycle(raw_path, title, png_path):
-    try:
-        vectors = read_raw(raw_path)
-    except ValueError as error:
-        raise PlotError(str(error)) from error
     names = {"clk": "clk", "sae": "xcore.sae", "sa_in": f"xcore.xsense{BIT}.sa_in",
              "sa_inb": f"xcore.xsense{BIT}.sa_inb", "dout": f"dout{BIT}"}
-    missing = [node for node in names.values() if node not in vectors]
-    if missing:
-        raise PlotError(f"{raw_path}: no vectors {', '.join(missing)}")
+    vectors = read_vectors(raw_path, names.values(), PlotError)
 
     # cut the window
     cycles = shown_cycles()
