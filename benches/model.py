@@ -397,48 +397,11 @@ def macro_deck(header, netlist, sequence, raw_name):
     stop_ns = macro_bench.edge_ns(len(sequence))
     lines = ["* kabru-bank model bench, macro read run", *includes(header, netlist),
              f".include {ARRAY}", f".include {CORE}", "",
-             "vsupply vdd 0 {vdd}",
-             f"vclk clk_source 0 pulse(0 {{vdd}} {macro_bench.FIRST_EDGE_NS - macro_bench.EDGE_NS / 2:g}n "
-             f"{macro_bench.EDGE_NS:g}n {macro_bench.EDGE_NS:g}n "
-             f"{macro_bench.PERIOD_NS / 2 - macro_bench.EDGE_NS:g}n {macro_bench.PERIOD_NS:g}n)",
-             "rclk clk_source clk 50",
-             f"vreset rst_n 0 pwl(0 0 {macro_bench.RESET_RELEASE_NS:g}n 0 "
-             f"{macro_bench.RESET_RELEASE_NS + macro_bench.EDGE_NS:g}n {{vdd}})", ""]
-
-    inputs = {f"addr{bit}": [(cycle["addr"] >> bit) & 1 for cycle in sequence] for bit in range(6)}
-    inputs.update({f"din{bit}": [cycle["din"][bit] for cycle in sequence] for bit in range(BITS)})
-    inputs["we"] = [cycle["we"] for cycle in sequence]
-    for name, levels in inputs.items():
-        lines += [f"v{name} {name}_source 0 pwl({macro_bench.pwl(levels)})", f"r{name} {name}_source {name} 500"]
-    lines.append("")
-
-    trims = " ".join(f"trim_digital{bit}" for bit in reversed(range(16)))
-    lines += ["aclock_in [clk rst_n dout3 dout2 dout1 dout0] "
-              "[clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] bridge_in",
-              ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              "acontroller [clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] "
-              f"[cal_mode_digital {trims} cal_done_digital] controller",
-              f'.model controller d_cosim simulation="ivlng" sim_args=["{CONTROLLER}"] delay=1p',
-              f"aclock_out [cal_mode_digital {trims} cal_done_digital] "
-              "[cal_mode_gate " + " ".join(f"trim_gate{bit}" for bit in reversed(range(16)))
-              + " cal_done_gate] bridge_out",
-              ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p",
-              "xbuffer_cal cal_mode_gate 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_2",
-              "xbuffer_done cal_done_gate 0 0 vdd vdd access_en sky130_fd_sc_hd__buf_2"]
-    lines += [f"xbuffer_trim{bit} trim_gate{bit} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2" for bit in range(16)]
-    lines += ["", "xcore clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we",
-              "+ dout0 dout1 dout2 dout3 access_en cal_mode",
-              "+ " + " ".join(f"trim{bit}" for bit in range(16)),
-              "+ vdd 0 kabru_core"]
-    lines += [f"cout{bit} dout{bit} 0 20f" for bit in range(BITS)]
-    lines.append("")
-
-    cells = macro_bench.preset()
-    for row in range(ROWS):
-        lines.append(".ic " + " ".join(
-            f"v({macro_bench.cell_node(row, column)}.q)={{vdd*{cells[row][column]}}} "
-            f"v({macro_bench.cell_node(row, column)}.qb)={{vdd*{1 - cells[row][column]}}}"
-            for column in range(ROWS)))
+             "vsupply vdd 0 {vdd}", *macro_bench.clock_and_reset_lines(), "",
+             *macro_bench.input_lines(sequence), "",
+             *macro_bench.controller_lines(CONTROLLER), *macro_bench.buffer_lines(), "",
+             *macro_bench.core_lines(), "",
+             *macro_bench.preset_lines()]
     saved = ["v(clk)", "v(access_en)", "v(xcore.sae)", "v(xcore.pre_n)"] + [f"v(dout{bit})" for bit in range(BITS)]
     lines += ["", ".options klu bypass=1 reltol=2e-3", ".control",
               f"set xtrtol={macro_bench.TRUNCATION_TOLERANCE}",

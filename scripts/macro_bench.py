@@ -119,6 +119,68 @@ def pwl(levels):
     return " ".join(f"{time:g}n {{vdd*{level}}}" for time, level in points)
 
 
+# Deck pieces
+
+def clock_and_reset_lines():
+    return [f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+            f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)",
+            "rclk clk_source clk 50",
+            f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + EDGE_NS:g}n {{vdd}})"]
+
+
+def input_lines(sequence):
+    """Address, data and write enable, each through 500 ohm."""
+    inputs = {f"addr{bit}": [(cycle["addr"] >> bit) & 1 for cycle in sequence] for bit in range(6)}
+    inputs.update({f"din{bit}": [cycle["din"][bit] for cycle in sequence] for bit in range(BITS)})
+    inputs["we"] = [cycle["we"] for cycle in sequence]
+    lines = []
+    for name, levels in inputs.items():
+        lines += [f"v{name} {name}_source 0 pwl({pwl(levels)})", f"r{name} {name}_source {name} 500"]
+    return lines
+
+
+def controller_lines(controller):
+    """The controller in Icarus through d_cosim, from the compiled file controller, with its bridges."""
+    trims = " ".join(f"trim_digital{bit}" for bit in reversed(range(16)))
+    return ["aclock_in [clk rst_n dout3 dout2 dout1 dout0] "
+            "[clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] bridge_in",
+            ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
+            "acontroller [clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] "
+            f"[cal_mode_digital {trims} cal_done_digital] controller",
+            f'.model controller d_cosim simulation="ivlng" sim_args=["{controller}"] delay=1p',
+            f"aclock_out [cal_mode_digital {trims} cal_done_digital] "
+            "[cal_mode_gate " + " ".join(f"trim_gate{bit}" for bit in reversed(range(16)))
+            + " cal_done_gate] bridge_out",
+            ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
+            "t_rise=100p t_fall=100p"]
+
+
+def buffer_lines():
+    """Kit buffers between the controller's bridges and the core."""
+    lines = ["xbuffer_cal cal_mode_gate 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_2",
+             "xbuffer_done cal_done_gate 0 0 vdd vdd access_en sky130_fd_sc_hd__buf_2"]
+    return lines + [f"xbuffer_trim{bit} trim_gate{bit} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2"
+                    for bit in range(16)]
+
+
+def core_lines():
+    """The macro and its 20 fF output pins."""
+    lines = ["xcore clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we",
+             "+ dout0 dout1 dout2 dout3 access_en cal_mode",
+             "+ " + " ".join(f"trim{bit}" for bit in range(16)),
+             "+ vdd 0 kabru_core"]
+    return lines + [f"cout{bit} dout{bit} 0 20f" for bit in range(BITS)]
+
+
+def preset_lines():
+    """Initial conditions of every storage node, one row a line."""
+    cells = preset()
+    return [".ic " + " ".join(f"v({cell_node(row, column)}.q)={{vdd*{cells[row][column]}}} "
+                              f"v({cell_node(row, column)}.qb)={{vdd*{1 - cells[row][column]}}}"
+                              for column in range(ROWS))
+            for row in range(ROWS)]
+
+
 def deck_text(limit=None):
     sequence = cycles()[:limit]
     stop_ns = edge_ns(len(sequence)) + 1.0
@@ -128,57 +190,20 @@ def deck_text(limit=None):
               ".include $ROOT/circuits/kabru_core.spice", ""]
 
     # supply, clock and reset
-    lines += ["vsupply vdd 0 {vdd}",
-              f"vclk clk_source 0 pulse(0 {{vdd}} {FIRST_EDGE_NS - EDGE_NS / 2:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
-              f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)",
-              "rclk clk_source clk 50",
-              f"vreset rst_n 0 pwl(0 0 {RESET_RELEASE_NS:g}n 0 {RESET_RELEASE_NS + EDGE_NS:g}n {{vdd}})", ""]
+    lines += ["vsupply vdd 0 {vdd}", *clock_and_reset_lines(), ""]
 
-    # address, data and write enable through 500 ohm
-    inputs = {f"addr{bit}": [(cycle["addr"] >> bit) & 1 for cycle in sequence] for bit in range(6)}
-    inputs.update({f"din{bit}": [cycle["din"][bit] for cycle in sequence] for bit in range(BITS)})
-    inputs["we"] = [cycle["we"] for cycle in sequence]
-    for name, levels in inputs.items():
-        lines.append(f"v{name} {name}_source 0 pwl({pwl(levels)})")
-        lines.append(f"r{name} {name}_source {name} 500")
-    lines.append("")
+    # address, data and write enable
+    lines += [*input_lines(sequence), ""]
 
     # controller in Icarus, outputs through kit buffers
-    trims = " ".join(f"trim_digital{bit}" for bit in reversed(range(16)))
-    lines += ["aclock_in [clk rst_n dout3 dout2 dout1 dout0] "
-              "[clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] bridge_in",
-              ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p",
-              "acontroller [clk_digital rst_digital sa_digital3 sa_digital2 sa_digital1 sa_digital0] "
-              f"[cal_mode_digital {trims} cal_done_digital] controller",
-              '.model controller d_cosim simulation="ivlng" '
-              'sim_args=["$ROOT/build/cosim/calibration_controller.vvp"] delay=1p',
-              f"aclock_out [cal_mode_digital {trims} cal_done_digital] "
-              "[cal_mode_gate " + " ".join(f"trim_gate{bit}" for bit in reversed(range(16)))
-              + " cal_done_gate] bridge_out",
-              ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} "
-              "t_rise=100p t_fall=100p", ""]
-    lines.append("xbuffer_cal cal_mode_gate 0 0 vdd vdd cal_mode sky130_fd_sc_hd__buf_2")
-    lines.append("xbuffer_done cal_done_gate 0 0 vdd vdd access_en sky130_fd_sc_hd__buf_2")
-    for bit in range(16):
-        lines.append(f"xbuffer_trim{bit} trim_gate{bit} 0 0 vdd vdd trim{bit} sky130_fd_sc_hd__buf_2")
-    lines.append("")
+    lines += [*controller_lines("$ROOT/build/cosim/calibration_controller.vvp"), ""]
+    lines += [*buffer_lines(), ""]
 
     # macro and output pins
-    lines += ["xcore clk addr0 addr1 addr2 addr3 addr4 addr5 din0 din1 din2 din3 we",
-              "+ dout0 dout1 dout2 dout3 access_en cal_mode",
-              "+ " + " ".join(f"trim{bit}" for bit in range(16)),
-              "+ vdd 0 kabru_core"]
-    lines += [f"cout{bit} dout{bit} 0 20f" for bit in range(BITS)]
-    lines.append("")
+    lines += [*core_lines(), ""]
 
     # power-up contents
-    cells = preset()
-    for row in range(ROWS):
-        lines.append(".ic " + " ".join(
-            f"v({cell_node(row, column)}.q)={{vdd*{cells[row][column]}}} "
-            f"v({cell_node(row, column)}.qb)={{vdd*{1 - cells[row][column]}}}"
-            for column in range(ROWS)))
-    lines.append("")
+    lines += [*preset_lines(), ""]
 
     saved = ["v(clk)", "v(access_en)", "v(xcore.sae)", "i(vsupply)"]
     saved += [f"v(dout{bit})" for bit in range(BITS)]
