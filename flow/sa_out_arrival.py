@@ -58,12 +58,19 @@ def slew(time, values, vdd, start, stop, rising):
     return end - begin
 
 
-def calibration_edges(vectors, vdd):
-    """Rising clock edges before cal_done in which SAE fires."""
+def done_at(vectors, vdd):
+    """Moment at which cal_done rises."""
     time = vectors["time"]
     done = crossing(time, vectors["access_en"], vdd / 2, 0.0, time[-1], rising=True)
     if done is None:
         raise ArrivalError("cal_done never rose")
+    return done
+
+
+def calibration_edges(vectors, vdd):
+    """Rising clock edges before cal_done in which SAE fires."""
+    time = vectors["time"]
+    done = done_at(vectors, vdd)
     edges = []
     moment = crossing(time, vectors["clk"], vdd / 2, 0.0, done, rising=True)
     for _ in range(int(done / (PERIOD_NS * NS)) + 1):
@@ -78,6 +85,19 @@ def calibration_edges(vectors, vdd):
     return edges
 
 
+def calibration_cycles(vectors, vdd):
+    """(rising edge, end of cycle, falling edge) of every calibration cycle."""
+    time = vectors["time"]
+    cycles = []
+    for edge in calibration_edges(vectors, vdd):
+        stop = edge + PERIOD_NS * NS
+        sample_time = crossing(time, vectors["clk"], vdd / 2, edge, stop, rising=False)
+        if sample_time is None:
+            raise ArrivalError(f"no falling clock edge after {edge / NS:.2f} ns")
+        cycles.append((edge, stop, sample_time))
+    return cycles
+
+
 def latch_node(bit, side):
     return f"xcore.xsense{bit}.xsa_out{side}"
 
@@ -86,11 +106,7 @@ def decisions(vectors, vdd):
     """Latch output resolution in every calibration cycle, clock edge to mid-rail."""
     time = vectors["time"]
     found = []
-    for edge in calibration_edges(vectors, vdd):
-        stop = edge + PERIOD_NS * NS
-        sample_time = crossing(time, vectors["clk"], vdd / 2, edge, stop, rising=False)
-        if sample_time is None:
-            raise ArrivalError(f"no falling clock edge after {edge / NS:.2f} ns")
+    for edge, _, sample_time in calibration_cycles(vectors, vdd):
         for bit in range(BITS):
             levels = {side: sample(time, vectors[latch_node(bit, side)], sample_time) for side in ("p", "n")}
             low = [side for side, level in levels.items() if level < UNDEFINED_BAND[0] * vdd]
@@ -109,9 +125,7 @@ def decisions(vectors, vdd):
 def latch_delays(vectors, vdd):
     """Latch output to dout at mid-rail, over the reads after cal_done."""
     time = vectors["time"]
-    done = crossing(time, vectors["access_en"], vdd / 2, 0.0, time[-1], rising=True)
-    if done is None:
-        raise ArrivalError("cal_done never rose")
+    done = done_at(vectors, vdd)
     delays = []
     moment = crossing(time, vectors["clk"], vdd / 2, done, time[-1], rising=True)
     for _ in range(int((time[-1] - done) / (PERIOD_NS * NS)) + 1):
@@ -139,11 +153,7 @@ def dout_edges(vectors, vdd):
     """Clock edge to dout at half supply, for every dout edge of a calibration cycle."""
     time = vectors["time"]
     found = []
-    for edge in calibration_edges(vectors, vdd):
-        stop = edge + PERIOD_NS * NS
-        sample_time = crossing(time, vectors["clk"], vdd / 2, edge, stop, rising=False)
-        if sample_time is None:
-            raise ArrivalError(f"no falling clock edge after {edge / NS:.2f} ns")
+    for edge, stop, sample_time in calibration_cycles(vectors, vdd):
         for bit in range(BITS):
             dout = vectors[f"dout{bit}"]
             moments = all_crossings(time, dout, vdd / 2, edge, stop)
