@@ -59,22 +59,14 @@ module reset_tb;
         sae <= #(SAE_DELAY_NS + SAE_WIDTH_NS) 1'b0;
     end
 
+    // count outputs at x or z
     function automatic integer unknown_count(input logic mode, input logic [15:0] code, input logic done);
-        logic [OUTPUTS-1:0] outputs;
-        outputs = {mode, code, done};
-        unknown_count = 0;
-        for (int i = 0; i < OUTPUTS; i++)
-            if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
-                unknown_count++;
+        return $countbits({mode, code, done}, 1'bx, 1'bz);
     endfunction
 
+    // count outputs not at their reset value of 0
     function automatic integer off_reset_count(input logic mode, input logic [15:0] code, input logic done);
-        logic [OUTPUTS-1:0] outputs;
-        outputs = {mode, code, done};
-        off_reset_count = 0;
-        for (int i = 0; i < OUTPUTS; i++)
-            if (outputs[i] !== 1'b0)
-                off_reset_count++;
+        return OUTPUTS - $countbits({mode, code, done}, 1'b0);
     endfunction
 
     task automatic record(input integer count, input string text, input string what);
