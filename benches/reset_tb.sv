@@ -135,7 +135,7 @@ module reset_tb;
         run_edges("calibration after reset after calibration", 5, 1'b0);
 
         // reset in the search, once trim bits are set
-        $display("NOTE trim 0x%h after 5 falling edges of the search, before reset", trim);
+        $display("NOTE trim 0x%h 5 falling edges after rst_n was released, before the next reset", trim);
         pulse_reset("reset during calibration");
         run_edges("calibration after reset during calibration", EDGE_LIMIT, 1'b1);
         $display("NOTE trim 0x%h at cal_done", trim);
