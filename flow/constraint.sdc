@@ -16,9 +16,9 @@ set_timing_derate -late 1.05
 # at 100 C, so it takes the macro's arrival at ss, 1.62 V and 105 C: in a 12-cycle macro run
 # with the latch outputs saved (flow/arrival.sh 105, extracted sense column, 2026-12-25)
 # dout changed 3.64 ns after the clock edge in a calibration cycle. The fast corner (ff,
-# 1.95 V, -40 C) gets the same figure, which is later than its own. At ss, 1.62 V and -40 C
-# (flow/arrival.sh) resolved decisions reach dout at 3.69 ns, but the sign decision and the
-# last one stay unresolved, which no input delay bounds.
+# 1.95 V, -40 C) gets the same figure, because no arrival was measured at ff. At ss, 1.62 V
+# and -40 C (flow/arrival.sh) resolved decisions reach dout at 3.69 ns, but the sign decision
+# and the last one stay unresolved, which no input delay bounds.
 set sa_out_latest 3.65
 set_input_delay -clock clk -max $sa_out_latest [get_ports {sa_out[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {sa_out[*]}]
