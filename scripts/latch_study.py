@@ -283,7 +283,10 @@ def load(table):
     with open(table) as handle:
         names = handle.readline().split()
     names = [column.replace("xcolumn.xsa_", "x1.").replace("xcolumn.sa_", "sa_") for column in names]
-    data = np.loadtxt(table, skiprows=1)
+    data = np.loadtxt(table, skiprows=1, ndmin=2)
+    # fail on a table whose rows do not match its header, since a short header would shift every name
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise ValueError(f"{table}: {data.shape[0]} rows of {data.shape[1]} columns under {len(names)} names")
     return {column: data[:, index] for index, column in enumerate(names)}
 
 
