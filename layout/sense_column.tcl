@@ -399,13 +399,18 @@ proc trunk_nearest {net preferred {mirror ""}} {
     if {$mirror ne ""} { dict set trunks $mirror [grid [expr {$width - $best}]] }
 }
 # Fixed places: the bitlines and the amplifier's nets mirrored about the centre line, with the
-# sense enable on it, and the supplies in mirrored pairs.
-set fixed {sae 8.0 pre_n 8.0 vdd {0.3 15.7} vss {1.7 14.3} setb 2.4 rstb 13.6 din 7.3 din_n 8.7
+# sense enable on it, and the supplies in mirrored pairs. A vss trunk runs between the outp and
+# outn trunks of each half: side by side they coupled 10.2 fF, which the latch's two outputs,
+# moving apart, see twice over, and which slowed its regeneration most at 1.62 V and -40 C.
+set fixed {sae 8.0 pre_n 8.0 vdd {0.3 15.7} vss {1.7 14.3 5.2 10.8} setb 2.4 rstb 13.6 din 7.3 din_n 8.7
     wbl0 1.0 rbl0 1.7 rblb0 2.4 wblb0 3.1 wbl1 4.5 rbl1 5.2 rblb1 5.9 wblb1 6.6
     wbl2 9.4 rbl2 10.1 rblb2 10.8 wblb2 11.5 wbl3 12.9 rbl3 13.6 rblb3 14.3 wblb3 15.0
-    sa_inb<L 3.1 sa_in<L 3.8 outp<L 4.5 outn<L 5.2 intn<L 5.9 intp<L 6.6
-    intn<R 9.4 intp<R 10.1 outp<R 10.8 outn<R 11.5 sa_inb<R 12.2 sa_in<R 12.9}
+    sa_inb<L 3.1 sa_in<L 3.8 outp<L 4.5 outn<L 5.9 intn<L 6.6 intp<L 7.3
+    intn<R 8.7 intp<R 9.4 outp<R 10.1 outn<R 11.5 sa_inb<R 12.2 sa_in<R 12.9}
+# each shield: its place, the channels that it takes, and the two trunks that it runs beside
+set shields {5.2 {7 11 outp<L outn<L} 10.8 {7 11 outp<R outn<R}}
 set xspans [dict create]
+dict for {x shield} $shields { dict set xspans "vss $x" [lrange $shield 0 1] }
 dict for {net places} $fixed {
     foreach x $places {
         if {![trunk_free $x {*}[trunk_span $net $x]]} { error "fixed trunk $net meets another" }
@@ -749,21 +754,35 @@ dict for {key span} $segments {
 }
 
 # trunks, with via3 onto each track of their net
+proc trunk_ys {net x} {
+    global segments bridges
+    lassign [trunk_span $net $x] a b
+    set ys {}
+    dict for {key span} $segments {
+        lassign $key k half n
+        if {$n eq $net && $k >= $a && $k <= $b} { lappend ys [lane_y $k $half $net] }
+    }
+    if {[regexp {^(.*)<[LR]$} $net -> base]} {
+        lassign [dict get $bridges $base] kb hb
+        lappend ys [lane_y $kb $hb $base]
+    }
+    return $ys
+}
 dict for {net places} $trunks {
     if {[string match keepout_* $net]} { continue }
     foreach x $places {
-        lassign [trunk_span $net $x] a b
-        set ys {}
-        dict for {key span} $segments {
-            lassign $key k half n
-            if {$n eq $net && $k >= $a && $k <= $b} { lappend ys [lane_y $k $half $net] }
-        }
-        if {[regexp {^(.*)<[LR]$} $net -> base]} {
-            lassign [dict get $bridges $base] kb hb
-            lappend ys [lane_y $kb $hb $base]
-        }
+        set ys [trunk_ys $net $x]
         set top [expr {[tcl::mathfunc::max {*}$ys] + 0.17}]
         set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.17}]
+        if {$net eq "vss" && [dict exists $shields $x]} {
+            # a shield runs the whole length of the trunks beside it, past its own vias
+            set beside {}
+            foreach other [lrange [dict get $shields $x] 2 3] {
+                set beside [concat $beside [trunk_ys $other [dict get $trunks $other]]]
+            }
+            set top [expr {max($top, [tcl::mathfunc::max {*}$beside] + 0.17)}]
+            set bottom [expr {min($bottom, [tcl::mathfunc::min {*}$beside] - 0.17)}]
+        }
         if {[string match {[rw]bl*} $net]} { set top 0.0 }
         rect metal4 [expr {$x - 0.17}] $bottom [expr {$x + 0.17}] $top
         foreach ty $ys {
