@@ -233,10 +233,27 @@ Decisions held over at the cold corners
    at most 15.06 mV before trim (sample 23) and 1.86 mV after, the range exceeded the
    untrimmed offset by at least 1.76 mV (sample 23), and the largest step was 4.30 mV.
 
-   The trim step row at ss_cold, on both configurations, stays in signoff/pending. The
-   remaining cure is in the layout: a VSS track between the outp and outn trunks (10.2 fF
-   between them costs about 2.5 ns at ss_cold) and output trunks kept off the far
-   integrating node, which speeds the latch without the short pfets' mismatch.
+   6. A vss trunk between the outp and outn trunks of each half (kept). The two output
+      trunks of a half ran side by side at the 0.7 um trunk pitch for about 31 um, and
+      Latch resolution at ss_cold found that their coupling cost about 2.5 ns there. The
+      shield takes the place of outn's trunk, and outn, intn and intp move one place out
+      (layout/sense_column.tcl, fixed places). The output trunks stay mirrored and neither
+      is placed beside the far integrating node. Extraction (``signoff run
+      signoff/sense_column.toml --only drc,lvs,pex``, 2026-12-26) gave 4.41 fF from outp to
+      outn in place of 10.15 fF, with DRC and LVS clean. On the extracted column, 2026-12-26:
+
+      - ``signoff sim signoff/sense_column.toml trim --corner ss_cold``, nominal sample:
+        offset before trim 1.47 mV, after 0.37 mV, cover 9.60 mV and step 3.19 mV, the
+        first trim step measured at ss_cold on the drawn column.
+      - ``signoff sim signoff/kabru_bank.toml trim --corner tt -j 3``, 30 samples: at most
+        15.65 mV before trim and 1.39 mV after (sample 9), at least 4.63 mV of range to
+        spare (sample 23), steps 2.83 to 3.39 mV. The nominal sample gave 2.05 mV before,
+        0.66 mV after and a step of 2.88 mV. The shield costs no range at tt, unlike the
+        short latch pfets of attempts 4 and 5.
+      - ``bash flow/arrival.sh -40`` (12-cycle macro run at ss, 1.62 V, -40 C): every
+        magnitude decision of the four amplifiers resolved 2.70 to 2.79 ns after the clock
+        edge. The sign decision, made at code 0 on the nominal sample's own offset of about
+        1.5 mV, was still unresolved at the falling edge (calibration_cold_unresolved).
 
 Offset with mismatch off
    After the changes above, the extracted column's offset before trim with mismatch off is
@@ -249,9 +266,11 @@ Offset with mismatch off
 
 Extracted capacitances
    From ``signoff run signoff/sense_column.toml --only drc,lvs,pex`` on the committed
-   layout, wiring only: intp 36.0 fF, intn 35.9 fF, outp 37.0 fF, outn 37.1 fF, sa_in
-   31.3 fF, sa_inb 31.0 fF, tail 20.2 fF, sae 20.1 fF. The column is 16 um wide and 198 um
-   tall (3168 um2), with 173 devices and 617 fF of wiring in all.
+   layout with the output shields (2026-12-26), wiring only: intp 38.2 fF, intn 38.2 fF,
+   outp 37.4 fF, outn 37.5 fF, sa_in 31.1 fF, sa_inb 30.8 fF, tail 20.0 fF, sae 24.2 fF.
+   Of the output nodes' wiring, 4.4 fF lies between outp and outn (10.2 fF before the
+   shields). The column is 16 um wide and 198 um tall (3168 um2), with 629 fF of wiring in
+   all.
 
 Latch resolution at ss_cold
 ---------------------------
