@@ -58,6 +58,7 @@ MAX_RUNS = 16
 BEFORE_SPAN_MV = 60.0
 AFTER_SPAN_MV = 15.0
 STEP_GUESS_MV = 4.0
+SPLIT_FRACTION = 0.5
 
 
 class BenchError(RuntimeError):
@@ -79,6 +80,20 @@ def decision(level, vdd, allow_undecided=False):
     raise BenchError(f"output at {level:.3f} V is undecided")
 
 
+def latched(outp, outn, dout, vdd):
+    """1 or 0 once the latch outputs are half a supply apart and dout agrees, else None.
+
+    An amplifier that has not resolved leaves the SR latch, and dout, on the previous decision,
+    so dout alone would repeat that decision.
+    """
+    if not all(np.isfinite(value) for value in (outp, outn, dout)):
+        raise BenchError("latch or output level is not a number")
+    if abs(outp - outn) < SPLIT_FRACTION * vdd:
+        return None
+    side = 1 if outp > outn else 0
+    return side if decision(dout, vdd, allow_undecided=True) == side else None
+
+
 def code_bits(levels, vdd):
     """Trim code (sign, magnitude) from the levels of trim3, trim2, trim1, trim0."""
     bits = [decision(level, vdd) for level in levels]
@@ -89,10 +104,10 @@ class Search:
     """Search for the input differential at which the decision turns from 0 to 1.
 
     The decision rises with the differential. The first round also tries both bracket ends,
-    low must decide 0 and high 1, and a bracket that misses is widened outward, at most
-    MAX_WIDENINGS times. Each round then tries POINTS evenly spaced differentials inside the
-    bracket and keeps the interval where the decision turns. A search still wider than its
-    resolution after MAX_ROUNDS rounds has failed.
+    low must decide 0 and high 1, and a bracket that misses or whose end stays unresolved is
+    widened outward, at most MAX_WIDENINGS times. Each round then tries POINTS evenly spaced
+    differentials inside the bracket and keeps the interval where the decision turns. A search
+    still wider than its resolution after MAX_ROUNDS rounds has failed.
     """
 
     def __init__(self, name, sign, magnitude, round_en, low_mv, high_mv, resolution_mv=RESOLUTION_MV):
@@ -135,31 +150,35 @@ class Search:
             (low, low_decision), (high, high_decision) = results[0], results[-1]
             if low != self.low or high != self.high:
                 raise BenchError(f"{self.name}: bracket ends were not tried")
-            if low_decision is None or high_decision is None:
-                raise BenchError(f"{self.name}: no decision at a bracket end")
             span = high - low
             # Keep the far end when widening, because a retried end that sits on the threshold
             # may decide either way.
-            if low_decision == 1:
+            if low_decision != 0:
                 self._widen(low - 2 * span, high)
                 return
-            if high_decision == 0:
+            if high_decision != 1:
                 self._widen(low, high + 2 * span)
                 return
             self.checked = True
         low, high = self.low, self.high
+        unresolved = []
         for value, decided in results:
-            if decided is None:
-                # An amplifier still metastable at the sample lies within microvolts of its threshold.
-                low = max(low, value - 0.5 * self.resolution)
-                high = min(high, value + 0.5 * self.resolution)
-                break
             if decided == 1:
                 high = value
                 break
-            low = value
+            if decided == 0:
+                low = value
+                unresolved = []
+            else:
+                unresolved.append(value)
         if not low < high:
             raise BenchError(f"{self.name}: no decision change in {results}")
+        if unresolved:
+            # The latch is slowest at its threshold, and at the cold corners it leaves a band of
+            # about 2 mV unresolved, so the threshold is taken at the middle of that band.
+            middle = 0.5 * (unresolved[0] + unresolved[-1])
+            low = max(low, middle - 0.5 * self.resolution)
+            high = min(high, middle + 0.5 * self.resolution)
         self.low, self.high = low, high
 
     def _widen(self, low, high):
@@ -306,7 +325,15 @@ def measurement_sources(cycles):
     return lines, stop, [start + MEASURE_SAMPLE_NS for start in starts]
 
 
-def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, has_bitcell=True):
+def latch_nodes(netlist_text):
+    """Latch output nodes of the selected amplifier, flat in the extracted column."""
+    if re.search(r"(?m)\bxsa_outp\b", netlist_text):
+        return "xcolumn.xsa_outp", "xcolumn.xsa_outn"
+    return "xcolumn.xsa.outp", "xcolumn.xsa.outn"
+
+
+def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, has_bitcell=True,
+         latch=("xcolumn.xsa.outp", "xcolumn.xsa.outn")):
     text = TEMPLATE.read_text()
     if not text.startswith("*"):
         raise BenchError(f"{TEMPLATE}: no title line")
@@ -333,6 +360,7 @@ def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, h
         "STOP": f"{stop_ns:.4f}n",
         "STEP": f"{TRAN_STEP_PS:g}p",
         "RAW": raw_name,
+        "LATCH": " ".join(f"v({node})" for node in latch),
     }
     for key, value in replacements.items():
         text = text.replace("{{" + key + "}}", value)
@@ -365,6 +393,7 @@ class Runner:
         netlist_text = self.netlist.read_text()
         self.has_sense_column = re.search(r"(?im)^\s*\.subckt\s+sense_column\b", netlist_text) is not None
         self.has_bitcell = re.search(r"(?im)^\s*\.subckt\s+bitcell\b", netlist_text) is not None
+        self.latch_nodes = latch_nodes(netlist_text)
         prepare(self.folder)
 
     def run(self, name, sources, stop_ns, names):
@@ -373,7 +402,7 @@ class Runner:
             raise BenchError(f"more than {MAX_RUNS} ngspice runs")
         raw = f"{name}.raw"
         text = deck(f"kabru-bank trim bench, {name}", self.header, self.netlist, self.has_sense_column,
-                    sources, stop_ns, raw, self.has_bitcell)
+                    sources, stop_ns, raw, self.has_bitcell, self.latch_nodes)
         run_deck(self.folder, name, text, BenchError, raw=raw)
         return read_vectors(self.folder / raw, names, BenchError, label=name)
 
@@ -392,8 +421,11 @@ class Runner:
         # Lead with decided cycles at trim zero and drop them, because the first decisions after
         # the operating point came out up to 2 mV away from the same probe later in the run.
         sources, stop, reads = measurement_sources([*WARM_UP_CYCLES, *cycles])
-        vectors = self.run(name, sources, stop, ["dout"])
-        return [decision(sample(vectors["time"], vectors["dout"], moment * 1e-9), self.vdd, allow_undecided=True)
+        outp, outn = self.latch_nodes
+        vectors = self.run(name, sources, stop, ["dout", outp, outn])
+        time = vectors["time"]
+        return [latched(sample(time, vectors[outp], moment * 1e-9), sample(time, vectors[outn], moment * 1e-9),
+                        sample(time, vectors["dout"], moment * 1e-9), self.vdd)
                 for moment in reads[len(WARM_UP_CYCLES):]]
 
     def bisect(self, searches, label):

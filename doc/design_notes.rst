@@ -566,31 +566,31 @@ held through 1 kohm. A decision counts only when the latch outputs are half a su
 and dout agrees 2.95 ns after SAE. A probe that has not resolved by then is listed as
 unresolved and never narrows the bracket.
 
-The figures below are from ``make kickback`` of 2026-12-25 on the extracted layout
-(capacitance only).
+The figures below are from ``make kickback`` of 2026-12-26 on the extracted layout with the
+output shields (capacitance only).
 
 ========================================================  ======================  ==========================
 Figure                                                    tt                      ss_cold
 ========================================================  ======================  ==========================
-Kickback on the higher amplifier input (mV)               306                     259
-Kickback on its read bitline (mV)                         275                     224
-Threshold with floating inputs (mV)                       2.78 to 2.96            0 to 4.63, not resolved
-Threshold with inputs through 1 kohm, same decks (mV)     2.59 to 2.78            0 to 4.44, not resolved
-Trim bench offset_before_mv (mV)                          2.64                    none, the bench stopped
+Kickback on the higher amplifier input (mV)               285                     235
+Kickback on its read bitline (mV)                         254                     206
+Threshold with floating inputs (mV)                       2.04 to 2.22            0.74 to 2.80, not resolved
+Threshold with inputs through 1 kohm, same decks (mV)     2.04 to 2.22            0.56 to 2.78, not resolved
+Trim bench offset_before_mv (mV)                          2.05                    1.47
 ========================================================  ======================  ==========================
 
-The fall reaches its lowest point about 300 ps (tt) and 375 ps (ss_cold) after SAE rises,
-just after the latch has decided on the 400 mV input (245 ps and 282 ps), so it does not
-change a read. At tt the floating threshold lies 0.19 mV above the driven one in the same
-decks and 0.23 mV above the trim bench's. Both differences are about one bisection step, so
-floating inputs move the offset at tt by a few tenths of a millivolt at most.
+The latch decides on the 400 mV input 250 ps (tt) and 287 ps (ss_cold) after SAE rises,
+before the inputs reach their lowest point (267 ps at tt with rbl low, 375 ps at ss_cold),
+so the kickback does not change a read. With rblb low at tt, sa_in kept falling slowly
+until SAE fell. At tt the floating and driven thresholds fell in the same 0.19 mV
+bracket, 0.08 mV from the trim bench's, so floating inputs do not move the offset there
+by more than the bisection step. The figures before the output shields (2026-12-25) were
+306 mV and 259 mV of kickback and a floating threshold 0.19 mV above the driven one at tt.
 
-At ss_cold every probe from 0.74 to 4.44 mV was still unresolved 2.95 ns after SAE, with
-floating and with driven inputs, so the offset there is only known to lie between 0 and
-4.6 mV. The trim bench stopped at ss_cold on the same netlist with "code-4: no decision
-change within -14.8 to -0.4 mV", so it printed no offset_before_mv. Its bisection takes an
-unresolved decision to lie within 0.1 mV of the threshold, which does not hold for the
-extracted amplifier at ss_cold. ``make kickback`` therefore ends with an error at ss_cold.
+At ss_cold the probes between about 0.7 and 2.8 mV were still unresolved 2.95 ns after SAE,
+with floating and with driven inputs. The band is centred near 1.7 mV, and the trim bench
+gives 1.47 mV, but the script's bisection needs a resolved probe on each side of a
+narrower bracket, so ``make kickback`` still ends with an error at ss_cold.
 
 Preset inputs settled too slowly
    The first kickback decks used the trim bench's 1.7 ns reset phase. Floating inputs were

@@ -41,9 +41,6 @@ POINTS = 5
 MAX_WIDENINGS = 2
 MAX_RUNS = 12
 
-# resolved once the latch outputs are this far apart and dout agrees
-SPLIT_FRACTION = 0.5
-
 
 class KickbackError(RuntimeError):
     pass
@@ -78,13 +75,10 @@ def worst(drops):
 
 def outcome(outp, outn, dout, vdd):
     """1, 0, or None while the latch has not resolved or dout has not followed it."""
-    if not all(np.isfinite(value) for value in (outp, outn, dout)):
-        raise KickbackError("latch level is not a number")
-    if abs(outp - outn) < SPLIT_FRACTION * vdd:
-        return None
-    latched = 1 if outp > outn else 0
-    shown = trim.decision(dout, vdd, allow_undecided=True)
-    return latched if shown == latched else None
+    try:
+        return trim.latched(outp, outn, dout, vdd)
+    except trim.BenchError as error:
+        raise KickbackError(str(error)) from error
 
 
 class Bisection:

@@ -71,19 +71,68 @@ def test_search_rejects_bad_bookkeeping():
 
 
 def test_undecided_probe_inside_the_bracket_sets_the_threshold():
+    print("one unresolved probe between the decided ones")
     search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
     search.record([(-4.0, 0), (-2.0, 0), (0.0, 0), (2.0, None), (4.0, 1)])
     assert search.done
     assert search.threshold == pytest.approx(2.0, abs=trim.RESOLUTION_MV)
 
 
-def test_undecided_bracket_end_fails():
+def test_unresolved_band_is_centred():
+    print("unresolved band from 1 to 3 mV, in both orders")
+    for order in (1, -1):
+        search = trim.Search("case", 0, 0, 0, -8.0, 8.0)
+        results = [(-8.0, 0), (-4.0, 0), (0.0, 0), (1.0, None), (3.0, None), (4.0, 1), (8.0, 1)]
+        search.record(results[::order])
+        assert search.done
+        assert search.threshold == pytest.approx(2.0, abs=0.5 * trim.RESOLUTION_MV)
+
+
+def test_unresolved_probe_below_a_decided_zero_is_dropped():
+    print("a slow decision below the threshold does not pull it down")
+    search = trim.Search("case", 0, 0, 0, -8.0, 8.0)
+    search.record([(-8.0, 0), (-4.0, None), (0.0, 0), (4.0, 1), (8.0, 1)])
+    assert not search.done
+    assert (search.low, search.high) == (0.0, 4.0)
+
+
+def test_undecided_bracket_end_widens_outward():
+    print("unresolved low end, then unresolved high end")
     search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
-    with pytest.raises(trim.BenchError):
-        search.record([(-4.0, None), (-2.0, 0), (0.0, 0), (2.0, 1), (4.0, 1)])
+    search.record([(-4.0, None), (-2.0, 0), (0.0, 0), (2.0, 1), (4.0, 1)])
+    assert (search.low, search.high) == (-20.0, 4.0)
+    search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
+    search.record([(-4.0, 0), (-2.0, 0), (0.0, 0), (2.0, 1), (4.0, None)])
+    assert (search.low, search.high) == (-4.0, 20.0)
     assert trim.decision(0.9, VDD, allow_undecided=True) is None
     with pytest.raises(trim.BenchError):
         trim.decision(float("nan"), VDD, allow_undecided=True)
+
+
+def test_undecided_bracket_end_fails_beyond_the_widenings():
+    print("a bracket end that never resolves")
+    search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
+    with pytest.raises(trim.BenchError):
+        for _ in range(trim.MAX_WIDENINGS + 1):
+            low, high = search.low, search.high
+            search.record([(low, None), *[(value, 1) for value in search.probes()[1:-1]], (high, 1)])
+
+
+def test_latched_needs_split_outputs_and_agreeing_dout():
+    print("latch outputs and dout")
+    assert trim.latched(VDD, 0.0, VDD, VDD) == 1
+    assert trim.latched(0.0, VDD, 0.0, VDD) == 0
+    assert trim.latched(0.7, 0.6, VDD, VDD) is None
+    assert trim.latched(VDD, 0.0, 0.0, VDD) is None
+    assert trim.latched(0.0, VDD, VDD, VDD) is None
+    assert trim.latched(VDD, 0.5 * VDD + 0.01, VDD, VDD) is None
+    with pytest.raises(trim.BenchError):
+        trim.latched(float("nan"), 0.0, VDD, VDD)
+
+
+def test_latch_nodes_follow_the_netlist():
+    assert trim.latch_nodes("Cw1 xsa_outp vss 1f\n") == ("xcolumn.xsa_outp", "xcolumn.xsa_outn")
+    assert trim.latch_nodes(".subckt sense_column a b\nxsa a b sense_amp\n") == ("xcolumn.xsa.outp", "xcolumn.xsa.outn")
 
 
 def test_search_round_limit_fails():
@@ -192,16 +241,25 @@ def test_ngspice_error_fails(tmp_path, monkeypatch):
 
 
 def test_measure_reads_decisions(tmp_path, monkeypatch):
+    print("decisions from the latch outputs and dout, one cycle unresolved")
     runner = make_runner(tmp_path)
-    cycles = [(0, 0, 0, -3.0), (0, 0, 0, 3.0), (0, 0, 0, 0.5)]
+    cycles = [(0, 0, 0, -3.0), (0, 0, 0, 3.0), (0, 0, 0, 0.5), (0, 0, 0, 0.1)]
     _, stop, reads = trim.measurement_sources([*trim.WARM_UP_CYCLES, *cycles])
-    time = np.linspace(0, stop * 1e-9, 2000)
-    dout = np.zeros_like(time)
-    warm_up = [VDD * (value > 0) for *_, value in trim.WARM_UP_CYCLES]
-    for moment, level in zip(reads, (*warm_up, 0.0, VDD, VDD)):
-        dout[np.abs(time - moment * 1e-9) < 0.3e-9] = level
-    monkeypatch.setattr(trim.Runner, "run", lambda self, name, sources, stop_ns, names: {"time": time, "dout": dout})
-    assert runner.measure("case", cycles) == [0, 1, 1]
+    time = np.linspace(0, stop * 1e-9, 4000)
+    dout, outp, outn = (np.zeros_like(time) for _ in range(3))
+    warm_up = [int(value > 0) for *_, value in trim.WARM_UP_CYCLES]
+
+    # the last cycle leaves both latch outputs near 0.65 V and dout on the previous decision
+    for moment, decided in zip(reads, (*warm_up, 0, 1, 1, None)):
+        near = np.abs(time - moment * 1e-9) < 0.3e-9
+        if decided is None:
+            outp[near], outn[near], dout[near] = 0.66, 0.64, VDD
+        else:
+            outp[near], outn[near], dout[near] = VDD * decided, VDD * (1 - decided), VDD * decided
+    nodes = dict(zip(runner.latch_nodes, (outp, outn)))
+    monkeypatch.setattr(trim.Runner, "run",
+                        lambda self, name, sources, stop_ns, names: {"time": time, "dout": dout, **nodes})
+    assert runner.measure("case", cycles) == [0, 1, 1, None]
 
 
 def test_mismatch_header_sets_switch_and_seed(tmp_path):
