@@ -52,9 +52,11 @@ WARM_UP_CYCLES = [(0, 0, 0, -30.0), (0, 0, 0, 30.0)]
 RESOLUTION_MV = 0.2
 AFTER_RESOLUTION_MV = 0.1
 POINTS = 3
-MAX_ROUNDS = 8
+# At the cold corners a band of unresolved probes narrows a bracket by only a quarter a
+# round, so the searches there need more rounds than at tt.
+MAX_ROUNDS = 12
 MAX_WIDENINGS = 2
-MAX_RUNS = 16
+MAX_RUNS = 24
 BEFORE_SPAN_MV = 60.0
 AFTER_SPAN_MV = 15.0
 STEP_GUESS_MV = 4.0
@@ -161,24 +163,21 @@ class Search:
                 return
             self.checked = True
         low, high = self.low, self.high
-        unresolved = []
         for value, decided in results:
             if decided == 1:
                 high = value
                 break
             if decided == 0:
                 low = value
-                unresolved = []
-            else:
-                unresolved.append(value)
         if not low < high:
             raise BenchError(f"{self.name}: no decision change in {results}")
-        if unresolved:
+        inner = [decided for value, decided in results if self.low < value < self.high]
+        if inner and all(decided is None for decided in inner):
             # The latch is slowest at its threshold, and at the cold corners it leaves a band of
-            # about 2 mV unresolved, so the threshold is taken at the middle of that band.
-            middle = 0.5 * (unresolved[0] + unresolved[-1])
-            low = max(low, middle - 0.5 * self.resolution)
-            high = min(high, middle + 0.5 * self.resolution)
+            # about 2 mV unresolved. Once a round decides nothing inside the bracket, the
+            # threshold is taken at the middle of the decided ends.
+            middle = 0.5 * (low + high)
+            low, high = middle - 0.5 * self.resolution, middle + 0.5 * self.resolution
         self.low, self.high = low, high
 
     def _widen(self, low, high):

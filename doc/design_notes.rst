@@ -255,6 +255,24 @@ Decisions held over at the cold corners
         edge. The sign decision, made at code 0 on the nominal sample's own offset of about
         1.5 mV, was still unresolved at the falling edge (calibration_cold_unresolved).
 
+Decisions read from the latch outputs
+   With the shields, the trim bench at ss_cold gave figures, but ``make kickback`` at
+   ss_cold showed that inputs within about 1 mV of the threshold were still unresolved
+   2.95 ns after SAE. The trim bench read only dout, and an amplifier that has not resolved
+   leaves the SR latch and dout on the previous decision, so such probes were read as
+   that decision. The bench now reads the latch outputs too. A probe counts as decided
+   only when outp and outn are half a supply apart and dout agrees, as in
+   scripts/kickback.py. An unresolved bracket end is widened outward like a miss, and once
+   a round decides nothing inside the bracket, the threshold is taken at the middle of its
+   decided ends. At tt the nominal figures did not change (``signoff sim
+   signoff/kabru_bank.toml trim --corner tt --samples 0``, 2026-12-26). At ss_cold
+   (``signoff run -j 2 signoff/sense_column.toml``, 2026-12-26) the offset before trim went
+   from 1.47 mV to 1.88 mV, after trim from 0.37 mV to 0.94 mV, and the step from 3.19 mV to
+   1.95 mV. The thresholds at ss_cold are known only to about 1 mV, because the unresolved
+   band is as wide as the step there, which is 1.61 mV on average (22.5 mV from code -7 to
+   code +7). The same run gave a step of 3.95 mV at ff_hot and passed DRC, LVS, extraction,
+   every trim_step row and the layout fault.
+
 Offset with mismatch off
    After the changes above, the extracted column's offset before trim with mismatch off is
    2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at fs_hot, against the plan's 1 mV, and was
