@@ -273,6 +273,46 @@ Decisions read from the latch outputs
    code +7). The same run gave a step of 3.95 mV at ff_hot and passed DRC, LVS, extraction,
    every trim_step row and the layout fault.
 
+Trim range at ss_cold
+   With the latch outputs read, ``make trim-mismatch TRIM_CORNERS=ss_cold`` (30 samples,
+   extracted column, 2026-12-26) measured 28 samples. The offset before trim was at most
+   14.06 mV and after trim at most 2.34 mV (both sample 23), and the largest step 2.30 mV.
+   On samples 21 and 23 the range fell short of the untrimmed offset by 0.79 mV and
+   2.29 mV. Samples 3 and 16 stopped on the search's round limit, which was then raised from
+   8 to 12 rounds. The trim units are MOS capacitors, whose step at ss_cold (1.61 mV a code
+   on average) is 0.41 of ff_hot's, so the range is narrowest where the latch is slowest.
+
+   The units went from 0.42 um to 0.52 um wide, which raises the step by about a fifth at
+   every corner. The nominal sample then gave the following (``signoff sim
+   signoff/kabru_bank.toml trim --corner CORNER --samples 0``, 2026-12-26):
+
+   ================ ======= ======= ======= ======= =======
+   Figure (mV)      tt      ss_cold ff_hot  sf_cold fs_hot
+   ================ ======= ======= ======= ======= =======
+   Offset before    1.93    1.88    2.40    1.64    2.17
+   Offset after     0.31    0.59    0.04    0.47    0.19
+   Range to spare   22.8    13.6    31.7    18.6    27.4
+   Largest step     3.50    2.31    4.74    2.97    4.12
+   ================ ======= ======= ======= ======= =======
+
+   Over 30 samples on the extracted column (2026-12-26), ``signoff sim
+   signoff/kabru_bank.toml trim --corner tt -j 4`` gave at most 20.68 mV before trim (sample
+   22) and 1.77 mV after (sample 19), at least 4.13 mV of range to spare (sample 22) and
+   steps of 3.46 to 3.72 mV. ``make trim-mismatch TRIM_CORNERS=ss_cold`` measured all 30
+   samples: at most 19.34 mV before trim, 4.12 mV after (both sample 22) and a largest step
+   of 2.61 mV. The range fell short of the untrimmed offset on samples 13 (by 0.74 mV) and
+   22 (by 4.38 mV), so the saturated code left sample 22 within the 6 mV limit but above
+   the 3 mV stretch. The layout change that widened the units also changed the mismatch
+   draw of each sample, so the two sets of 30 are not the same dies. Their spread at tt is
+   4.07 mV (one sigma, 0.42 um units) and 4.91 mV (0.52 um units).
+
+   The step at ff_hot keeps 1.26 mV from the 6 mV limit, and over the samples at tt the
+   steps spread by up to 7% above the nominal one. Covering sample 22 at ss_cold would take a
+   step about 30% larger there, which would take ff_hot past 6 mV. With a 4-bit
+   sign-magnitude code and MOS-capacitor units, whose step at ss_cold is under half of
+   ff_hot's, the range at ss_cold cannot cover the widest samples while the step holds the
+   limit at ff_hot.
+
 Offset with mismatch off
    After the changes above, the extracted column's offset before trim with mismatch off is
    2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at fs_hot, against the plan's 1 mV, and was

@@ -121,17 +121,17 @@ lappend rowdefs [list nfet $items]
 
 # trim units of weight 4
 set items {}
-foreach i {0 1 2 3 4 5 6 7} { lappend items [fet up2_$i 0.42 0.15 sdp2 intp sdp2] }
-foreach i {7 6 5 4 3 2 1 0} { lappend items [fet un2_$i 0.42 0.15 sdn2 intn sdn2] }
+foreach i {0 1 2 3 4 5 6 7} { lappend items [fet up2_$i 0.52 0.15 sdp2 intp sdp2] }
+foreach i {7 6 5 4 3 2 1 0} { lappend items [fet un2_$i 0.52 0.15 sdn2 intn sdn2] }
 lappend rowdefs [list nfet $items flip]
 
 # trim units of weight 1 and 2 and the half step
 set items [list {ptap vss}]
 foreach {g n} {0 2 1 4 h 1} {
-    for {set i 0} {$i < $n} {incr i} { lappend items [fet up${g}_$i 0.42 0.15 sdp$g intp sdp$g] }
+    for {set i 0} {$i < $n} {incr i} { lappend items [fet up${g}_$i 0.52 0.15 sdp$g intp sdp$g] }
 }
 foreach {g n} {h 1 1 4 0 2} {
-    for {set i 0} {$i < $n} {incr i} { lappend items [fet un${g}_$i 0.42 0.15 sdn$g intn sdn$g] }
+    for {set i 0} {$i < $n} {incr i} { lappend items [fet un${g}_$i 0.52 0.15 sdn$g intn sdn$g] }
 }
 lappend items {ptap vss}
 lappend rowdefs [list nfet $items]
