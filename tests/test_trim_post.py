@@ -70,22 +70,25 @@ def test_search_rejects_bad_bookkeeping():
         trim.Search("case", 0, 0, 0, 5.0, -5.0)
 
 
-def test_undecided_probe_inside_the_bracket_sets_the_threshold():
-    print("one unresolved probe between the decided ones")
+def test_unresolved_probe_narrows_like_a_bracket_end():
+    print("one unresolved probe between decided ones")
     search = trim.Search("case", 0, 0, 0, -4.0, 4.0)
     search.record([(-4.0, 0), (-2.0, 0), (0.0, 0), (2.0, None), (4.0, 1)])
-    assert search.done
-    assert search.threshold == pytest.approx(2.0, abs=trim.RESOLUTION_MV)
+    assert not search.done
+    assert (search.low, search.high) == (0.0, 4.0)
 
 
 def test_unresolved_band_is_centred():
-    print("unresolved band from 1 to 3 mV, in both orders")
+    print("unresolved band from 1.2 to 2.8 mV, results in both orders")
     for order in (1, -1):
         search = trim.Search("case", 0, 0, 0, -8.0, 8.0)
-        results = [(-8.0, 0), (-4.0, 0), (0.0, 0), (1.0, None), (3.0, None), (4.0, 1), (8.0, 1)]
-        search.record(results[::order])
-        assert search.done
-        assert search.threshold == pytest.approx(2.0, abs=0.5 * trim.RESOLUTION_MV)
+        rounds = 0
+        while search.probes():
+            probes = search.probes()
+            search.record([(value, None if 1.2 < value < 2.8 else int(value > 2.0)) for value in probes][::order])
+            rounds += 1
+        assert search.threshold == pytest.approx(2.0, abs=0.5)
+        assert rounds <= trim.MAX_ROUNDS
 
 
 def test_unresolved_probe_below_a_decided_zero_is_dropped():
