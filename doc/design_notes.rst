@@ -302,7 +302,9 @@ Trim range at ss_cold
    samples: at most 19.34 mV before trim, 4.12 mV after (both sample 22) and a largest step
    of 2.61 mV. The range fell short of the untrimmed offset on samples 13 (by 0.74 mV) and
    22 (by 4.38 mV), so the saturated code left sample 22 within the 6 mV limit but above
-   the 3 mV stretch. The layout change that widened the units also changed the mismatch
+   the 3 mV stretch. ``make trim-mismatch TRIM_CORNERS=sf_cold TRIM_JOBS=2`` measured all 30
+   samples at sf_cold: at most 19.45 mV before trim (sample 22), 2.11 mV after (sample 14),
+   at least 0.79 mV of range to spare (sample 22) and a largest step of 3.34 mV. The layout change that widened the units also changed the mismatch
    draw of each sample, so the two sets of 30 are not the same dies. Their spread at tt is
    4.07 mV (one sigma, 0.42 um units) and 4.91 mV (0.52 um units).
 
@@ -314,13 +316,13 @@ Trim range at ss_cold
    limit at ff_hot.
 
 Offset with mismatch off
-   After the changes above, the extracted column's offset before trim with mismatch off is
-   2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at fs_hot, against the plan's 1 mV, and was
-   not measured at ss_cold and sf_cold, where the bench stops. With the longer measurement
-   cycles of the final CI run of 2026-12-25 it is 2.75 mV at tt, 3.22 mV at ff_hot, 3.81 mV
-   at sf_cold and 2.99 mV at fs_hot, and still not measured at ss_cold. The trim removes it with the
-   rest of the offset (offset after trim 1.22 mV at tt, 1.13 mV at ff_hot, 1.27 mV at
-   fs_hot), but it uses up to one step of the range.
+   Before the output shields, the extracted column's offset before trim with mismatch off was
+   2.75 mV at tt, 3.22 mV at ff_hot, 3.81 mV at sf_cold and 2.99 mV at fs_hot (final CI run
+   of 2026-12-25), and was not measured at ss_cold. With the shields, the latch-output
+   decisions and the 0.52 um trim units it is 1.93 mV at tt, 1.88 mV at ss_cold, 2.40 mV at
+   ff_hot, 1.64 mV at sf_cold and 2.17 mV at fs_hot (trim bench, nominal sample,
+   2026-12-26), still above the plan's 1 mV. The trim removes it with the rest of the
+   offset, and it uses up to one step of the range.
 
 Extracted capacitances
    From ``signoff run signoff/sense_column.toml --only drc,lvs,pex`` on the committed

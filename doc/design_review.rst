@@ -135,12 +135,15 @@ and the sign-off tool's help, with hand estimates and no simulation.
      - The extracted column's offset with mismatch off at every corner, its extracted
        capacitances in the design notes, and the trim bench over 30 samples at ss_cold and
        sf_cold on the extracted column.
-     - Open. The pairs are two-finger units of single-finger devices drawn A A B B over
-       B B A A, because sixteen fingers and two dummies do not fit one 16 um row, and the
-       whole amplifier is mirror-antisymmetric. The fixed load went from eight to two units a
-       side. Offset with mismatch off is 2.64 mV at tt, 3.11 mV at ff_hot and 2.99 mV at
-       fs_hot, above the plan's 1 mV, and the trim bench stops at ss_cold and sf_cold, so the
-       30-sample runs there were not made (design notes, Drawn sense column).
+     - Open in part. The pairs are two-finger units of single-finger devices drawn A A B B
+       over B B A A, because sixteen fingers and two dummies do not fit one 16 um row, and
+       the whole amplifier is mirror-antisymmetric. The fixed load went from eight to two
+       units a side, and the trim units from 0.42 um to 0.52 um for the range at ss_cold.
+       Offset with mismatch off is 1.6 to 2.4 mV at the five corners (trim bench, nominal
+       sample, 2026-12-26), above the plan's 1 mV. The 30-sample runs on the extracted
+       column (make trim-mismatch, 2026-12-26) covered every sample at sf_cold, and at
+       ss_cold fell short on samples 13 and 22, which kept 4.12 mV after trim at worst
+       (design notes, Trim range at ss_cold).
    * - LR-2
      - serious
      - Dropping the four children from the cell list once the column is drawn leaves the
@@ -236,7 +239,7 @@ Findings of the review of the first cut
      - Measure the kickback and the floating-input offset on the extracted column at tt and
        ss_cold.
      - make kickback.
-     - Measured with make kickback on the extracted column, nominal sample (2026-12-25). Kickback on the higher input 306 mV at tt and 259 mV at ss_cold, reached after the latch has decided. Threshold with floating inputs 2.87 mV against 2.69 mV driven at tt. At ss_cold every probe from 0.74 to 4.44 mV was still unresolved 2.95 ns after SAE, so the offset there is only known to lie between 0 and 4.6 mV, and make kickback exits with an error.
+     - Measured with make kickback on the extracted column with the output shields, nominal sample (2026-12-26). Kickback on the higher input 285 mV at tt and 235 mV at ss_cold, reached after the latch has decided. Floating and driven thresholds fell in the same 0.19 mV bracket at tt (2.04 to 2.22 mV). At ss_cold probes between about 0.7 and 2.8 mV were still unresolved 2.95 ns after SAE, so the floating offset there is known only to lie in that band, and make kickback exits with an error. The trim bench now reads the latch outputs, so such probes no longer count as decisions.
    * - FC-5
      - minor
      - benches/timing_check.sp measures delays with td and no end time, and holds no row.
@@ -254,7 +257,7 @@ Findings of the review of the first cut
      - Bit-cell rows over 30 samples at their binding corners, the trim over 30 samples at
        four corners, and every block's shortest bench and the macro at the three crossings.
      - make crossings and make trim-mismatch outside CI; the rows read_snm_mismatch, write_margin_mismatch and half_select_disturb_mismatch of signoff/kabru_bank.toml in CI.
-     - Done on the schematic (2026-12-25): every block and the macro met every row at the three crossings; over 30 samples the least read SNM is 428 mV (sf_cold), the least write margin 589 mV (ss_cold) and the largest disturb 72 mV (fs_hot), now rows in CI; the trim over 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim with at least 2.23 mV of range to spare (ss_cold). The same trim runs on the extracted column stop at ss_cold and sf_cold (signoff/pending).
+     - Done on the schematic (2026-12-25): every block and the macro met every row at the three crossings; over 30 samples the least read SNM is 428 mV (sf_cold), the least write margin 589 mV (ss_cold) and the largest disturb 72 mV (fs_hot), now rows in CI; the trim over 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim with at least 2.23 mV of range to spare (ss_cold). On the extracted column (0.52 um trim units, 2026-12-26) the 30-sample runs at ss_cold and sf_cold were all measured: at sf_cold the range covered every sample, and at ss_cold it fell short on samples 13 and 22 (sense_column_cold_mismatch in signoff/pending).
    * - FC-7
      - minor
      - At ff, 1.98 V and -40 C the macro run costs about 3.4 times tt's CPU time and does not
