@@ -193,7 +193,7 @@ positive at every corner.
      - 522
      - 289
      - 450
-     - 345
+     - 344
    * - Clock to WL, write
      - 1,297
      - 1,916
@@ -203,21 +203,21 @@ positive at every corner.
    * - Clock to RWL, read
      - 1,237
      - 1,832
-     - 983
+     - 982
      - 1,594
      - 1,129
    * - Clock to SAE, read
-     - 1,657
-     - 2,460
-     - 1,318
-     - 2,148
-     - 1,507
+     - 1,670
+     - 2,479
+     - 1,329
+     - 2,167
+     - 1,517
    * - Clock to SAE, calibration
-     - 1,282
-     - 1,881
-     - 1,019
-     - 1,651
-     - 1,169
+     - 1,293
+     - 1,900
+     - 1,032
+     - 1,670
+     - 1,178
    * - RWL to 100 mV on the read bitline
      - 65
      - 111
@@ -225,11 +225,11 @@ positive at every corner.
      - 71
      - 67
    * - SAE after RWL (hazard row)
-     - 419
-     - 626
-     - 334
-     - 552
-     - 377
+     - 432
+     - 645
+     - 345
+     - 571
+     - 388
    * - Precharge released before the word line rises (hazard row)
      - 311
      - 497
@@ -243,8 +243,8 @@ positive at every corner.
      - 230
      - 157
 
-The figures are from ``signoff sim signoff/kabru_bank.toml timing_check --corner CORNER``
-at each corner, 2026-12-25. Thresholds are at 50% of the supply except the hazard rows,
+The figures are from the timing bench at each corner in the CI run of 2026-12-26
+(``bash .ci/run`` on a clean clone). Thresholds are at 50% of the supply except the hazard rows,
 which take pre_n at 90% and the word line at 10%. The benches present addr, din and we
 2.5 ns ahead of the rising edge and hold them to the next one. The input registers' setup
 and hold were not characterised beyond that, so keep to that window.
@@ -254,7 +254,7 @@ Results
 
 Each row gives the figure from three sources: the first cut with every block as a
 schematic (bash .ci/run on a clean clone, 2026-12-25), the macro with the drawn sense
-column extracted (bash .ci/run on a clean clone, 2026-12-25, the final run of the day), and the real-number model (model/kabru_bank_model.sv,
+column extracted (bash .ci/run on a clean clone, 2026-12-26), and the real-number model (model/kabru_bank_model.sv,
 run by the model bench in the same run, with parameters from block simulations at the same
 corner on the extracted column).
 
@@ -292,25 +292,25 @@ corner on the extracted column).
      - 1.98
    * - 
      - extracted
-     - 2.78
-     - 4.30
-     - 2.18
-     - 3.68
-     - 2.55
+     - 2.83
+     - 4.39
+     - 2.21
+     - 3.74
+     - 2.59
    * - 
      - model
-     - 2.49
-     - 3.80
-     - 1.95
-     - 3.30
-     - 2.25
+     - 2.53
+     - 3.85
+     - 1.97
+     - 3.35
+     - 2.27
    * - Model against transistors (%, at most 15)
      - model
-     - 10.6
-     - 8.0
-     - 10.0
-     - 8.6
-     - 11.6
+     - 9.9
+     - 8.1
+     - 9.9
+     - 11.5
+     - 10.7
    * - Amplifier input at SAE, least (mV)
      - schematic
      - 584
@@ -320,11 +320,11 @@ corner on the extracted column).
      - 668
    * - 
      - extracted
-     - 348
-     - 266
-     - 428
-     - 269
-     - 372
+     - 364
+     - 279
+     - 450
+     - 280
+     - 389
    * - Supply current, reads and writes alternating (mA, at most 0.5 at tt)
      - schematic
      - 0.216
@@ -334,11 +334,11 @@ corner on the extracted column).
      - 0.267
    * - 
      - extracted
-     - 0.325
-     - 0.282
-     - 0.402
-     - 0.277
-     - 0.384
+     - 0.332
+     - 0.288
+     - 0.408
+     - 0.283
+     - 0.390
    * - Read static noise margin (mV, at least 180)
      - schematic
      - 655
@@ -409,26 +409,27 @@ the codes must stay under 6 mV.
      - 2.88
      - 4.87
    * - extracted
-     - 2.95
-     - not measured
-     - 4.14
-     - 2.96
-     - 3.51
+     - 3.50
+     - 2.31
+     - 4.74
+     - 2.97
+     - 4.12
 
 Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
-was at most 16.8 mV and after trim at most 1.57 mV, against a limit of 6 mV, and the trim
-range exceeded the untrimmed offset by at least 4.4 mV. On the schematic, the same 30
-samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim, with at
-least 2.23 mV of range to spare (at ss_cold), in ``make trim-mismatch`` runs of 2026-12-25
-made before the column was drawn, with the first cut's latch and the trim bench's earlier
-4.8 ns measurement cycles. On the extracted column at sf_cold (``make trim-mismatch
-TRIM_CORNERS=sf_cold``, 2026-12-25), 25 of the 30 samples were measured, with at most
-1.86 mV after trim and at least 1.76 mV of range to spare, and five stopped undecided. The
-schematic and extracted rows of the table are from the two runs named under Results.
+was at most 20.7 mV and after trim at most 1.77 mV, against a limit of 6 mV, and the trim
+range exceeded the untrimmed offset by at least 4.1 mV. The same 30 samples at sf_cold
+(``make trim-mismatch TRIM_CORNERS=sf_cold``, extracted, 2026-12-26) left at most 2.11 mV
+after trim with at least 0.79 mV of range to spare. At ss_cold the range fell short of
+the untrimmed offset on 2 of the 30 samples, by 0.74 mV and 4.38 mV, and the sample with
+19.3 mV before trim kept 4.12 mV after it, within the 6 mV limit. On the schematic, before
+the column was drawn, the 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most
+2.80 mV after trim (``make trim-mismatch``, 2026-12-25). The schematic and extracted rows
+of the table are from the two runs named under Results.
 
-At ss_cold the extracted step is not measured, because the amplifier does not resolve
-inputs of a few millivolts within the 3 ns that SAE stays high at ss, 1.62 V and -40 C
-(see Known limitations).
+At ss_cold the amplifier leaves inputs within about 1 mV of its threshold unresolved in the
+3 ns that SAE stays high, so the thresholds there, and the step, are known to about 1 mV.
+The trim step is larger at the hot corners than at the cold ones, because the units are
+gate capacitors whose charge follows the overdrive, so the range is narrowest at ss_cold.
 
 Trim drift
 ----------
@@ -439,7 +440,9 @@ another. The table gives the largest offset left over five mismatch samples when
 found at one point (the column heading) is kept at another (the row), from
 ``make trim-drift-window`` with DRIFT_AT set to each calibration point (scripts/trim_drift.py,
 tt process, schematic sense column, seeds 11 to 15, 2026-12-25, with the trim bench's
-6.2 ns measurement cycles). Figures over the 6 mV limit are marked with an asterisk.
+6.2 ns measurement cycles). Those runs were made with 0.42 um trim units and decisions read
+from dout alone, and were not repeated with the 0.52 um units. Figures over the 6 mV limit
+are marked with an asterisk.
 
 .. list-table:: Offset left with a frozen code (mV), worst of five samples
    :header-rows: 1
@@ -544,7 +547,8 @@ Compile it with its two sources:
 
    iverilog -g2012 model/kabru_bank_model.sv model/sense_amp_model.sv rtl/calibration_controller.sv your_testbench.sv
 
-Its parameter defaults are the tt block figures. Set the offsets (OFFSET0_MV to OFFSET3_MV)
+Its parameter defaults are tt figures from before the trim units were widened, so take
+the trim weights from the table below. Set the offsets (OFFSET0_MV to OFFSET3_MV)
 to study calibration, and take the other parameters for another corner from the model
 bench's printout at that corner.
 
@@ -568,115 +572,123 @@ bench's printout at that corner.
      - 0.956
      - 1.410
      - 0.763
-     - 1.233
+     - 1.234
      - 0.867
    * - SENSE_ENABLE_NS
-     - 1.657
-     - 2.460
-     - 1.318
-     - 2.148
-     - 1.507
+     - 1.670
+     - 2.479
+     - 1.329
+     - 2.167
+     - 1.517
    * - CALIBRATION_SENSE_ENABLE_NS
-     - 1.280
-     - 1.879
-     - 1.020
-     - 1.651
-     - 1.164
+     - 1.294
+     - 1.899
+     - 1.031
+     - 1.670
+     - 1.174
    * - READ_CURRENT_UA
-     - 253.1
-     - 165.8
-     - 338.9
-     - 283.7
-     - 205.0
+     - 252
+     - 165
+     - 338
+     - 283
+     - 205
    * - BITLINE_CAPACITANCE_FF
+     - 58.6
+     - 54.4
      - 58.7
-     - 54.5
-     - 58.8
-     - 52.5
-     - 59.7
+     - 52.4
+     - 59.6
    * - SWING_LIMIT_MV
      - 845
      - 542
-     - 1168
+     - 1,168
      - 523
-     - 1166
+     - 1,165
    * - RESOLVE_NS
-     - 0.321
-     - 0.470
-     - 0.249
-     - 0.369
-     - 0.315
+     - 0.335
+     - 0.483
+     - 0.263
+     - 0.374
+     - 0.331
    * - TAU_NS
-     - 0.053
-     - 0.093
-     - 0.033
-     - 0.074
-     - 0.039
+     - 0.0472
+     - 0.0664
+     - 0.0329
+     - 0.0498
+     - 0.0381
    * - LATCH_OUTPUT_NS
-     - 0.628
-     - 1.023
-     - 0.462
-     - 0.901
-     - 0.521
+     - 0.621
+     - 0.996
+     - 0.460
+     - 0.895
+     - 0.519
    * - BIT0_MV
-     - 2.91
-     - 4.40
-     - 4.15
-     - 1.10
-     - 3.45
+     - 3.43
+     - 2.19
+     - 4.71
+     - 2.89
+     - 4.07
    * - BIT1_MV
-     - 5.79
-     - 4.40
-     - 8.25
-     - 5.01
-     - 6.87
+     - 6.80
+     - 4.14
+     - 9.30
+     - 5.64
+     - 8.12
    * - BIT2_MV
-     - 11.60
-     - 11.41
-     - 16.41
-     - 8.13
-     - 13.65
+     - 13.44
+     - 8.44
+     - 18.53
+     - 11.11
+     - 16.08
    * - ROUND_MV
-     - 1.49
-     - 4.40
-     - 2.05
-     - 0.37
-     - 1.74
+     - 1.77
+     - 0.93
+     - 2.36
+     - 1.64
+     - 2.07
    * - trim_step_mv (printed)
-     - 2.91
-     - 4.40
-     - 4.15
-     - 3.91
-     - 3.45
+     - 3.43
+     - 2.19
+     - 4.71
+     - 2.89
+     - 4.07
 
-Note that the trim weights at ss_cold and sf_cold are not trustworthy: they are bisected
-on decisions that are slow to resolve there (see Known limitations), and bit 0 comes out
-equal to bit 1 at ss_cold. The access time does not depend on them.
+Note that the trim weights at ss_cold and sf_cold are known only to about 1 mV, because
+decisions within about 1 mV of a threshold do not resolve there while SAE is high (the
+bench counted 31 and 34 such decisions). The access time does not depend on them.
 
 Known limitations
 -----------------
 
 Calibration at the cold corner
-   On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves inputs of a few
-   millivolts unresolved within the 3 ns that SAE stays high, and the SR latch then keeps
-   the previous decision. Reads are not affected, since the amplifier sees at least
-   266 mV when SAE fires, but a calibration run there is. In a 12-cycle macro run at
-   ss_cold (flow/arrival.sh, 2026-12-25), two of the four decisions of every amplifier
-   stayed unresolved, so the code found there is not
-   a measurement of the offset. Calibrate near 1.8 V and 27 C. A code found there held
-   within 6 mV at 1.62 V and -40 C on the schematic (see Trim drift).
+   On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves inputs within
+   about 1 mV of its threshold unresolved in the 3 ns that SAE stays high, and the SR latch
+   then keeps the previous decision. Reads are not affected, since the amplifier sees at
+   least 279 mV when SAE fires. In a 12-cycle macro run at ss_cold (flow/arrival.sh,
+   2026-12-26, nominal sample) the three magnitude decisions of every amplifier resolved
+   within 2.8 ns of the clock edge, but the sign decision, made at code 0 on the column's
+   own offset of about 2 mV, did not. An unresolved decision costs at most about 1 mV of
+   residue, because it happens only that close to the threshold. For the smallest residue,
+   calibrate near 1.8 V and 27 C. A code found there held within 6 mV at 1.62 V and -40 C
+   on the schematic (see Trim drift).
+
+Trim range at the cold corner
+   Over 30 mismatch samples at ss_cold the trim range fell short of the untrimmed offset on
+   2 samples, and the worst kept 4.12 mV after trim. It stays within the 6 mV limit, but
+   not within the 3 mV stretch figure.
 
 Controller timing at the cold corner
    The routed controller meets 100 MHz at the slow (ss, 1.60 V, 100 C) and fast (ff,
    1.95 V, -40 C) library corners with the amplifier's arrival at the matching
-   temperature. With the ss library at -40 C, which pairs with the cold corner, it misses
-   setup by 0.066 ns (a run outside CI). Keep the cold corner in mind if you close the
-   controller's timing in your own flow.
+   temperature. With the ss library at -40 C, which pairs with the cold corner, it missed
+   setup by 0.066 ns with an arrival of 3.70 ns (a run outside CI, 2026-12-25), and the
+   resolved decisions now reach dout up to 4.20 ns after the clock edge there. Keep the
+   cold corner in mind if you close the controller's timing in your own flow.
 
 Offset with mismatch off
-   The drawn column has a systematic offset of 2.75 mV at tt, 3.22 mV at ff_hot, 3.81 mV at
-   sf_cold and 2.99 mV at fs_hot (extracted run, nominal sample),
-   which the trim removes like any other offset.
+   The drawn column has a systematic offset of 1.9 mV at tt, 1.9 mV at ss_cold, 2.4 mV at
+   ff_hot, 1.6 mV at sf_cold and 2.2 mV at fs_hot (extracted run, nominal sample), which
+   the trim removes like any other offset.
 
 Trim drift
    A code found at one extreme of supply and temperature does not hold at the other. Keep

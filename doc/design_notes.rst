@@ -993,6 +993,31 @@ need about 150 minutes, past CI's 120. The model and timing rows added about 46 
 minutes to the 265 of the previous CI run, and the longer measurement cycles of the trim
 bench (6.2 ns in place of 4.8 ns) about 10.
 
+The CI run of 2026-12-26 (``bash .ci/run`` on a clean clone, 8 cores, 5 runs at once),
+with the output shields, the latch-output decisions of the trim bench and the 0.52 um trim
+units, took 17,475 CPU s in all (17,222 s user and 254 s system, ``/usr/bin/time -v``) and
+71 minutes of wall time. Its logs give:
+
+================================ ============== ======================================
+Bench                            CPU s          Source
+================================ ============== ======================================
+macro, 5 corners and 1.5 V       9,358          ngspice elapsed time (1,368 to 1,743 s a run)
+trim, 35 runs                    about 3,830    file times of each run folder
+model, 5 corners                 about 1,720    file times (transistor read 139 to 192 s)
+timing_check, 5 corners          952            ngspice analysis time
+bit-cell benches and mismatch    about 450      file times of the 105 runs
+faults (3)                       about 800      618 s of wall time on up to 5 cores
+sense_column configuration       about 300      140 s of wall time for its trim rows
+flow and logic                   about 80       development runs
+================================ ============== ======================================
+
+The sum, 291 CPU minutes, is still a miss of the budget of 190, and a 2-core machine would
+need about 146 minutes. The six macro runs alone take 156 CPU minutes. With them, the 35
+trim runs that the locked rows ask for (30 mismatch samples at tt and the step at five
+corners) and the model bench at five corners, the budget is spent before the timing rows
+and the faults. The solver settings tried above (CPU time) saved about 1%, so the budget
+is out of reach with this pattern and array under the present rules.
+
 Controller bench and reset test
 -------------------------------
 

@@ -30,7 +30,7 @@ Findings of the first review
      - tests/test_calibration_search.py runs the controller in Icarus against a
        behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
        beyond the range. The trim bench's offset_after_mv over 30 samples.
-     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column the worst offset after trim over the same 30 samples at tt was 1.71 mV (CI run with the drawn column, 2026-12-25); the trim bench stops at ss_cold and sf_cold (signoff/pending).
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column with 0.52 um trim units the worst offset after trim over 30 samples at tt was 1.77 mV (CI run of 2026-12-26), and 2.11 mV at sf_cold and 4.12 mV at ss_cold (make trim-mismatch, 2026-12-26).
    * - DR-2
      - serious
      - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
@@ -38,14 +38,14 @@ Findings of the first review
      - About 80 fF of always-on units of the trim device on each integrating node, for a
        step near 4 mV at tt.
      - Trim bench step_mv at all five corners, and a 30-sample run at tt.
-     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (CI run of 2026-12-25). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. The 30-sample range run at ss_cold was not run with the trim bench.
+     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (CI run of 2026-12-25). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. On the extracted column with 0.52 um units: 3.50, 2.31, 4.74, 2.97 and 4.12 mV (CI run of 2026-12-26), a ratio of 2.05 between ff_hot and ss_cold; the 30-sample run at ss_cold found the range short on 2 samples (signoff/pending).
    * - DR-3
      - serious
      - Minimum-area pairs give an untrimmed offset sigma of 14 to 16 mV, beyond the trim
        range.
      - Input pair at least 1 um2 a device and each latch pair at least 0.75 um2 a device.
      - Trim bench offset_before_mv and cover_mv over 30 samples.
-     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples (CI run of 2026-12-25). The input pair is now 2 um2 a device to keep the range at ss_cold.
+     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples (CI run of 2026-12-25). The input pair is now 2 um2 a device to keep the range at ss_cold. On the extracted column (CI run of 2026-12-26, a different draw of the 30 samples) the worst untrimmed offset was 20.7 mV and the least cover 4.1 mV.
    * - DR-4
      - serious
      - A planted SAE chain one stage pair short is caught by no row, because the bitline
@@ -54,7 +54,7 @@ Findings of the first review
        the LSB's device count.
      - The macro bench prints sae_differential_mv at every corner. The
        trim_two_weight_unit fault on trim_step.
-     - The macro bench prints the least differential at SAE at every corner: 584 mV at tt, 428 mV at ss_cold, 761 mV at ff_hot, 402 mV at sf_cold and 668 mV at fs_hot (CI run of 2026-12-25). The trim-unit fault gave a step of 7.83 mV at tt on a copy.
+     - The macro bench prints the least differential at SAE at every corner: 584 mV at tt, 428 mV at ss_cold, 761 mV at ff_hot, 402 mV at sf_cold and 668 mV at fs_hot (CI run of 2026-12-25). The trim-unit fault gave a step of 7.83 mV at tt on a copy. On the extracted column (CI run of 2026-12-26) the least differential at SAE was 364, 279, 450, 280 and 389 mV, and the fault was caught by trim_step with 6.93 mV at tt, 9.55 mV at ff_hot and 8.31 mV at fs_hot.
    * - DR-5
      - serious
      - With trim bits wired in reverse or the sign reversed, every row still passed,
@@ -170,10 +170,10 @@ and the sign-off tool's help, with hand estimates and no simulation.
      - JOBS from the core count and free memory, macro CPU cut by solver settings and saved
        nodes, every bench's CPU time recorded, sum under 190 minutes.
      - CPU seconds of every bench from one CI run, below and in the design notes.
-     - Open. JOBS follows the core count and the free memory (4 in the final CI run of
-       2026-12-25, on 8 cores and 23 GB). That run took 18,221 CPU s (304 CPU minutes,
-       measured around the whole of bash .ci/run) and 86 minutes, of which the six macro runs
-       took 10,161 s of ngspice time. The sum is missed against 190 minutes. Solver settings
+     - Open. JOBS follows the core count and the free memory (5 in the CI run of
+       2026-12-26, on 8 cores and 23 GB). That run took 17,475 CPU s (291 CPU minutes,
+       measured around the whole of bash .ci/run) and 71 minutes, of which the six macro runs
+       took 9,358 s of ngspice time. The sum is missed against 190 minutes. Solver settings
        and saved vectors saved about 1% (design notes, CPU time).
    * - LR-5
      - minor

@@ -64,20 +64,19 @@ corner from the schematic, the extracted layout and the real-number model.
 
 ## Results
 
-Two runs give the figures below, both `bash .ci/run` on a clean clone on 2026-12-25,
-nominal sample unless a sample count is given:
+Two runs give the figures below, both `bash .ci/run` on a clean clone, nominal sample
+unless a sample count is given:
 
-- schematic: the first cut's run, with every block as a schematic;
-- extracted: the final run of the day (86 minutes on 8 cores), with the drawn sense
-  column, whose extracted netlist (capacitance only) stands in the macro, trim, model and
-  timing benches inside a macro that is otherwise schematic. The bit-cell rows do not
-  involve the sense column and are the same in both.
+- schematic: the first cut's run of 2026-12-25, with every block as a schematic;
+- extracted: the run of 2026-12-26 (71 minutes on 8 cores), with the drawn sense column,
+  whose extracted netlist (capacitance only) stands in the macro, trim, model and timing
+  benches inside a macro that is otherwise schematic. The bit-cell rows do not involve the
+  sense column and are the same in both.
 - model: the real-number model in the extracted run's model bench, with parameters from
   block runs at the same corner.
 
-The extracted run ended `SIGNOFF OPEN` on both configurations. Every row was met except the
-trim step at ss_cold, where the trim bench stops, and the trim-unit fault, which signoff
-cannot count while that row is open. Both stand in `signoff/pending`.
+The extracted run ended `SIGNOFF PASS` on both configurations: every row was met and every
+planted fault was caught. What stays open is listed in `signoff/pending` (see below).
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
@@ -86,49 +85,50 @@ cannot count while that row is open. Both stand in `signoff/pending`.
 | Cells changed before calibration is done | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Read access time (ns) | at most 6 | schematic | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
-| | | extracted | 2.78 | 4.30 | 2.18 | 3.68 | 2.55 |
-| | | model | 2.49 | 3.80 | 1.95 | 3.30 | 2.25 |
-| Model against transistors (%) | at most 15 | model | 10.6 | 8.0 | 10.0 | 8.6 | 11.6 |
+| | | extracted | 2.83 | 4.39 | 2.21 | 3.74 | 2.59 |
+| | | model | 2.53 | 3.85 | 1.97 | 3.35 | 2.27 |
+| Model against transistors (%) | at most 15 | model | 9.9 | 8.1 | 9.9 | 11.5 | 10.7 |
 | Amplifier input at SAE, least (mV) | none | schematic | 584 | 428 | 761 | 402 | 668 |
-| | | extracted | 348 | 266 | 428 | 269 | 372 |
+| | | extracted | 364 | 279 | 450 | 280 | 389 |
 | Supply current, alternating reads and writes (mA) | at most 0.5 at tt | schematic | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
-| | | extracted | 0.325 | 0.282 | 0.402 | 0.277 | 0.384 |
+| | | extracted | 0.332 | 0.288 | 0.408 | 0.283 | 0.390 |
 | Trim step, largest (mV) | at most 6 | schematic | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
-| | | extracted | 2.95 | open | 4.14 | 2.96 | 3.51 |
+| | | extracted | 3.50 | 2.31 | 4.74 | 2.97 | 4.12 |
 | Read static noise margin (mV) | at least 180 | schematic | 655 | 621 | 631 | 516 | 746 |
 | Write margin (mV) | at least 500 | schematic | 844 | 658 | 1029 | 791 | 889 |
 | Half-select disturb (mV) | at most 300 | schematic | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
 | Precharge off before the word line (ps) | at least 0 | extracted | 311 | 497 | 219 | 377 | 288 |
-| SAE after RWL (ps) | at least 0 | extracted | 419 | 626 | 334 | 552 | 377 |
+| SAE after RWL (ps) | at least 0 | extracted | 432 | 645 | 345 | 571 | 388 |
 | Word line off before precharge (ps) | at least 0 | extracted | 179 | 276 | 131 | 230 | 157 |
 
-Over 30 mismatch samples at tt, extracted, the offset before trim was at most 16.8 mV, the
-offset after trim at most 1.57 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
-the untrimmed offset by at least 4.4 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
-and tt the pattern ran with zero bit errors in both runs (stretch row). The bit cell's
-mismatch rows (30 samples each at its binding corner) were met, with the figures in the
-design notes (Crossings and bit-cell mismatch). The controller's bench had no failure and
-its reset test no unknown output, and the routed controller had no route violation, a
-worst setup slack of 0.143 ns and a worst hold slack of 0.143 ns. Every planted fault
-was caught except the trim-unit fault (see above): the pull-up sized like the write path
-by the write margin, the controller's wrong-decision fault by the logic bench (56
-failures) and the input-pair dummy on sa_in by LVS.
+Over 30 mismatch samples at tt, extracted, the offset before trim was at most 20.7 mV, the
+offset after trim at most 1.77 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
+the untrimmed offset by at least 4.1 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
+and tt the pattern ran with zero bit errors in both runs (stretch row), with an access time
+of 4.23 ns on the extracted run. The bit cell's mismatch rows (30 samples each at its
+binding corner) were met, with the figures in the design notes (Crossings and bit-cell
+mismatch). The controller's bench had no failure and its reset test no unknown output, and
+the routed controller had no route violation, a worst setup slack of 0.143 ns and a worst
+hold slack of 0.143 ns. Every planted fault was caught: the pull-up sized like the write
+path by the write margin (263 mV at fs_hot), the 2-weight trim unit by the trim step (6.93
+mV at tt, 9.55 mV at ff_hot and 8.31 mV at fs_hot), the controller's wrong-decision fault by the
+logic bench (56 failures) and the input-pair dummy on sa_in by LVS.
 
-The drawn column costs time and current: its wiring (about 36 fF on each integrating node
-and 37 fF on each output node) slows the latch, lowers the step and adds about 0.1 mA at tt.
-With mismatch off its offset before trim is 2.8 to 3.8 mV at tt, ff_hot, sf_cold and fs_hot
-(extracted run). The
-design notes (Drawn sense column) give the attempts made and what stays open.
+The drawn column costs time and current: its wiring (about 38 fF on each integrating node
+and 37 fF on each output node) slows the latch and adds about 0.1 mA at tt. A vss shield
+between the two output trunks of each half keeps the latch fast enough at ss_cold, and the
+trim units are 0.52 um wide so that the range holds at the cold corners. With mismatch off
+the column's offset before trim is 1.6 to 2.4 mV (extracted run). The design notes (Drawn
+sense column) give the attempts made and what stays open.
 
-Not yet met, each in `signoff/pending` with its figures: the trim step at ss_cold on the
-extracted column, where the amplifier resolves a few millivolts too slowly for the trim
-bench's searches, and with it the count of the trim-unit fault; the calibration decisions
-at ss_cold that stay unresolved in the macro; the controller's setup at the ss Liberty
+Not yet met, each in `signoff/pending` with its figures: the trim range at ss_cold, which
+fell short of the untrimmed offset on 2 of 30 samples (the offset after trim stayed within
+6 mV); the sign decision of the calibration at ss_cold, made on the column's own offset of
+about 2 mV, which stays unresolved in the macro; the controller's setup at the ss Liberty
 corner at -40 C, which no row holds; the trim code holding only near the supply and
 temperature at which it was found (the datasheet gives the recalibration window); a
 reversed trim bit order caught by the trim step but not by the offset after trim; the
-drawn column's offset with mismatch off; the incomplete 30-sample runs at the cold corners;
-and the CPU budget of a 2-core CI machine.
+drawn column's offset with mismatch off; and the CPU budget of a 2-core CI machine.
 
 ![The drawn sense column](doc/figures/sense_column_layout.png)
 
