@@ -193,7 +193,7 @@ positive at every corner.
      - 522
      - 289
      - 450
-     - 344
+     - 345
    * - Clock to WL, write
      - 1,297
      - 1,916
@@ -661,14 +661,16 @@ Known limitations
 -----------------
 
 Calibration at the cold corner
-   On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves inputs within
-   about 1 mV of its threshold unresolved in the 3 ns that SAE stays high, and the SR latch
-   then keeps the previous decision. Reads are not affected, since the amplifier sees at
-   least 279 mV when SAE fires. In a 12-cycle macro run at ss_cold (flow/arrival.sh,
-   2026-12-26, nominal sample) the three magnitude decisions of every amplifier resolved
-   within 2.8 ns of the clock edge, but the sign decision, made at code 0 on the column's
-   own offset of about 2 mV, did not. An unresolved decision costs at most about 1 mV of
-   residue, because it happens only that close to the threshold. For the smallest residue,
+   On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves small inputs
+   unresolved while SAE is high, and the SR latch then keeps the previous decision. In the
+   trim bench, inputs within about 1 mV of the threshold stayed unresolved 2.95 ns after
+   SAE. Reads are not affected, since the amplifier sees at least 279 mV when SAE fires. In
+   a 12-cycle macro run at ss_cold (flow/arrival.sh, 2026-12-26, nominal sample) the three
+   magnitude decisions of every amplifier resolved within 2.8 ns of the clock edge, but the
+   sign decision, made at code 0 on the column's own offset of about 1.9 mV, did not by the
+   falling edge. An unresolved decision happens only for inputs that small, so it is
+   expected to cost no more than about 2 mV of residue, which was not measured. For the
+   smallest residue,
    calibrate near 1.8 V and 27 C. A code found there held within 6 mV at 1.62 V and -40 C
    on the schematic (see Trim drift).
 

@@ -174,7 +174,8 @@ Trim step shrank with the wiring
    covered the worst untrimmed offset of the schematic's mismatch run. The fixed load went
    from eight units a side to two, which set the step at 3.83 mV at tt and 5.10 mV at ff_hot.
    The larger latch of the next note adds its sources to the integrating nodes, and the step
-   is now 3.06 mV at tt, 4.23 mV at ff_hot and 3.48 mV at fs_hot.
+   then fell to 3.06 mV at tt, 4.23 mV at ff_hot and 3.48 mV at fs_hot. The 0.52 um trim
+   units of Trim range at ss_cold set it at 3.50 mV at tt and 4.74 mV at ff_hot.
 
 Decisions held over at the cold corners
    At ss_cold and sf_cold the trim bench stopped with brackets in which the decision never
@@ -219,8 +220,8 @@ Decisions held over at the cold corners
    fell in line. The macro gives the trim about 7 ns, from the falling edge to the next SAE.
    The bench now fires SAE 3.0 ns after the code changes, in 6.2 ns cycles. With the latch
    as drawn (0.3 um) that gave a trim step of 2.96 mV at sf_cold, the first figure there on
-   the extracted column, while at ss_cold the bench still stops on an undecided bracket end
-   (code -6), since a 2 mV input there takes about 5 ns to resolve.
+   the extracted column, while at ss_cold the bench still stopped on an undecided bracket
+   end (code -6), since a 2 mV input there took about 5 ns to resolve.
 
    The longer cycles also moved the figures of the trim-unit fault. In the final CI run of
    2026-12-25 the patch gave a step of 8.44 mV at ff_hot, 7.05 mV at fs_hot and 6.03 mV at
@@ -252,8 +253,9 @@ Decisions held over at the cold corners
         short latch pfets of attempts 4 and 5.
       - ``bash flow/arrival.sh -40`` (12-cycle macro run at ss, 1.62 V, -40 C): every
         magnitude decision of the four amplifiers resolved 2.70 to 2.79 ns after the clock
-        edge. The sign decision, made at code 0 on the nominal sample's own offset of about
-        1.5 mV, was still unresolved at the falling edge (calibration_cold_unresolved).
+        edge. The sign decision, made at code 0 on the nominal sample's own offset (1.88 mV
+        by the trim bench of the next note), was still unresolved at the falling edge
+        (calibration_cold_unresolved).
 
 Decisions read from the latch outputs
    With the shields, the trim bench at ss_cold gave figures, but ``make kickback`` at
@@ -993,7 +995,8 @@ need about 150 minutes, past CI's 120. The model and timing rows added about 46 
 minutes to the 265 of the previous CI run, and the longer measurement cycles of the trim
 bench (6.2 ns in place of 4.8 ns) about 10.
 
-The CI run of 2026-12-26 (``bash .ci/run`` on a clean clone, 8 cores, 5 runs at once),
+The CI run of 2026-12-26 (``bash .ci/run`` on a clean clone, 8 cores, runs at once set by
+the core count and free memory),
 with the output shields, the latch-output decisions of the trim bench and the 0.52 um trim
 units, took 17,475 CPU s in all (17,222 s user and 254 s system, ``/usr/bin/time -v``) and
 71 minutes of wall time. Its logs give:
@@ -1230,10 +1233,13 @@ changed. Once the trim bench gave the code 3 ns to settle (Drawn sense column), 
 came out in order at every corner, and the final CI run of 2026-12-25 gave
 access_error_pct 10.57 (tt), 8.03 (ss_cold), 10.00 (ff_hot), 8.57 (sf_cold) and 11.56
 (fs_hot), with the model at 2.493, 3.798, 1.947, 3.296 and 2.246 ns against the
-transistors' 2.788, 4.130, 2.163, 3.605 and 2.540 ns. The weights at the cold corners are
-still doubtful (bit 0 equal to bit 1 at ss_cold, 4.40 mV, and bit 0 at 1.10 mV against
-5.01 mV for bit 1 at sf_cold), because they are bisected on slow decisions, but the access
-time does not use them.
+transistors' 2.788, 4.130, 2.163, 3.605 and 2.540 ns. The weights at the cold corners were
+still doubtful then (bit 0 equal to bit 1 at ss_cold, 4.40 mV), because they were bisected on
+stale decisions. With the trim bench reading the latch outputs and the 0.52 um units, the
+CI run of 2026-12-26 gave weights in binary order at every corner (2.19, 4.14 and 8.44 mV at
+ss_cold), known to about 1 mV at the cold corners, and access_error_pct 9.91 (tt), 8.12
+(ss_cold), 9.85 (ff_hot), 11.52 (sf_cold) and 10.66 (fs_hot). The access time does not use
+the weights.
 
 The bench costs about 6 CPU minutes a corner, of which the macro read run (13 cycles,
 130 ns) takes about 190 s and the timing check deck about 120 s. The macro read run at tt

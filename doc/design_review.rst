@@ -54,7 +54,7 @@ Findings of the first review
        the LSB's device count.
      - The macro bench prints sae_differential_mv at every corner. The
        trim_two_weight_unit fault on trim_step.
-     - The macro bench prints the least differential at SAE at every corner: 584 mV at tt, 428 mV at ss_cold, 761 mV at ff_hot, 402 mV at sf_cold and 668 mV at fs_hot (CI run of 2026-12-25). The trim-unit fault gave a step of 7.83 mV at tt on a copy. On the extracted column (CI run of 2026-12-26) the least differential at SAE was 364, 279, 450, 280 and 389 mV, and the fault was caught by trim_step with 6.93 mV at tt, 9.55 mV at ff_hot and 8.31 mV at fs_hot.
+     - The macro bench prints the least differential at SAE at every corner: 584 mV at tt, 428 mV at ss_cold, 761 mV at ff_hot, 402 mV at sf_cold and 668 mV at fs_hot (CI run of 2026-12-25). The trim-unit fault gave a step of 7.83 mV at tt on a copy. On the extracted column (CI run of 2026-12-26) the least differential at SAE was 364, 279, 450, 280 and 389 mV, and the fault was caught by trim_step with 6.93 mV at tt, 9.545 mV at ff_hot and 8.31 mV at fs_hot.
    * - DR-5
      - serious
      - With trim bits wired in reverse or the sign reversed, every row still passed,
@@ -170,8 +170,8 @@ and the sign-off tool's help, with hand estimates and no simulation.
      - JOBS from the core count and free memory, macro CPU cut by solver settings and saved
        nodes, every bench's CPU time recorded, sum under 190 minutes.
      - CPU seconds of every bench from one CI run, below and in the design notes.
-     - Open. JOBS follows the core count and the free memory (5 in the CI run of
-       2026-12-26, on 8 cores and 23 GB). That run took 17,475 CPU s (291 CPU minutes,
+     - Open. JOBS follows the core count and the free memory (the CI run of 2026-12-26
+       ran on 8 cores and about 23 GB). That run took 17,475 CPU s (291 CPU minutes,
        measured around the whole of bash .ci/run) and 71 minutes, of which the six macro runs
        took 9,358 s of ngspice time. The sum is missed against 190 minutes. Solver settings
        and saved vectors saved about 1% (design notes, CPU time).

@@ -105,19 +105,20 @@ Over 30 mismatch samples at tt, extracted, the offset before trim was at most 20
 offset after trim at most 1.77 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
 the untrimmed offset by at least 4.1 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
 and tt the pattern ran with zero bit errors in both runs (stretch row), with an access time
-of 4.23 ns on the extracted run. The bit cell's mismatch rows (30 samples each at its
+of 4.225 ns on the extracted run. The bit cell's mismatch rows (30 samples each at its
 binding corner) were met, with the figures in the design notes (Crossings and bit-cell
 mismatch). The controller's bench had no failure and its reset test no unknown output, and
 the routed controller had no route violation, a worst setup slack of 0.143 ns and a worst
 hold slack of 0.143 ns. Every planted fault was caught: the pull-up sized like the write
 path by the write margin (263 mV at fs_hot), the 2-weight trim unit by the trim step (6.93
-mV at tt, 9.55 mV at ff_hot and 8.31 mV at fs_hot), the controller's wrong-decision fault by the
+mV at tt, 9.545 mV at ff_hot and 8.31 mV at fs_hot), the controller's wrong-decision fault by the
 logic bench (56 failures) and the input-pair dummy on sa_in by LVS.
 
 The drawn column costs time and current: its wiring (about 38 fF on each integrating node
 and 37 fF on each output node) slows the latch and adds about 0.1 mA at tt. A vss shield
-between the two output trunks of each half keeps the latch fast enough at ss_cold, and the
-trim units are 0.52 um wide so that the range holds at the cold corners. With mismatch off
+between the two output trunks of each half lets the trim bench resolve its searches at
+ss_cold, and the trim units are 0.52 um wide to widen the range at the cold corners, which
+still falls short on 2 of 30 samples at ss_cold. With mismatch off
 the column's offset before trim is 1.6 to 2.4 mV (extracted run). The design notes (Drawn
 sense column) give the attempts made and what stays open.
 
