@@ -629,7 +629,7 @@ and dout agrees 2.95 ns after SAE. A probe that has not resolved by then is list
 unresolved and never narrows the bracket.
 
 The figures below are from ``make kickback`` of 2026-12-26 on the extracted layout with the
-output shields (capacitance only).
+output shields and the 0.42 um trim units that it had then (capacitance only).
 
 ========================================================  ======================  ==========================
 Figure                                                    tt                      ss_cold

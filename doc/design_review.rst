@@ -239,7 +239,7 @@ Findings of the review of the first cut
      - Measure the kickback and the floating-input offset on the extracted column at tt and
        ss_cold.
      - make kickback.
-     - Measured with make kickback on the extracted column with the output shields, nominal sample (2026-12-26). Kickback on the higher input 285 mV at tt and 235 mV at ss_cold, reached after the latch has decided. Floating and driven thresholds fell in the same 0.19 mV bracket at tt (2.04 to 2.22 mV). At ss_cold probes between about 0.7 and 2.8 mV were still unresolved 2.95 ns after SAE, so the floating offset there is known only to lie in that band, and make kickback exits with an error. The trim bench now reads the latch outputs, so such probes no longer count as decisions.
+     - Measured with make kickback on the extracted column with the output shields and 0.42 um trim units, nominal sample (2026-12-26). Kickback on the higher input 285 mV at tt and 235 mV at ss_cold, reached after the latch has decided. Floating and driven thresholds fell in the same 0.19 mV bracket at tt (2.04 to 2.22 mV). At ss_cold probes between about 0.7 and 2.8 mV were still unresolved 2.95 ns after SAE, so the floating offset there is known only to lie in that band, and make kickback exits with an error. The trim bench now reads the latch outputs, so such probes no longer count as decisions.
    * - FC-5
      - minor
      - benches/timing_check.sp measures delays with td and no end time, and holds no row.
