@@ -438,11 +438,10 @@ The trim is found once, after reset. A unit's step follows the input pair's over
 while threshold mismatch does not, so a code found at one supply and temperature is off at
 another. The table gives the largest offset left over five mismatch samples when the code
 found at one point (the column heading) is kept at another (the row), from
-``make trim-drift-window`` with DRIFT_AT set to each calibration point (scripts/trim_drift.py,
-tt process, schematic sense column, seeds 11 to 15, 2026-12-25, with the trim bench's
-6.2 ns measurement cycles). Those runs were made with 0.42 um trim units and decisions read
-from dout alone, and were not repeated with the 0.52 um units. Figures over the 6 mV limit
-are marked with an asterisk.
+scripts/trim_drift.py with --window and --at set to each calibration point (what
+``make trim-drift-window`` runs, each point with its own output folder), tt process,
+schematic sense column with the 0.52 um trim units, seeds 11 to 15, 2026-12-26. Figures
+over the 6 mV limit are marked with an asterisk.
 
 .. list-table:: Offset left with a frozen code (mV), worst of five samples
    :header-rows: 1
@@ -455,79 +454,79 @@ are marked with an asterisk.
      - Found at 1.98 V, 105 C
    * - 1.62
      - -40
-     - 1.30
-     - 5.09
-     - 7.60 *
+     - 1.76
+     - 3.89
+     - 7.00 *
    * - 1.62
      - 27
-     - 3.47
-     - 2.97
-     - 6.02 *
+     - 3.00
+     - 1.68
+     - 4.94
    * - 1.62
      - 105
-     - 6.31 *
-     - 1.22
-     - 4.47
+     - 5.70
+     - 1.10
+     - 3.27
    * - 1.71
      - 27
-     - 5.90
-     - 1.86
-     - 5.23
+     - 5.29
+     - 1.22
+     - 4.00
    * - 1.80
      - -40
-     - 5.43
-     - 2.77
-     - 6.14 *
+     - 4.97
+     - 1.95
+     - 4.82
    * - 1.80
      - -7
-     - 7.02 *
-     - 1.89
-     - 5.29
+     - 6.31 *
+     - 1.71
+     - 3.91
    * - 1.80
      - 27
-     - 8.36 *
-     - 1.07
-     - 4.53
+     - 7.63 *
+     - 2.04
+     - 3.12
    * - 1.80
      - 60
-     - 9.65 *
-     - 0.83
-     - 3.88
+     - 8.77 *
+     - 3.03
+     - 2.42
    * - 1.80
      - 105
-     - 11.15 *
-     - 1.63
-     - 3.09
+     - 10.24 *
+     - 4.23
+     - 1.92
    * - 1.89
      - 27
-     - 10.91 *
-     - 1.25
-     - 3.85
+     - 9.95 *
+     - 3.74
+     - 2.21
    * - 1.98
      - -40
-     - 11.00 *
-     - 1.95
-     - 4.53
+     - 10.15 *
+     - 3.50
+     - 2.77
    * - 1.98
      - 27
-     - 13.49 *
-     - 2.39
-     - 3.18
+     - 12.29 *
+     - 5.29
+     - 2.53
    * - 1.98
      - 105
-     - 15.89 *
-     - 4.03
-     - 1.86
+     - 14.60 *
+     - 7.22 *
+     - 3.62
 
-A code found at the nominal point held 6 mV over the whole operating range. A code found
-cold at low supply is the most sensitive, because the step there is the smallest, so the
+A code found at the nominal point held 6 mV over the operating range except at 1.98 V and
+105 C, where one of the five samples kept 7.22 mV. A code found cold at low supply is the
+most sensitive, because the step there is the smallest, so the
 code is the largest and overcorrects once the step grows with the supply. Every condition
 measured within 0.09 V and 67 C of its calibration point stayed within 6 mV, and every
 condition that exceeded 6 mV lay outside that window.
 
-Calibrate near 1.8 V and 27 C when you can. A code found there needs no recalibration
-anywhere in the operating range. A code found elsewhere holds while the supply stays
-within 0.09 V and the temperature within 67 C of the point where cal_done rose. Outside
+Calibrate near 1.8 V and 27 C when you can. A code holds while the supply stays within
+0.09 V and the temperature within 67 C of the point where cal_done rose. Outside
 that window, pulse rst_n to recalibrate. Note that the window rests on five samples at the
 tt process and on the points in the table, not on a continuous sweep.
 
@@ -666,13 +665,13 @@ Calibration at the cold corner
    trim bench, inputs within about 1 mV of the threshold stayed unresolved 2.95 ns after
    SAE. Reads are not affected, since the amplifier sees at least 279 mV when SAE fires. In
    a 12-cycle macro run at ss_cold (flow/arrival.sh, 2026-12-26, nominal sample) the three
-   magnitude decisions of every amplifier resolved within 2.8 ns of the clock edge, but the
-   sign decision, made at code 0 on the column's own offset of about 1.9 mV, did not by the
-   falling edge. An unresolved decision happens only for inputs that small, so it is
-   expected to cost no more than about 2 mV of residue, which was not measured. For the
-   smallest residue,
-   calibrate near 1.8 V and 27 C. A code found there held within 6 mV at 1.62 V and -40 C
-   on the schematic (see Trim drift).
+   magnitude decisions of every amplifier resolved within 2.8 ns of the clock edge and
+   reached dout 4.16 ns after it. The sign decision, made at code 0 on the column's own
+   offset of about 1.9 mV, did not resolve by the falling edge. An unresolved decision
+   happens only for inputs that small, so it is expected to cost no more than about 2 mV of
+   residue, which was not measured. For the smallest residue, calibrate near 1.8 V and
+   27 C. A code found there held within 3.89 mV at 1.62 V and -40 C on the schematic (see
+   Trim drift).
 
 Trim range at the cold corner
    Over 30 mismatch samples at ss_cold the trim range fell short of the untrimmed offset on
@@ -682,10 +681,10 @@ Trim range at the cold corner
 Controller timing at the cold corner
    The routed controller meets 100 MHz at the slow (ss, 1.60 V, 100 C) and fast (ff,
    1.95 V, -40 C) library corners with the amplifier's arrival at the matching
-   temperature. With the ss library at -40 C, which pairs with the cold corner, it missed
-   setup by 0.066 ns with an arrival of 3.70 ns (a run outside CI, 2026-12-25), and the
-   resolved decisions now reach dout up to 4.20 ns after the clock edge there. Keep the
-   cold corner in mind if you close the controller's timing in your own flow.
+   temperature. With the ss library at -40 C, which pairs with the cold corner, and the
+   4.16 ns at which the resolved decisions reach dout there, it misses setup by 0.53 ns (a
+   run outside CI, 2026-12-26). Keep the cold corner in mind if you close the controller's
+   timing in your own flow.
 
 Offset with mismatch off
    The drawn column has a systematic offset of 1.9 mV at tt, 1.9 mV at ss_cold, 2.4 mV at

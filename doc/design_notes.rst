@@ -1326,7 +1326,13 @@ The pairing that no row holds is the cold one. Runs of the same flow outside CI 
 slow corner's Liberty file replaced by sky130_fd_sc_hd__ss_n40C_1v60 gave a setup slack of
 -0.066 ns with an arrival of 3.70 ns (the resolved decisions at -40 C), and -1.04 ns with 4.67 ns, because
 the path from sa_out through the input buffer and three gates to a magnitude register
-needs about 1 ns there. The cure for both cold cases is in the controller: sample sa_out on
+needs about 1 ns there. On the final design (output shields, 0.52 um trim units),
+``bash flow/arrival.sh -40`` (2026-12-26) gave the sign decision still unresolved and the
+three magnitude decisions resolved 2.70 to 2.78 ns after the clock edge, reaching dout at
+4.16 ns. The same flow on a copy with the ss_n40C_1v60 library and sa_out_latest at 4.16 ns
+gave a setup slack of -0.527 ns at the slow corner, 0.387 ns at the fast one, a hold slack of
+0.144 ns and no route violation (``python3 scripts/flow.py``, outside CI). The cure for both
+cold cases is in the controller: sample sa_out on
 the next rising edge, where dout has been stable for about 5 ns, and spend two cycles a
 decision, so calibration takes four cycles more. That change reaches the trim bench, the
 macro pattern, the model and the logic bench, and is not made yet.
@@ -1364,3 +1370,13 @@ Every measured condition within 0.09 V and 67 C of its calibration point held 6 
 every miss lay outside that window. The datasheet gives the table and that window as the
 recalibration rule. The case stays open until the idle-cycle tracking mode is built, since
 a code found cold at low supply still misses at the opposite extreme.
+
+The runs were repeated on 2026-12-26 with the 0.52 um trim units and the trim bench's
+decisions read from the latch outputs, with the same seeds and conditions
+(``python3 scripts/trim_drift.py --window --at VDD TEMP --seeds 11 12 13 14 15 -j 2`` with
+its own --out for each point, schematic sense column). The wider units scale every step and
+so every drift. Calibrated at 1.8 V and 27 C, the code now misses at 1.98 V and 105 C
+(7.22 mV, seed 13) and holds everywhere else, at most 5.29 mV. Calibrated at 1.98 V and
+105 C, only 1.62 V and -40 C misses (7.00 mV). Calibrated at 1.62 V and -40 C, eight of 13
+conditions miss, up to 14.60 mV at 1.98 V and 105 C. The window of 0.09 V and 67 C still
+holds on every measured condition, and every miss still lies outside it.

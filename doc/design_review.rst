@@ -222,9 +222,10 @@ Findings of the review of the first cut
      - scripts/trim_drift.py (make trim-drift and make trim-drift-window), its table in the
        datasheet (Trim drift).
      - Open by design: the datasheet gives the window, measured on 5 samples at tt on the
-       schematic (2026-12-25). A code found at 1.8 V and 27 C holds 6 mV over the whole range
-       (worst 5.09 mV), and every condition within 0.09 V and 67 C of its calibration point
-       held. Found at 1.62 V and -40 C, a code leaves up to 15.89 mV at 1.98 V and 105 C, so
+       schematic (2026-12-25). A code found at 1.8 V and 27 C held 6 mV over the whole range
+       (worst 5.09 mV) with 0.42 um units, and misses only at 1.98 V and 105 C (7.22 mV)
+       with the 0.52 um units (2026-12-26); every condition within 0.09 V and 67 C of its calibration point
+       held. Found at 1.62 V and -40 C, a code leaves up to 14.60 mV at 1.98 V and 105 C (15.89 mV with 0.42 um units), so
        trim_drift stays in signoff/pending until the tracking mode is built.
    * - FC-3
      - serious
