@@ -326,6 +326,17 @@ Offset with mismatch off
    2026-12-26), still above the plan's 1 mV. The trim removes it with the rest of the
    offset, and it uses up to one step of the range.
 
+   The offset comes from the drawn wiring: the same bench on the schematic sense column
+   (``--schematic``, tt, nominal sample, 2026-12-26) gave 0.06 mV. It does not come from the
+   selected bitline pair either. On a copy of the trim bench with column 3 selected in place
+   of column 0, the threshold at trim zero was +2.05 mV against +1.93 mV, of the same sign.
+   Among the extracted capacitances of nets that are mirror images, the largest differences
+   on the amplifier's inputs are to the output stage: 0.56 fF from sa_inb to qd against
+   0.03 fF from sa_in, and 0.44 fF from sa_in to qb against 0.02 fF from sa_inb. The
+   input trunks run through the channels of the SR latch and driver rows, which are not
+   mirrored. Keeping the input trunks out of those channels, or shielding them there, is the
+   next step. It has not been tried.
+
 Extracted capacitances
    From ``signoff run signoff/sense_column.toml --only drc,lvs,pex`` on the committed
    layout with the output shields (2026-12-26), wiring only: intp 38.2 fF, intn 38.2 fF,
