@@ -61,6 +61,9 @@ BEFORE_SPAN_MV = 60.0
 AFTER_SPAN_MV = 15.0
 STEP_GUESS_MV = 4.0
 SPLIT_FRACTION = 0.5
+# A threshold taken from an unresolved band is not a measurement once the decided ends lie
+# further apart than two steps.
+MAX_BAND_MV = 2 * STEP_GUESS_MV
 
 
 class BenchError(RuntimeError):
@@ -125,6 +128,12 @@ class Search:
         self.checked = False
         self.widenings = 0
         self.rounds = 0
+        self.band = None
+
+    @property
+    def spread(self):
+        """Half the unresolved band that the threshold was taken from, or zero."""
+        return 0.0 if self.band is None else 0.5 * (self.band[1] - self.band[0])
 
     @property
     def done(self):
@@ -176,6 +185,9 @@ class Search:
             # The latch is slowest at its threshold, and at the cold corners it leaves a band of
             # about 2 mV unresolved. Once a round decides nothing inside the bracket, the
             # threshold is taken at the middle of the decided ends.
+            if high - low > MAX_BAND_MV:
+                raise BenchError(f"{self.name}: unresolved from {low:.2f} to {high:.2f} mV")
+            self.band = (low, high)
             middle = 0.5 * (low + high)
             low, high = middle - 0.5 * self.resolution, middle + 0.5 * self.resolution
         self.low, self.high = low, high
@@ -198,14 +210,21 @@ def signed_code(sign, magnitude):
     return magnitude if sign else -magnitude
 
 
-def largest_step(offsets):
-    """Largest offset change between neighbouring trim positions, from {position: offset_mv}."""
+def largest_step(offsets, spreads=None):
+    """Largest offset change between neighbouring trim positions, from {position: offset_mv}.
+
+    spreads holds, for a position whose threshold came from an unresolved band, half the band,
+    which widens each of its two steps so that the figure stays an upper bound.
+    """
     positions = sorted(offsets)
     if len(positions) < 2:
         raise BenchError("fewer than two trim positions")
     if positions != list(range(positions[0], positions[-1] + 1)):
         raise BenchError(f"trim positions {positions} are not contiguous")
     steps = np.abs(np.diff([offsets[position] for position in positions]))
+    if spreads:
+        margins = np.array([spreads.get(position, 0.0) for position in positions])
+        steps = steps + margins[:-1] + margins[1:]
     if not np.all(np.isfinite(steps)):
         raise BenchError("trim offsets are not numbers")
     return float(np.max(steps))
@@ -499,6 +518,12 @@ def main():
         runner.bisect([*inner.values(), full], "steps")
         offsets = {0: before.threshold, **{key: value.threshold for key, value in ends.items()},
                    **{key: value.threshold for key, value in inner.items()}}
+
+        # list the thresholds taken from an unresolved band
+        for search in [before, after, *ends.values(), *inner.values(), full]:
+            if search.band is not None:
+                print(f"{search.name}: unresolved between {search.band[0]:.2f} and {search.band[1]:.2f} mV",
+                      file=sys.stderr)
     except BenchError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
@@ -508,9 +533,12 @@ def main():
         print(f"threshold at trim {position:+d}: {offsets[position]:.2f} mV", file=sys.stderr)
     print(f"threshold after trim {after.threshold:.2f} mV, at full trim {full.threshold:.2f} mV", file=sys.stderr)
     print(f"offset_before_mv={abs(before.threshold):.3f}")
-    print(f"offset_after_mv={residue(after.threshold):.3f}")
-    print(f"cover_mv={cover(before.threshold, full.threshold):.3f}")
-    print(f"step_mv={largest_step(offsets):.3f}")
+    # a threshold from an unresolved band counts at the unfavourable edge of that band
+    spreads = {0: before.spread, **{key: value.spread for key, value in ends.items()},
+               **{key: value.spread for key, value in inner.items()}}
+    print(f"offset_after_mv={residue(after.threshold) + after.spread:.3f}")
+    print(f"cover_mv={cover(before.threshold, full.threshold) - before.spread - full.spread:.3f}")
+    print(f"step_mv={largest_step(offsets, spreads):.3f}")
     return 0
 
 

@@ -52,8 +52,9 @@ xfixp1 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 p
 xfixn0 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn1 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
-* trim units, one 0.52 um device each, gate on the integrating node. At 0.42 um the range at
-* ss_cold, where the step is about half of ff_hot's, fell short of the largest untrimmed offsets.
+* trim units, one 0.52 um device each, gate on the integrating node. The step at ss_cold is
+* about half of ff_hot's, so the width trades the range at ss_cold against the 6 mV step at
+* ff_hot: 0.42 um left more samples uncovered at ss_cold, and ff_hot is at 4.7 mV.
 * A unit is switched by its source and drain. At vss the channel forms under the precharged
 * node and adds Cox W L. At vdd the device stays off and leaves only its overlap. No switch
 * sits in series with the node, so the step is a pure gate-area ratio to the fixed load.

@@ -88,7 +88,16 @@ def test_unresolved_band_is_centred():
             search.record([(value, None if 1.2 < value < 2.8 else int(value > 2.0)) for value in probes][::order])
             rounds += 1
         assert search.threshold == pytest.approx(2.0, abs=0.5)
+        assert 0.0 < search.spread <= 1.0
         assert rounds <= trim.MAX_ROUNDS
+
+
+def test_unresolved_band_wider_than_two_steps_fails():
+    print("nothing resolves between -6 and +6 mV")
+    search = trim.Search("case", 0, 0, 0, -12.0, 12.0)
+    with pytest.raises(trim.BenchError):
+        while search.probes():
+            search.record([(value, None if abs(value) < 6.0 else int(value > 0)) for value in search.probes()])
 
 
 def test_unresolved_probe_below_a_decided_zero_is_dropped():
@@ -155,6 +164,14 @@ def test_largest_step_in_both_orders():
     assert trim.largest_step(wide_low) == pytest.approx(8.0)
     falling = {position: -value for position, value in wide_high.items()}
     assert trim.largest_step(falling) == pytest.approx(8.0)
+
+
+def test_largest_step_widens_by_unresolved_bands():
+    print("steps of 2 mV, position 1 from a band 1.5 mV wide")
+    offsets = {-1: -2.0, 0: 0.0, 1: 2.0, 2: 4.0}
+    assert trim.largest_step(offsets) == pytest.approx(2.0)
+    assert trim.largest_step(offsets, {1: 0.75}) == pytest.approx(2.75)
+    assert trim.largest_step(offsets, {0: 0.5, 1: 0.75}) == pytest.approx(3.25)
 
 
 def test_largest_step_rejects_gaps_and_garbage():
