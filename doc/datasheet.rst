@@ -410,24 +410,27 @@ the codes must stay under 6 mV.
      - 4.87
    * - extracted
      - 3.50
-     - 2.31
+     - 5.59 (bound)
      - 4.74
-     - 2.97
+     - 4.75 (bound)
      - 4.12
 
 Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
 was at most 20.7 mV and after trim at most 1.77 mV, against a limit of 6 mV, and the trim
 range exceeded the untrimmed offset by at least 4.1 mV. The same 30 samples at sf_cold
-(``make trim-mismatch TRIM_CORNERS=sf_cold``, extracted, 2026-12-26) left at most 2.11 mV
-after trim with at least 0.79 mV of range to spare. At ss_cold the range fell short of
-the untrimmed offset on 2 of the 30 samples, by 0.74 mV and 4.38 mV, and the sample with
-19.3 mV before trim kept 4.12 mV after it, within the 6 mV limit. On the schematic, before
+(``make trim-mismatch TRIM_CORNERS=sf_cold``, extracted, 2026-12-26) left at most 2.81 mV
+after trim, and the range fell short on one sample, by 0.59 mV. At ss_cold the range fell short of
+the untrimmed offset on 4 of the 30 samples, by up to 6.99 mV, and the sample with
+19.3 mV before trim kept at most 5.30 mV after it, within the 6 mV limit (thresholds from
+unresolved bands counted at their unfavourable edge, see below). On the schematic, before
 the column was drawn, the 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most
 2.80 mV after trim (``make trim-mismatch``, 2026-12-25). The schematic and extracted rows
 of the table are from the two runs named under Results.
 
-At ss_cold the amplifier leaves inputs within about 1 mV of its threshold unresolved in the
-3 ns that SAE stays high, so the thresholds there, and the step, are known to about 1 mV.
+At ss_cold and sf_cold the amplifier leaves inputs within about 1 to 2 mV of its threshold
+unresolved in the 3 ns that SAE stays high, so the thresholds there are known only as
+bands. The trim bench counts each such threshold at the unfavourable edge of its band, so
+the extracted step at those corners in the table is an upper bound, not a measured step.
 The trim step is larger at the hot corners than at the cold ones, because the units are
 gate capacitors whose charge follows the overdrive, so the range is narrowest at ss_cold.
 
@@ -652,7 +655,7 @@ bench's printout at that corner.
      - 2.89
      - 4.07
 
-Note that the trim weights at ss_cold and sf_cold are known only to about 1 mV, because
+Note that the trim weights at ss_cold and sf_cold are known only to 1 to 2 mV, because
 decisions within about 1 mV of a threshold do not resolve there while SAE is high (the
 bench counted 31 and 34 such decisions). The access time does not depend on them.
 
@@ -675,7 +678,7 @@ Calibration at the cold corner
 
 Trim range at the cold corner
    Over 30 mismatch samples at ss_cold the trim range fell short of the untrimmed offset on
-   2 samples, and the worst kept 4.12 mV after trim. It stays within the 6 mV limit, but
+   4 samples, and the worst kept at most 5.30 mV after trim. It stays within the 6 mV limit, but
    not within the 3 mV stretch figure.
 
 Controller timing at the cold corner

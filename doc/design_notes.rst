@@ -275,6 +275,32 @@ Decisions read from the latch outputs
    code +7). The same run gave a step of 3.95 mV at ff_hot and passed DRC, LVS, extraction,
    every trim_step row and the layout fault.
 
+Thresholds taken from an unresolved band
+   A later reading of the trim bench's logs at ss_cold showed that every one of its 17
+   searches there had ended on an unresolved band, 1.7 to 3.8 mV wide. For the inner codes,
+   whose first bracket is only about one step wide, no probe inside it ever resolved, so
+   their thresholds were the bench's own interpolated guesses and the step at ss_cold was
+   not a measurement. The bench now lists each such search in its log, counts a threshold
+   from a band at the unfavourable edge of that band (the largest step is widened by half of
+   each neighbour's band, the offset after trim is raised and the cover lowered by theirs),
+   and fails a search whose band is wider than two steps (8 mV). The figures at tt did not
+   change, because nothing stays unresolved there. With the 0.52 um units (``signoff sim``,
+   nominal sample, 2026-12-26) the step at ss_cold is now reported as at most 5.59 mV in
+   place of 2.31 mV, the offset after trim as at most 1.64 mV and the cover as at least
+   10.90 mV. At sf_cold the step is at most 4.75 mV in place of 2.97 mV. Both still meet the
+   6 mV limit, but at ss_cold only by 0.41 mV, and the figure there is a bound, not a
+   measured step.
+
+   ``make trim-mismatch TRIM_CORNERS=ss_cold`` with the bounds (30 samples, 2026-12-26)
+   gave at most 19.34 mV before trim and 5.30 mV after (both sample 22), within the 6 mV
+   limit, with samples 8, 22 and 29 above the 3 mV stretch. The range fell short of the
+   untrimmed offset on samples 13, 17, 22 and 27, by up to 6.99 mV (sample 22), and the
+   largest step bound was 5.86 mV (sample 2). These replace the midpoint figures of Trim
+   range at ss_cold below, which were 4.12 mV after trim and two samples short. At sf_cold
+   the same run with the bounds gave at most 2.81 mV after trim (sample 13) and a largest
+   step bound of 5.01 mV (sample 9), and the range fell short on sample 22 by 0.59 mV, where
+   the midpoint figures had covered every sample.
+
 Trim range at ss_cold
    With the latch outputs read, ``make trim-mismatch TRIM_CORNERS=ss_cold`` (30 samples,
    extracted column, 2026-12-26) measured 28 samples. The offset before trim was at most
@@ -1024,6 +1050,9 @@ faults (3)                       about 800      618 s of wall time on up to 5 co
 sense_column configuration       about 300      140 s of wall time for its trim rows
 flow and logic                   about 80       development runs
 ================================ ============== ======================================
+
+A second CI run later that day, after the trim bench's change of Thresholds taken from an
+unresolved band, took 17,090 CPU s (16,845 s user, 245 s system) and 69 minutes.
 
 The sum, 291 CPU minutes, is still a miss of the budget of 190, and a 2-core machine would
 need about 146 minutes. The six macro runs alone take 156 CPU minutes. With them, the 35

@@ -30,7 +30,7 @@ Findings of the first review
      - tests/test_calibration_search.py runs the controller in Icarus against a
        behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
        beyond the range. The trim bench's offset_after_mv over 30 samples.
-     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column with 0.52 um trim units the worst offset after trim over 30 samples at tt was 1.77 mV (CI run of 2026-12-26), and 2.11 mV at sf_cold and 4.12 mV at ss_cold (make trim-mismatch, 2026-12-26).
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column with 0.52 um trim units the worst offset after trim over 30 samples at tt was 1.77 mV (CI run of 2026-12-26), and at most 2.81 mV at sf_cold and 5.30 mV at ss_cold with thresholds from unresolved bands counted at their unfavourable edge (make trim-mismatch, 2026-12-26).
    * - DR-2
      - serious
      - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
@@ -38,7 +38,7 @@ Findings of the first review
      - About 80 fF of always-on units of the trim device on each integrating node, for a
        step near 4 mV at tt.
      - Trim bench step_mv at all five corners, and a 30-sample run at tt.
-     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (CI run of 2026-12-25). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. On the extracted column with 0.52 um units: 3.50, 2.31, 4.74, 2.97 and 4.12 mV (CI run of 2026-12-26), a ratio of 2.05 between ff_hot and ss_cold; the 30-sample run at ss_cold found the range short on 2 samples (signoff/pending).
+     - Met on the schematic at every corner for the nominal sample: 3.91 mV at tt, 2.19 mV at ss_cold, 5.28 mV at ff_hot, 2.88 mV at sf_cold and 4.87 mV at fs_hot (CI run of 2026-12-25). The ratios to tt are 0.56 to 1.35, wider than the plan's 0.73 to 1.27. On the extracted column with 0.52 um units: 3.50, 4.74 and 4.12 mV at tt, ff_hot and fs_hot, and at most 5.59 mV at ss_cold and 4.75 mV at sf_cold, where the thresholds are known only as bands (CI run of 2026-12-26); the ratio of ff_hot to ss_cold measured with midpoints was 2.05; the 30-sample run at ss_cold found the range short on 2 samples (signoff/pending).
    * - DR-3
      - serious
      - Minimum-area pairs give an untrimmed offset sigma of 14 to 16 mV, beyond the trim
@@ -141,8 +141,8 @@ and the sign-off tool's help, with hand estimates and no simulation.
        units a side, and the trim units from 0.42 um to 0.52 um for the range at ss_cold.
        Offset with mismatch off is 1.6 to 2.4 mV at the five corners (trim bench, nominal
        sample, 2026-12-26), above the plan's 1 mV. The 30-sample runs on the extracted
-       column (make trim-mismatch, 2026-12-26) covered every sample at sf_cold, and at
-       ss_cold fell short on samples 13 and 22, which kept 4.12 mV after trim at worst
+       column (make trim-mismatch, 2026-12-26) fell short on sample 22 at sf_cold, by
+       0.59 mV, and at ss_cold on samples 13, 17, 22 and 27, which kept at most 5.30 mV after trim
        (design notes, Trim range at ss_cold).
    * - LR-2
      - serious
@@ -258,7 +258,7 @@ Findings of the review of the first cut
      - Bit-cell rows over 30 samples at their binding corners, the trim over 30 samples at
        four corners, and every block's shortest bench and the macro at the three crossings.
      - make crossings and make trim-mismatch outside CI; the rows read_snm_mismatch, write_margin_mismatch and half_select_disturb_mismatch of signoff/kabru_bank.toml in CI.
-     - Done on the schematic (2026-12-25): every block and the macro met every row at the three crossings; over 30 samples the least read SNM is 428 mV (sf_cold), the least write margin 589 mV (ss_cold) and the largest disturb 72 mV (fs_hot), now rows in CI; the trim over 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim with at least 2.23 mV of range to spare (ss_cold). On the extracted column (0.52 um trim units, 2026-12-26) the 30-sample runs at ss_cold and sf_cold were all measured: at sf_cold the range covered every sample, and at ss_cold it fell short on samples 13 and 22 (sense_column_cold_mismatch in signoff/pending).
+     - Done on the schematic (2026-12-25): every block and the macro met every row at the three crossings; over 30 samples the least read SNM is 428 mV (sf_cold), the least write margin 589 mV (ss_cold) and the largest disturb 72 mV (fs_hot), now rows in CI; the trim over 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most 2.80 mV after trim with at least 2.23 mV of range to spare (ss_cold). On the extracted column (0.52 um trim units, 2026-12-26) the 30-sample runs at ss_cold and sf_cold were all measured: the range fell short on 1 sample at sf_cold and on 4 at ss_cold, with thresholds from unresolved bands counted at their unfavourable edge (sense_column_cold_mismatch in signoff/pending).
    * - FC-7
      - minor
      - At ff, 1.98 V and -40 C the macro run costs about 3.4 times tt's CPU time and does not

@@ -68,7 +68,8 @@ Two runs give the figures below, both `bash .ci/run` on a clean clone, nominal s
 unless a sample count is given:
 
 - schematic: the first cut's run of 2026-12-25, with every block as a schematic;
-- extracted: the run of 2026-12-26 (71 minutes on 8 cores), with the drawn sense column,
+- extracted: the runs of 2026-12-26 (71 and 69 minutes on 8 cores; the trim step at ss_cold
+  and sf_cold is from the second, the rest is the same in both), with the drawn sense column,
   whose extracted netlist (capacitance only) stands in the macro, trim, model and timing
   benches inside a macro that is otherwise schematic. The bit-cell rows do not involve the
   sense column and are the same in both.
@@ -93,7 +94,7 @@ planted fault was caught. What stays open is listed in `signoff/pending` (see be
 | Supply current, alternating reads and writes (mA) | at most 0.5 at tt | schematic | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
 | | | extracted | 0.332 | 0.288 | 0.408 | 0.283 | 0.390 |
 | Trim step, largest (mV) | at most 6 | schematic | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
-| | | extracted | 3.50 | 2.31 | 4.74 | 2.97 | 4.12 |
+| | | extracted | 3.50 | 5.59 (bound) | 4.74 | 4.75 (bound) | 4.12 |
 | Read static noise margin (mV) | at least 180 | schematic | 655 | 621 | 631 | 516 | 746 |
 | Write margin (mV) | at least 500 | schematic | 844 | 658 | 1029 | 791 | 889 |
 | Half-select disturb (mV) | at most 300 | schematic | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
@@ -118,13 +119,14 @@ The drawn column costs time and current: its wiring (about 38 fF on each integra
 and 37 fF on each output node) slows the latch and adds about 0.1 mA at tt. A vss shield
 between the two output trunks of each half lets the trim bench resolve its searches at
 ss_cold, and the trim units are 0.52 um wide to widen the range at the cold corners, which
-still falls short on 2 of 30 samples at ss_cold. With mismatch off
+still falls short on 4 of 30 samples at ss_cold and 1 at sf_cold. With mismatch off
 the column's offset before trim is 1.6 to 2.4 mV (extracted run). The design notes (Drawn
 sense column) give the attempts made and what stays open.
 
 Not yet met, each in `signoff/pending` with its figures: the trim range at ss_cold, which
-fell short of the untrimmed offset on 2 of 30 samples (the offset after trim stayed within
-6 mV); the sign decision of the calibration at ss_cold, made on the column's own offset of
+fell short of the untrimmed offset on 4 of 30 samples (the offset after trim stayed within
+6 mV, at most 5.30 mV), and where thresholds at ss_cold are known only as bands, so the
+trim step there is a bound within 0.41 mV of its limit; the sign decision of the calibration at ss_cold, made on the column's own offset of
 about 2 mV, which stays unresolved in the macro; the controller's setup at the ss Liberty
 corner at -40 C, which no row holds; the trim code holding only near the supply and
 temperature at which it was found (the datasheet gives the recalibration window); a
