@@ -113,6 +113,10 @@ dr5: all
 
 # trim rows over the fixed mismatch samples at the slow, fast and skewed extremes, outside CI;
 # TRIM_VIEW=--schematic runs the schematic sense column in place of the extracted one
+# This target and dr5-mismatch run the bench with TRIM_SAMPLE_STEPS=1, so that every sample
+# also bisects each trim position and the summary can give the largest step over the samples.
+# CI leaves it unset, and the step is then measured only on each corner's nominal run, which
+# trim_step judges.
 TRIM_CORNERS ?= ss_cold sf_cold ff_hot fs_hot
 TRIM_SAMPLES ?= 30
 TRIM_JOBS ?= 3
@@ -122,7 +126,7 @@ trim-mismatch: all
 	for corner in $(TRIM_CORNERS); do \
 		echo "== trim at $$corner, $(TRIM_SAMPLES) samples"; \
 		log=build/trim_mismatch/$$corner.log; \
-		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(TRIM_SAMPLES) $(TRIM_VIEW) \
+		TRIM_SAMPLE_STEPS=1 $(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples $(TRIM_SAMPLES) $(TRIM_VIEW) \
 			--out build/trim_mismatch/$$corner -j $(TRIM_JOBS) > $$log 2>&1 || status=1; \
 		$(PYTHON) scripts/trim_summary.py build/trim_mismatch/$$corner/spec $$corner --samples $(TRIM_SAMPLES) >> $$log 2>&1 || status=1; \
 		cat $$log; \
@@ -140,7 +144,7 @@ dr5-mismatch: all
 		$(MAKE) -C $$copy cosim || exit 1; \
 		echo "== $$fault at tt, $(TRIM_SAMPLES) samples"; \
 		log=build/dr5_mismatch/$$fault.log; \
-		(cd $$copy && $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) --schematic \
+		(cd $$copy && TRIM_SAMPLE_STEPS=1 $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) --schematic \
 			--out build/trim -j $(TRIM_JOBS)) > $$log 2>&1 || echo "signoff sim exited with $$?" >> $$log; \
 		$(PYTHON) scripts/trim_summary.py $$copy/build/trim/spec tt --samples $(TRIM_SAMPLES) >> $$log 2>&1 || status=1; \
 		cat $$log; \

@@ -65,6 +65,10 @@ SPLIT_FRACTION = 0.5
 # further apart than two steps.
 MAX_BAND_MV = 2 * STEP_GUESS_MV
 
+# The rows judge a mismatch sample on its offsets and cover alone, and trim_step on the nominal
+# run, so a sample skips the inner trim positions unless this variable is 1.
+SAMPLE_STEPS = "TRIM_SAMPLE_STEPS"
+
 
 class BenchError(RuntimeError):
     pass
@@ -351,7 +355,7 @@ def latch_nodes(netlist_text):
 
 
 def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, has_bitcell=True,
-         latch=("xcolumn.xsa.outp", "xcolumn.xsa.outn")):
+         saved=("dout", "trim0", "trim1", "trim2", "trim3", "cal_done", "xcolumn.xsa.outp", "xcolumn.xsa.outn")):
     text = TEMPLATE.read_text()
     if not text.startswith("*"):
         raise BenchError(f"{TEMPLATE}: no title line")
@@ -378,7 +382,7 @@ def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, h
         "STOP": f"{stop_ns:.4f}n",
         "STEP": f"{TRAN_STEP_PS:g}p",
         "RAW": raw_name,
-        "LATCH": " ".join(f"v({node})" for node in latch),
+        "SAVED": " ".join(f"v({node})" for node in saved),
     }
     for key, value in replacements.items():
         text = text.replace("{{" + key + "}}", value)
@@ -388,6 +392,22 @@ def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, h
 
 
 # Runs
+
+def is_sample(header_text):
+    """True for a mismatch sample, False for the nominal run, from the corner header's switch."""
+    switches = re.findall(r"(?im)^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S*)", header_text)
+    if len(switches) != 1 or switches[0] not in ("0", "1"):
+        raise BenchError(f"header sets MC_MM_SWITCH to {switches}, not once to 0 or 1, "
+                         "so the run is neither a known sample nor the nominal run")
+    return switches[0] == "1"
+
+
+def sweeps_steps(sample, setting):
+    """Whether the run bisects every trim position: always on the nominal run, on a sample on request."""
+    if setting not in (None, "", "0", "1"):
+        raise BenchError(f"{SAMPLE_STEPS}={setting!r} is neither 0 nor 1")
+    return not sample or setting == "1"
+
 
 def mismatch_header(header, folder, seed):
     """A copy of the corner header that draws mismatch with a given seed."""
@@ -420,7 +440,7 @@ class Runner:
             raise BenchError(f"more than {MAX_RUNS} ngspice runs")
         raw = f"{name}.raw"
         text = deck(f"kabru-bank trim bench, {name}", self.header, self.netlist, self.has_sense_column,
-                    sources, stop_ns, raw, self.has_bitcell, self.latch_nodes)
+                    sources, stop_ns, raw, self.has_bitcell, names)
         run_deck(self.folder, name, text, BenchError, raw=raw)
         return read_vectors(self.folder / raw, names, BenchError, label=name)
 
@@ -476,6 +496,12 @@ def main():
         return 2
 
     try:
+        # tell a sample from the nominal run before any header is replaced
+        sample = is_sample(Path(header).read_text())
+        steps = sweeps_steps(sample, os.environ.get(SAMPLE_STEPS))
+        print(f"{'mismatch sample' if sample else 'nominal run'}, "
+              f"{'every trim position' if steps else 'no inner trim positions'}", file=sys.stderr)
+
         # one chosen mismatch draw in place of the one signoff passes
         seed = os.environ.get("TRIM_MISMATCH_SEED")
         if seed is not None:
@@ -502,11 +528,11 @@ def main():
             raise BenchError(f"first decision {first} disagrees with threshold {before.threshold:.2f} mV; "
                              "the runs do not share one mismatch draw")
 
-        # bisect the other trim positions from the average step
+        # bisect the other trim positions from the average step, on the runs that judge the step
         average = (ends[MAGNITUDE_MAX].threshold - ends[-MAGNITUDE_MAX].threshold) / (2 * MAGNITUDE_MAX)
         inner = {}
         for position in range(-MAGNITUDE_MAX + 1, MAGNITUDE_MAX):
-            if position == 0:
+            if position == 0 or not steps:
                 continue
             guess = before.threshold + average * position
             inner[position] = Search(f"code{position:+d}", int(position > 0), abs(position), 0,
@@ -515,7 +541,7 @@ def main():
         against = int(average * before.threshold < 0)
         guess = before.threshold + average * (MAGNITUDE_MAX + 0.5) * (1 if against else -1)
         full = Search("full", against, MAGNITUDE_MAX, 1, guess - abs(average), guess + abs(average))
-        runner.bisect([*inner.values(), full], "steps")
+        runner.bisect([*inner.values(), full], "steps" if steps else "full")
         offsets = {0: before.threshold, **{key: value.threshold for key, value in ends.items()},
                    **{key: value.threshold for key, value in inner.items()}}
 
@@ -538,7 +564,8 @@ def main():
                **{key: value.spread for key, value in inner.items()}}
     print(f"offset_after_mv={residue(after.threshold) + after.spread:.3f}")
     print(f"cover_mv={cover(before.threshold, full.threshold) - before.spread - full.spread:.3f}")
-    print(f"step_mv={largest_step(offsets, spreads):.3f}")
+    if steps:
+        print(f"step_mv={largest_step(offsets, spreads):.3f}")
     return 0
 
 

@@ -70,9 +70,9 @@ rround round_source round_en 500
 .options klu reltol=1e-4
 .control
 set num_threads=1
-save v(dout) v(trim0) v(trim1) v(trim2) v(trim3) v(cal_done) {{LATCH}}
+save {{SAVED}}
 tran {{STEP}} {{STOP}}
 set filetype=binary
-write {{RAW}} v(dout) v(trim0) v(trim1) v(trim2) v(trim3) v(cal_done) {{LATCH}}
+write {{RAW}} {{SAVED}}
 .endc
 .end

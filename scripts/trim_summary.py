@@ -22,7 +22,9 @@ def read_sample(text, name):
     for figure in FIGURES:
         found = re.findall(rf"(?m)^{figure}=(\S+)\s*$", text)
         if len(found) != 1:
-            raise SummaryError(f"{name}: {len(found)} lines of {figure}")
+            # samples print the step only when the bench is asked to sweep them
+            hint = ", run with TRIM_SAMPLE_STEPS=1" if figure == "step_mv" and not found else ""
+            raise SummaryError(f"{name}: {len(found)} lines of {figure}{hint}")
         figures[figure] = float(found[0])
     zero = re.findall(r"(?m)^threshold at trim \+0: (\S+) mV\s*$", text)
     code = re.findall(r"(?m)^controller code: sign (\d), magnitude (\d)", text)

@@ -1,5 +1,6 @@
 """Trim bench measurement functions against a comparator of known offset."""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -313,3 +314,101 @@ def test_widening_survives_a_retried_end_that_flips():
     search = trim.Search("case", 0, 0, 0, -5.0, 5.0)
     assert run_search(search, decide) == pytest.approx(-5.0, abs=trim.RESOLUTION_MV)
     assert search.widenings == 1
+
+
+# Sample runs and the step sweep
+
+OFFSET_MV = -10.3
+STEP_MV = 3.1
+
+
+def comparator_threshold(sign, magnitude, round_en):
+    """A comparator whose every trim code moves the threshold by exactly one step."""
+    rounding = 0.5 * STEP_MV * (1 if sign else -1) if round_en else 0.0
+    return OFFSET_MV + STEP_MV * trim.signed_code(sign, magnitude) + rounding
+
+
+def run_bench(tmp_path, monkeypatch, capsys, header, steps=None):
+    """trim.main on a header from tests/cases, with the simulations replaced by the comparator."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    for name, value in (("SIGNOFF_HEADER", str(CASES / header)), ("SIGNOFF_NETLIST", str(netlist)),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_VDD", str(VDD))):
+        monkeypatch.setenv(name, value)
+    monkeypatch.delenv("TRIM_MISMATCH_SEED", raising=False)
+    if steps is None:
+        monkeypatch.delenv(trim.SAMPLE_STEPS, raising=False)
+    else:
+        monkeypatch.setenv(trim.SAMPLE_STEPS, steps)
+    monkeypatch.setattr(trim, "CONTROLLER", netlist)
+    monkeypatch.setattr(trim.Runner, "calibrate", lambda self: ((1, 3), 1))
+    runs = []
+
+    def measure(self, name, cycles):
+        runs.append(name)
+        return [int(value > comparator_threshold(sign, magnitude, round_en))
+                for sign, magnitude, round_en, value in cycles]
+
+    monkeypatch.setattr(trim.Runner, "measure", measure)
+    status = trim.main()
+    output = capsys.readouterr()
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)=(\S+)$", output.out)}
+    with capsys.disabled():
+        print(f"{header}, {trim.SAMPLE_STEPS}={steps}: exit {status}, runs {runs}, {figures}")
+    return status, runs, figures, output.err
+
+
+def check_offsets_and_cover(figures):
+    assert figures["offset_before_mv"] == pytest.approx(abs(OFFSET_MV), abs=trim.RESOLUTION_MV)
+    assert figures["offset_after_mv"] == pytest.approx(abs(comparator_threshold(1, 3, 1)),
+                                                       abs=trim.AFTER_RESOLUTION_MV)
+    reach = comparator_threshold(1, 7, 1) - OFFSET_MV
+    assert figures["cover_mv"] == pytest.approx(reach - abs(OFFSET_MV), abs=2 * trim.RESOLUTION_MV)
+
+
+def test_header_tells_sample_from_nominal():
+    assert trim.is_sample((CASES / "trim_header_sample.spice").read_text()) is True
+    assert trim.is_sample((CASES / "trim_header_nominal.spice").read_text()) is False
+    for case in ("trim_header_no_switch.spice", "trim_header_garbled_switch.spice"):
+        print(f"header {case}")
+        with pytest.raises(trim.BenchError, match="MC_MM_SWITCH"):
+            trim.is_sample((CASES / case).read_text())
+
+
+def test_step_sweep_on_nominal_runs_and_on_request():
+    assert trim.sweeps_steps(False, None) and trim.sweeps_steps(False, "0")
+    assert trim.sweeps_steps(True, "1")
+    assert not trim.sweeps_steps(True, None) and not trim.sweeps_steps(True, "") and not trim.sweeps_steps(True, "0")
+    for setting in ("yes", "2", " 1"):
+        with pytest.raises(trim.BenchError):
+            trim.sweeps_steps(True, setting)
+
+
+def test_sample_measures_offsets_and_cover_without_the_sweep(tmp_path, monkeypatch, capsys):
+    status, runs, figures, errors = run_bench(tmp_path, monkeypatch, capsys, "trim_header_sample.spice")
+    assert status == 0
+    assert "step_mv" not in figures
+    check_offsets_and_cover(figures)
+    assert runs and all(name.startswith(("first_", "full_")) for name in runs)
+    assert sorted(int(value) for value in re.findall(r"(?m)^threshold at trim ([+-]\d+):", errors)) == [-7, 0, 7]
+
+
+def test_nominal_run_and_requested_sample_keep_the_step(tmp_path, monkeypatch, capsys):
+    _, _, alone, _ = run_bench(tmp_path / "alone", monkeypatch, capsys, "trim_header_sample.spice")
+    for header, steps in (("trim_header_nominal.spice", None), ("trim_header_sample.spice", "1")):
+        status, runs, figures, _ = run_bench(tmp_path / header / str(steps), monkeypatch, capsys, header, steps)
+        assert status == 0
+        assert figures["step_mv"] == pytest.approx(STEP_MV, abs=2 * trim.RESOLUTION_MV)
+        assert any(name.startswith("steps_") for name in runs)
+        check_offsets_and_cover(figures)
+        assert {name: figures[name] for name in alone} == alone
+
+
+def test_run_that_cannot_tell_fails(tmp_path, monkeypatch, capsys):
+    for header, steps in (("trim_header_no_switch.spice", None), ("trim_header_garbled_switch.spice", "1"),
+                          ("trim_header_sample.spice", "yes")):
+        status, runs, figures, errors = run_bench(tmp_path / header, monkeypatch, capsys, header, steps)
+        assert status == 1
+        assert not runs and not figures
+        assert "trim: " in errors

@@ -63,11 +63,13 @@ def test_summary_keeps_a_negative_cover(tmp_path):
     assert summary["cover"] == (pytest.approx(-2.5), 2)
 
 
-def test_missing_figure_fails(tmp_path):
+def test_missing_figure_fails(tmp_path, capsys):
+    print("sample 2 run without the step sweep")
     spec = run_folder(tmp_path, {1: (4.0, 0.5, 9.0, 2.2), 2: (-8.0, 1.5, 3.0, 2.6)})
     log = spec / "trim" / f"{CORNER}_sample_2" / "command.log"
     log.write_text(log.read_text().replace("step_mv=2.600\n", ""))
     assert trim_summary.main([str(spec), CORNER]) == 1
+    assert "sample 2: 0 lines of step_mv, run with TRIM_SAMPLE_STEPS=1" in capsys.readouterr().err
 
 
 def test_failed_sample_run_fails(tmp_path):

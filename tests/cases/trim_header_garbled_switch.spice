@@ -1,0 +1,7 @@
+* tt, mismatch switch twice and not a number
+.param MC_MM_SWITCH=on
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.option seed=1 
+.temp 27
+.param vdd=1.8
