@@ -66,6 +66,8 @@ CODE_SPAN_MV = (-10.0, 40.0)
 TIMING_MEASURES = ["clk_to_rwl_ps", "clk_to_sae_ps", "clk_to_sae_cal_ps", "bitline_100mv_ps", "sa_input_mv",
                    "sae_rise_ps", "clk_to_pre_ps"]
 ADDRESS_REGISTERS = [f"clk_q_addr{bit}" for bit in range(6)]
+# figures of the timing check that the timing run keeps; it adds sa_input_mv, sae_rise_ps and clk_to_pre_ps
+CHECK_FIGURES = ["clk_to_rwl_ps", "clk_to_sae_ps", "clk_to_sae_cal_ps", "bitline_100mv_ps", *ADDRESS_REGISTERS]
 
 
 class BenchError(RuntimeError):
@@ -310,16 +312,24 @@ def includes(header, netlist):
 
 
 def timing_deck(header, netlist):
-    """The timing check deck on the corner's models and the bench's netlist."""
-    text = timing_check.deck_text()
-    text, count = re.subn(r"(?m)^\.include \$ROOT/circuits/\S+\n", "", text)
-    if count == 0:
-        raise BenchError("timing check deck has no includes to replace")
-    text, controls = re.subn(r"(?ms)^\.control\n.*?^\.endc\n", "", text)
-    if controls != 1:
-        raise BenchError("timing check deck has no single control block")
+    """The timing check deck on the corner's models and the bench's netlist, with the measures the bench reads."""
+    try:
+        measures = timing_check.select(timing_check.measure_lines(), CHECK_FIGURES)
+    except ValueError as error:
+        raise BenchError(f"timing check deck: {error}") from error
+
+    # amplifier input at SAE, signed so that a wrong read is negative
+    expected = timing_check.expected_reads()
+    reads = sorted(expected)
+    signed = []
+    for index in reads:
+        measures.append(f".meas tran sa_input_{index} find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') "
+                        f"when v(sae)={{vdd/2}} rise=1 from={timing_check.ns(timing_check.cycle_start_ns(index))} "
+                        f"to={timing_check.ns(timing_check.cycle_end_ns(index))}")
+        signed.append(f"sa_input_{index}" if expected[index] else f"(-sa_input_{index})")
+    measures.append(f".meas tran sa_input_mv param='1e3*{timing_check.nested('min', signed)}'")
+
     # SAE's own rise, 10% to 90%, in each read; the amplifier runs copy it
-    reads = [index for index, cycle in enumerate(timing_check.CYCLES) if timing_check.is_read(cycle)]
     rises = []
     for index in reads:
         after = timing_check.ns(timing_check.edge_ns(index) - 1.0)
@@ -334,9 +344,20 @@ def timing_deck(header, netlist):
                      f"targ v(pre_n) val={{vdd/2}} rise=1 td={after}")
     rises.append(f".meas tran clk_to_pre_ps param='1e12*{timing_check.nested('max', [f'clk_pre_{i}' for i in reads])}'")
 
+    # type out the deck, which saves only the nodes that these measures read
+    try:
+        text = timing_check.deck_text([*measures, *rises])
+    except ValueError as error:
+        raise BenchError(f"timing check deck: {error}") from error
+    text, count = re.subn(r"(?m)^\.include \$ROOT/circuits/\S+\n", "", text)
+    if count == 0:
+        raise BenchError("timing check deck has no includes to replace")
+    text, controls = re.subn(r"(?ms)^\.control\n.*?^\.endc\n", "", text)
+    if controls != 1:
+        raise BenchError("timing check deck has no single control block")
+
     # the macro bench's solver settings, which halve the CPU time of this deck
-    extra = "\n".join(rises) + "\n.options klu bypass=1 reltol=2e-3\n.end"
-    text, ends = re.subn(r"(?m)^\.end$", extra, text)
+    text, ends = re.subn(r"(?m)^\.end$", ".options klu bypass=1 reltol=2e-3\n.end", text)
     if ends != 1:
         raise BenchError("timing check deck has no single .end")
     title, body = text.split("\n", 1)

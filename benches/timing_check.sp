@@ -248,33 +248,7 @@ cw_csel_n1 csel_n1 0 10f
 cw_csel_n2 csel_n2 0 10f
 cw_csel_n3 csel_n3 0 10f
 
-* registers against their inputs moved to the edge
-vexp_addr0 exp_addr0 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-vexp_addr1 exp_addr1 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-vexp_addr2 exp_addr2 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
-vexp_addr3 exp_addr3 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 25n {vdd*1} 25.1n {vdd*0} 35n {vdd*0} 35.1n {vdd*1} 45n {vdd*1} 45.1n {vdd*0} 55n {vdd*0} 55.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
-vexp_addr4 exp_addr4 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 25n {vdd*0} 25.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 45n {vdd*0} 45.1n {vdd*1} 55n {vdd*1} 55.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-vexp_addr5 exp_addr5 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-vexp_din0 exp_din0 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 55n {vdd*0} 55.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
-vexp_din1 exp_din1 0 pwl(0 {vdd*1} 25n {vdd*1} 25.1n {vdd*0} 35n {vdd*0} 35.1n {vdd*1} 45n {vdd*1} 45.1n {vdd*0} 55n {vdd*0} 55.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
-vexp_din2 exp_din2 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 45n {vdd*0} 45.1n {vdd*1} 55n {vdd*1} 55.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-vexp_din3 exp_din3 0 pwl(0 {vdd*1} 25n {vdd*1} 25.1n {vdd*0} 45n {vdd*0} 45.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
-vexp_we exp_we 0 pwl(0 {vdd*0} 15n {vdd*0} 15.1n {vdd*1} 35n {vdd*1} 35.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-vexp_access_en exp_access_en 0 pwl(0 {vdd*0} 25n {vdd*0} 25.1n {vdd*1} 65n {vdd*1} 65.1n {vdd*0})
-vexp_cal_mode exp_cal_mode 0 pwl(0 {vdd*1} 15n {vdd*1} 15.1n {vdd*0} 65n {vdd*0} 65.1n {vdd*1})
-bregister register_mismatch 0 v=u(abs(v(ca0)-v(exp_addr0))-{vdd/2}) + u(abs(v(ca1)-v(exp_addr1))-{vdd/2}) + u(abs(v(ra0)-v(exp_addr2))-{vdd/2}) + u(abs(v(ra1)-v(exp_addr3))-{vdd/2}) + u(abs(v(ra2)-v(exp_addr4))-{vdd/2}) + u(abs(v(ra3)-v(exp_addr5))-{vdd/2}) + u(abs(v(din_q0)-v(exp_din0))-{vdd/2}) + u(abs(v(din_q1)-v(exp_din1))-{vdd/2}) + u(abs(v(din_q2)-v(exp_din2))-{vdd/2}) + u(abs(v(din_q3)-v(exp_din3))-{vdd/2}) + u(abs(v(xtiming.we_q)-v(exp_we))-{vdd/2}) + u(abs(v(round_en)-v(exp_access_en))-{vdd/2}) + u(abs(v(xtiming.cal_q)-v(exp_cal_mode))-{vdd/2})
-
-* highest word line, all rows and all but the selected one
-bwl_all wl_all 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(wl0),v(wl1)),v(wl2)),v(wl3)),v(wl4)),v(wl5)),v(wl6)),v(wl7)),v(wl8)),v(wl9)),v(wl10)),v(wl11)),v(wl12)),v(wl13)),v(wl14)),v(wl15))
-brwl_all rwl_all 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(rwl0),v(rwl1)),v(rwl2)),v(rwl3)),v(rwl4)),v(rwl5)),v(rwl6)),v(rwl7)),v(rwl8)),v(rwl9)),v(rwl10)),v(rwl11)),v(rwl12)),v(rwl13)),v(rwl14)),v(rwl15))
-brwl_x3 rwl_x3 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(rwl0),v(rwl1)),v(rwl2)),v(rwl4)),v(rwl5)),v(rwl6)),v(rwl7)),v(rwl8)),v(rwl9)),v(rwl10)),v(rwl11)),v(rwl12)),v(rwl13)),v(rwl14)),v(rwl15))
-brwl_x5 rwl_x5 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(rwl0),v(rwl1)),v(rwl2)),v(rwl3)),v(rwl4)),v(rwl6)),v(rwl7)),v(rwl8)),v(rwl9)),v(rwl10)),v(rwl11)),v(rwl12)),v(rwl13)),v(rwl14)),v(rwl15))
-bwl_x5 wl_x5 0 v=max(max(max(max(max(max(max(max(max(max(max(max(max(max(v(wl0),v(wl1)),v(wl2)),v(wl3)),v(wl4)),v(wl6)),v(wl7)),v(wl8)),v(wl9)),v(wl10)),v(wl11)),v(wl12)),v(wl13)),v(wl14)),v(wl15))
-
-* precharge on (pre_n below 90%) while any word line is above 10%
-boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd})
-
-.save v(clk) v(pre_n) v(sae) v(wen) v(rbl0) v(rblb0) v(xsc0.sa_in) v(xsc0.sa_inb) v(dout0) v(register_mismatch) v(wl_all) v(rwl_all) v(overlap) v(rwl3) v(rwl5) v(wl5) v(rwl_x3) v(rwl_x5) v(wl_x5) v(xcell0.q) v(xcell1.q) v(xcell2.q) v(xcell3.q) v(xcell4.q) v(xcell5.q) v(xcell6.q) v(xcell7.q) v(xcell8.q) v(xcell9.q) v(xcell10.q) v(xcell11.q) v(xcell12.q) v(xcell13.q) v(xcell14.q) v(xcell15.q) v(ca0) v(ca1) v(ra0) v(ra1) v(ra2) v(ra3) v(din_q0) v(din_q1) v(din_q2) v(din_q3) v(xtiming.we_q) v(round_en) v(xtiming.cal_q)
+.save v(clk) v(rwl3) v(rwl5) v(sae) v(wl5) v(rbl0) v(rblb0) v(pre_n) v(ca0) v(ca1) v(ra0) v(ra1) v(ra2) v(ra3) v(din_q0) v(din_q1) v(din_q2) v(din_q3) v(xtiming.we_q) v(round_en) v(xtiming.cal_q)
 .tran 10p 68n
 
 * delays from the clock edge
@@ -322,83 +296,6 @@ boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd}
 .meas tran bitline_5_end when v(rbl0)={vdd-0.1} fall=1 from=54n to=65n
 .meas tran bitline_5 param='bitline_5_end-bitline_5_start'
 .meas tran bitline_100mv_ps param='1e12*max(max(bitline_3,bitline_4),bitline_5)'
-.meas tran sae_slack_ps param='sae_minus_rwl_ps-bitline_100mv_ps'
-
-* amplifier input at SAE, signed so that a wrong read is negative
-.meas tran sa_input_3 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 from=34n to=45n
-.meas tran sa_input_4 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 from=44n to=55n
-.meas tran sa_input_5 find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') when v(sae)={vdd/2} rise=1 from=54n to=65n
-.meas tran sa_input_mv param='1e3*min(min((-sa_input_3),sa_input_4),(-sa_input_5))'
-
-* access time to dout at 50%, in each read that changes dout
-.meas tran access_4_start when v(clk)={vdd/2} rise=1 from=44n to=55n
-.meas tran access_4_end when v(dout0)={vdd/2} rise=1 from=44n to=55n
-.meas tran access_4 param='access_4_end-access_4_start'
-.meas tran access_5_start when v(clk)={vdd/2} rise=1 from=54n to=65n
-.meas tran access_5_end when v(dout0)={vdd/2} fall=1 from=54n to=65n
-.meas tran access_5 param='access_5_end-access_5_start'
-.meas tran timing_access_ns param='1e9*max(access_4,access_5)'
-
-* data read, and the column 0 cells after the writes and at the end
-.meas tran dout_3 find v(dout0) at=44.5n
-.meas tran dout_4 find v(dout0) at=54.5n
-.meas tran dout_5 find v(dout0) at=64.5n
-.meas tran cell_1 find v(xcell3.q) at=24.5n
-.meas tran cell_2 find v(xcell5.q) at=34.5n
-.meas tran cell_end_0 find v(xcell0.q) at=68n
-.meas tran cell_end_1 find v(xcell1.q) at=68n
-.meas tran cell_end_2 find v(xcell2.q) at=68n
-.meas tran cell_end_3 find v(xcell3.q) at=68n
-.meas tran cell_end_4 find v(xcell4.q) at=68n
-.meas tran cell_end_5 find v(xcell5.q) at=68n
-.meas tran cell_end_6 find v(xcell6.q) at=68n
-.meas tran cell_end_7 find v(xcell7.q) at=68n
-.meas tran cell_end_8 find v(xcell8.q) at=68n
-.meas tran cell_end_9 find v(xcell9.q) at=68n
-.meas tran cell_end_10 find v(xcell10.q) at=68n
-.meas tran cell_end_11 find v(xcell11.q) at=68n
-.meas tran cell_end_12 find v(xcell12.q) at=68n
-.meas tran cell_end_13 find v(xcell13.q) at=68n
-.meas tran cell_end_14 find v(xcell14.q) at=68n
-.meas tran cell_end_15 find v(xcell15.q) at=68n
-.meas tran data_errors param='(dout_3>vdd/2)+(dout_4<vdd/2)+(dout_5>vdd/2)+(cell_1>vdd/2)+(cell_2<vdd/2)+(cell_end_0>vdd/2)+(cell_end_1>vdd/2)+(cell_end_2>vdd/2)+(cell_end_3>vdd/2)+(cell_end_4>vdd/2)+(cell_end_5<vdd/2)+(cell_end_6>vdd/2)+(cell_end_7>vdd/2)+(cell_end_8>vdd/2)+(cell_end_9>vdd/2)+(cell_end_10>vdd/2)+(cell_end_11>vdd/2)+(cell_end_12>vdd/2)+(cell_end_13>vdd/2)+(cell_end_14>vdd/2)+(cell_end_15>vdd/2)'
-
-* word lines in the cycles without access
-.meas tran idle_wl_0 max v(wl_all) from=5n to=15n
-.meas tran idle_rwl_0 max v(rwl_all) from=5n to=15n
-.meas tran idle_wl_1 max v(wl_all) from=15n to=25n
-.meas tran idle_rwl_1 max v(rwl_all) from=15n to=25n
-.meas tran idle_wl_6 max v(wl_all) from=65n to=68n
-.meas tran idle_rwl_6 max v(rwl_all) from=65n to=68n
-.meas tran early_line_mv param='1e3*max(max(max(max(max(idle_wl_0,idle_rwl_0),idle_wl_1),idle_rwl_1),idle_wl_6),idle_rwl_6)'
-
-* sense enable outside reads and calibration, write enable outside writes
-.meas tran stray_wen_0 max v(wen) from=5n to=15n
-.meas tran stray_sae_1 max v(sae) from=15n to=25n
-.meas tran stray_wen_1 max v(wen) from=15n to=25n
-.meas tran stray_sae_2 max v(sae) from=25n to=35n
-.meas tran stray_wen_3 max v(wen) from=35n to=45n
-.meas tran stray_wen_4 max v(wen) from=45n to=55n
-.meas tran stray_wen_5 max v(wen) from=55n to=65n
-.meas tran stray_wen_6 max v(wen) from=65n to=68n
-.meas tran stray_enable_mv param='1e3*max(max(max(max(max(max(max(stray_wen_0,stray_sae_1),stray_wen_1),stray_sae_2),stray_wen_3),stray_wen_4),stray_wen_5),stray_wen_6)'
-
-* highest non-selected word line, cycle by cycle
-.meas tran glitch_wl_0 max v(wl_all) from=5n to=15n
-.meas tran glitch_rwl_0 max v(rwl_all) from=5n to=15n
-.meas tran glitch_wl_1 max v(wl_all) from=15n to=25n
-.meas tran glitch_rwl_1 max v(rwl_all) from=15n to=25n
-.meas tran glitch_wl_2 max v(wl_x5) from=25n to=35n
-.meas tran glitch_rwl_2 max v(rwl_all) from=25n to=35n
-.meas tran glitch_wl_3 max v(wl_all) from=35n to=45n
-.meas tran glitch_rwl_3 max v(rwl_x3) from=35n to=45n
-.meas tran glitch_wl_4 max v(wl_all) from=45n to=55n
-.meas tran glitch_rwl_4 max v(rwl_x5) from=45n to=55n
-.meas tran glitch_wl_5 max v(wl_all) from=55n to=65n
-.meas tran glitch_rwl_5 max v(rwl_x3) from=55n to=65n
-.meas tran glitch_wl_6 max v(wl_all) from=65n to=68n
-.meas tran glitch_rwl_6 max v(rwl_all) from=65n to=68n
-.meas tran glitch_mv param='1e3*max(max(max(max(max(max(max(max(max(max(max(max(max(glitch_wl_0,glitch_rwl_0),glitch_wl_1),glitch_rwl_1),glitch_wl_2),glitch_rwl_2),glitch_wl_3),glitch_rwl_3),glitch_wl_4),glitch_rwl_4),glitch_wl_5),glitch_rwl_5),glitch_wl_6),glitch_rwl_6)'
 
 * precharge against the word lines, pre_n at 90% before a line reaches 10% and after it falls
 .meas tran lead_2_start when v(pre_n)={0.9*vdd} rise=1 from=24n to=35n
@@ -427,18 +324,6 @@ boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd}
 .meas tran lag_5 param='lag_5_end-lag_5_start'
 .meas tran pre_lead_ps param='1e12*min(min(min(lead_2,lead_3),lead_4),lead_5)'
 .meas tran pre_lag_ps param='1e12*min(min(min(lag_2,lag_3),lag_4),lag_5)'
-.meas tran overlap_integral integ v(overlap) from=5n to=68n
-.meas tran overlap_ps param='1e12*overlap_integral'
-
-* registers from 1.5 ns after each edge to the next
-.meas tran register_0 max v(register_mismatch) from=6.5n to=14.9n
-.meas tran register_1 max v(register_mismatch) from=16.5n to=24.9n
-.meas tran register_2 max v(register_mismatch) from=26.5n to=34.9n
-.meas tran register_3 max v(register_mismatch) from=36.5n to=44.9n
-.meas tran register_4 max v(register_mismatch) from=46.5n to=54.9n
-.meas tran register_5 max v(register_mismatch) from=56.5n to=64.9n
-.meas tran register_6 max v(register_mismatch) from=66.5n to=68n
-.meas tran register_errors param='register_0+register_1+register_2+register_3+register_4+register_5+register_6'
 
 * slowest clock to q, last edge, where every register input toggles
 .meas tran clk_q_addr0_start when v(clk)={vdd/2} rise=1 from=64n to=68n

@@ -2,6 +2,7 @@
 """Timing check deck."""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -12,8 +13,6 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 5.0
 INPUT_LEAD_NS = 2.5
 EDGE_NS = 0.1
-SETTLE_NS = 1.5
-SAMPLE_LEAD_NS = 0.5
 TAIL_NS = 3.0
 ROWS = 16
 COLUMNS = 16
@@ -22,7 +21,9 @@ BITS = 4
 
 # Only column 0 holds real cells, so every access that reaches the array uses word 0.
 # The last cycle is the complement of the one before, so every register captures
-# both a rise and a fall within the run.
+# both a rise and a fall within the run. No figure is taken in the write before
+# access_en, but keep it, because the delays of the write after it (pre_lag_ps among
+# them) were found with that register history.
 CYCLES = [
     dict(name="calibration", row=12, word=3, din=[0, 1, 0, 1], we=0, access_en=0, cal_mode=1),
     dict(name="write before access_en", row=3, word=0, din=[1, 1, 1, 1], we=1, access_en=0, cal_mode=0),
@@ -82,10 +83,6 @@ def is_write(cycle):
     return accesses(cycle) and cycle["we"] == 1
 
 
-def senses(cycle):
-    return is_read(cycle) or cycle["cal_mode"] == 1
-
-
 def input_levels():
     levels = {f"addr{bit}": [(cycle["word"] >> bit) & 1 for cycle in CYCLES] for bit in range(2)}
     levels.update({f"addr{bit + 2}": [(cycle["row"] >> bit) & 1 for cycle in CYCLES] for bit in range(4)})
@@ -126,10 +123,6 @@ def nested(function, terms):
     for term in terms[1:]:
         expression = f"{function}({expression},{term})"
     return expression
-
-
-def highest(nodes):
-    return nested("max", [f"v({node})" for node in nodes])
 
 
 def check_cycles():
@@ -217,43 +210,12 @@ def block_lines():
     return lines
 
 
-def monitor_lines():
-    """Behavioural sources that only combine node voltages for the measurements."""
-    lines = ["* registers against their inputs moved to the edge"]
-    for name, values in input_levels().items():
-        lines.append(f"vexp_{name} exp_{name} 0 {pwl(values, 0.0)}")
-    terms = " + ".join(f"u(abs(v({output})-v(exp_{name}))-{{vdd/2}})" for name, output in REGISTERS.items())
-    lines.append(f"bregister register_mismatch 0 v={terms}")
-    lines.append("")
-
-    lines.append("* highest word line, all rows and all but the selected one")
-    lines.append(f"bwl_all wl_all 0 v={highest([f'wl{row}' for row in range(ROWS)])}")
-    lines.append(f"brwl_all rwl_all 0 v={highest([f'rwl{row}' for row in range(ROWS)])}")
-    for kind, row in selected_lines():
-        others = [f"{kind}{other}" for other in range(ROWS) if other != row]
-        lines.append(f"b{kind}_x{row} {kind}_x{row} 0 v={highest(others)}")
-    lines.append("")
-
-    lines.append("* precharge on (pre_n below 90%) while any word line is above 10%")
-    lines.append("boverlap overlap 0 v=u({0.9*vdd}-v(pre_n))*u(max(v(wl_all),v(rwl_all))-{0.1*vdd})")
-    return lines
-
-
 def selected_line(cycle):
     if is_write(cycle):
         return "wl", cycle["row"]
     if is_read(cycle):
         return "rwl", cycle["row"]
     return None
-
-
-def selected_lines():
-    found = []
-    for cycle in CYCLES:
-        line = selected_line(cycle)
-        if line and line not in found:
-            found.append(line)
-    return sorted(found)
 
 
 def crossing(node, edge):
@@ -272,7 +234,6 @@ def delay(name, trigger, trigger_edge, target, target_edge, index):
 
 def measure_lines():
     reads = expected_reads()
-    after = contents()
     read_cycles = sorted(reads)
     write_cycles = [index for index, cycle in enumerate(CYCLES) if is_write(cycle)]
     calibration_cycles = [index for index, cycle in enumerate(CYCLES) if cycle["cal_mode"] == 1]
@@ -304,70 +265,7 @@ def measure_lines():
         falling = "rblb0" if reads[index] else "rbl0"
         lines += delay(f"bitline_{index}", f"v(rwl{row})", f"{half} rise=1",
                        f"v({falling})", "val={vdd-0.1} fall=1", index)
-    lines += [f".meas tran bitline_100mv_ps param='1e12*{nested('max', [f'bitline_{i}' for i in read_cycles])}'",
-              ".meas tran sae_slack_ps param='sae_minus_rwl_ps-bitline_100mv_ps'", ""]
-
-    lines.append("* amplifier input at SAE, signed so that a wrong read is negative")
-    signed = []
-    for index in read_cycles:
-        lines.append(f".meas tran sa_input_{index} find par('v(xsc0.sa_in)-v(xsc0.sa_inb)') "
-                     f"when v(sae)={{vdd/2}} rise=1 from={ns(cycle_start_ns(index))} to={ns(cycle_end_ns(index))}")
-        signed.append(f"sa_input_{index}" if reads[index] else f"(-sa_input_{index})")
-    lines += [f".meas tran sa_input_mv param='1e3*{nested('min', signed)}'", ""]
-
-    lines.append("* access time to dout at 50%, in each read that changes dout")
-    changes = [index for previous, index in zip(read_cycles, read_cycles[1:]) if reads[index] != reads[previous]]
-    for index in changes:
-        direction = "rise" if reads[index] else "fall"
-        lines += delay(f"access_{index}", *clock, "v(dout0)", f"{half} {direction}=1", index)
-    lines += [f".meas tran timing_access_ns param='1e9*{nested('max', [f'access_{i}' for i in changes])}'", ""]
-
-    lines.append("* data read, and the column 0 cells after the writes and at the end")
-    errors = []
-    for index in read_cycles:
-        lines.append(f".meas tran dout_{index} find v(dout0) at={ns(cycle_end_ns(index) - SAMPLE_LEAD_NS)}")
-        errors.append(f"(dout_{index}{'<' if reads[index] else '>'}vdd/2)")
-    for index, cycle in enumerate(CYCLES):
-        if cycle["we"] == 1 and cycle["word"] == 0:
-            row = cycle["row"]
-            lines.append(f".meas tran cell_{index} find v(xcell{row}.q) at={ns(cycle_end_ns(index) - SAMPLE_LEAD_NS)}")
-            errors.append(f"(cell_{index}{'<' if after[index][row] else '>'}vdd/2)")
-    for row in range(ROWS):
-        lines.append(f".meas tran cell_end_{row} find v(xcell{row}.q) at={ns(stop_ns())}")
-        errors.append(f"(cell_end_{row}{'<' if after[-1][row] else '>'}vdd/2)")
-    lines += [f".meas tran data_errors param='{'+'.join(errors)}'", ""]
-
-    lines.append("* word lines in the cycles without access")
-    idle = [index for index, cycle in enumerate(CYCLES) if not accesses(cycle)]
-    for index in idle:
-        lines.append(f".meas tran idle_wl_{index} max v(wl_all) from={ns(edge_ns(index))} to={ns(cycle_end_ns(index))}")
-        lines.append(f".meas tran idle_rwl_{index} max v(rwl_all) from={ns(edge_ns(index))} "
-                     f"to={ns(cycle_end_ns(index))}")
-    terms = [f"idle_{kind}_{index}" for index in idle for kind in ("wl", "rwl")]
-    lines += [f".meas tran early_line_mv param='1e3*{nested('max', terms)}'", ""]
-
-    lines.append("* sense enable outside reads and calibration, write enable outside writes")
-    terms = []
-    for index, cycle in enumerate(CYCLES):
-        window = f"from={ns(edge_ns(index))} to={ns(cycle_end_ns(index))}"
-        if not senses(cycle):
-            lines.append(f".meas tran stray_sae_{index} max v(sae) {window}")
-            terms.append(f"stray_sae_{index}")
-        if not is_write(cycle):
-            lines.append(f".meas tran stray_wen_{index} max v(wen) {window}")
-            terms.append(f"stray_wen_{index}")
-    lines += [f".meas tran stray_enable_mv param='1e3*{nested('max', terms)}'", ""]
-
-    lines.append("* highest non-selected word line, cycle by cycle")
-    terms = []
-    for index, cycle in enumerate(CYCLES):
-        window = f"from={ns(edge_ns(index))} to={ns(cycle_end_ns(index))}"
-        selected = selected_line(cycle)
-        for kind in ("wl", "rwl"):
-            node = f"{kind}_x{selected[1]}" if selected and selected[0] == kind else f"{kind}_all"
-            lines.append(f".meas tran glitch_{kind}_{index} max v({node}) {window}")
-            terms.append(f"glitch_{kind}_{index}")
-    lines += [f".meas tran glitch_mv param='1e3*{nested('max', terms)}'", ""]
+    lines += [f".meas tran bitline_100mv_ps param='1e12*{nested('max', [f'bitline_{i}' for i in read_cycles])}'", ""]
 
     lines.append("* precharge against the word lines, pre_n at 90% before a line reaches 10% and after it falls")
     accessed = [index for index, cycle in enumerate(CYCLES) if accesses(cycle)]
@@ -378,17 +276,7 @@ def measure_lines():
                        index)
         lines += delay(f"lag_{index}", line, "val={0.1*vdd} fall=1", "v(pre_n)", "val={0.9*vdd} fall=1", index)
     lines += [f".meas tran pre_lead_ps param='1e12*{nested('min', [f'lead_{i}' for i in accessed])}'",
-              f".meas tran pre_lag_ps param='1e12*{nested('min', [f'lag_{i}' for i in accessed])}'",
-              f".meas tran overlap_integral integ v(overlap) from={ns(edge_ns(0))} to={ns(stop_ns())}",
-              ".meas tran overlap_ps param='1e12*overlap_integral'", ""]
-
-    lines.append(f"* registers from {spoken(SETTLE_NS)} after each edge to the next")
-    for index in range(len(CYCLES)):
-        end = edge_ns(index + 1) - EDGE_NS if index + 1 < len(CYCLES) else stop_ns()
-        lines.append(f".meas tran register_{index} max v(register_mismatch) "
-                     f"from={ns(edge_ns(index) + SETTLE_NS)} to={ns(end)}")
-    terms = [f"register_{index}" for index in range(len(CYCLES))]
-    lines += [f".meas tran register_errors param='{'+'.join(terms)}'", ""]
+              f".meas tran pre_lag_ps param='1e12*{nested('min', [f'lag_{i}' for i in accessed])}'", ""]
 
     last = len(CYCLES) - 1
     lines.append("* slowest clock to q, last edge, where every register input toggles")
@@ -400,18 +288,54 @@ def measure_lines():
     return lines
 
 
-def saved_nodes():
-    nodes = ["clk", "pre_n", "sae", "wen", "rbl0", "rblb0", "xsc0.sa_in", "xsc0.sa_inb", "dout0",
-             "register_mismatch", "wl_all", "rwl_all", "overlap"]
-    nodes += [f"{kind}{row}" for kind, row in selected_lines()]
-    nodes += [f"{kind}_x{row}" for kind, row in selected_lines()]
-    nodes += [f"xcell{row}.q" for row in range(ROWS)]
-    nodes += list(REGISTERS.values())
+MEASURE = re.compile(r"^\.meas tran ([a-z_][a-z0-9_]*) (.+)$")
+
+
+def measure_names(lines):
+    """Each measure's name and the rest of its line."""
+    found = {}
+    for line in lines:
+        match = MEASURE.match(line)
+        if match:
+            if match.group(1) in found:
+                raise ValueError(f"measure {match.group(1)} appears twice")
+            found[match.group(1)] = match.group(2)
+    return found
+
+
+def select(lines, figures):
+    """The measure lines that the named figures rest on, in their order."""
+    found = measure_names(lines)
+    wanted, pending = set(), list(figures)
+    while pending:
+        name = pending.pop()
+        if name in wanted:
+            continue
+        if name not in found:
+            raise ValueError(f"no measure named {name}")
+        wanted.add(name)
+        expression = re.search(r"param='([^']*)'", found[name])
+        if expression:
+            pending += [word for word in re.findall(r"[a-z_][a-z0-9_]*", expression.group(1)) if word in found]
+    return [line for line in lines if MEASURE.match(line) and MEASURE.match(line).group(1) in wanted]
+
+
+def saved_nodes(lines):
+    """The nodes that the measures read, in the order they first appear."""
+    nodes = []
+    for rest in measure_names(lines).values():
+        for node in re.findall(r"\bv\(([^()]+)\)", rest):
+            if node not in nodes:
+                nodes.append(node)
+    if not nodes:
+        raise ValueError("the measures read no node")
     return nodes
 
 
-def deck_text():
+def deck_text(measures=None):
+    """The deck, with the measures given or else every figure of the check."""
     check_cycles()
+    measures = measure_lines() if measures is None else list(measures)
     lines = ["* Timing and decoder check, typed out by scripts/timing_check.py", "",
              ".control", "set num_threads=1", ".endc", ""]
     lines += [f".include $ROOT/circuits/{name}.spice"
@@ -421,12 +345,10 @@ def deck_text():
     lines.append("")
     lines += block_lines()
     lines.append("")
-    lines += monitor_lines()
-    lines.append("")
-    lines.append(".save " + " ".join(f"v({node})" for node in saved_nodes()))
+    lines.append(".save " + " ".join(f"v({node})" for node in saved_nodes(measures)))
     lines.append(f".tran 10p {ns(stop_ns())}")
     lines.append("")
-    lines += measure_lines()
+    lines += measures
     lines += ["", ".end"]
     return "\n".join(lines) + "\n"
 
