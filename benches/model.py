@@ -55,6 +55,8 @@ WORDLINE_NS = 6.5
 BITLINE_STOP_NS = 9.0
 SLOPE_FROM_MV = 50.0
 SLOPE_TO_MV = 250.0
+BITLINE_NODES = ["rbl0", "rwl0", "xcolumn.sa_in", "xcolumn.sa_inb"]
+BITLINE_VECTORS = " ".join(f"v({node})" for node in BITLINE_NODES)
 
 # Amplifier runs. Differentials alternate in sign after the warm-up, which ends on a 1, so
 # every cycle changes dout and times the SR latch and driver.
@@ -405,10 +407,10 @@ def bitline_deck(header, netlist):
     lines += ["", *states, "",
               ".options klu reltol=1e-4",
               ".control",
-              "save v(rbl0) v(rblb0) v(rwl0) v(pre_n) v(xcolumn.sa_in) v(xcolumn.sa_inb)",
+              f"save {BITLINE_VECTORS}",
               f"tran 2p {BITLINE_STOP_NS}n",
               "set filetype=binary",
-              "write bitline.raw v(rbl0) v(rblb0) v(rwl0) v(pre_n) v(xcolumn.sa_in) v(xcolumn.sa_inb)",
+              f"write bitline.raw {BITLINE_VECTORS}",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -547,7 +549,7 @@ class Bench:
     def bitline(self):
         """Bitline capacitance from a known current, read current from the cell's discharge slope."""
         self.ngspice("bitline", bitline_deck(self.header, self.netlist))
-        vectors = self.raw("bitline.raw", ["rbl0", "rwl0", "xcolumn.sa_in", "xcolumn.sa_inb"])
+        vectors = self.raw("bitline.raw", BITLINE_NODES)
         time_s, rbl = vectors["time"], vectors["rbl0"]
         swing = SLOPE_TO_MV - SLOPE_FROM_MV
         pulled = slope_time(time_s, rbl, self.vdd, PULL_START_NS * NS, SLOPE_FROM_MV, SLOPE_TO_MV)
@@ -590,12 +592,7 @@ class Bench:
         inner = "xcolumn.xsa_{}" if self.extracted else "xcolumn.xsa.{}"
         nodes = ["sae", "dout", inner.format("outp"), inner.format("outn")]
         text = trim.deck("* kabru-bank model bench, amplifier resolve", self.header, self.netlist,
-                         self.extracted, sources, stop, "resolve.raw")
-        vectors_text = " ".join(f"v({node})" for node in nodes)
-        text, saves = re.subn(r"(?m)^save .*$", f"save {vectors_text}", text)
-        text, writes = re.subn(r"(?m)^write \S+ .*$", f"write resolve.raw {vectors_text}", text)
-        if saves != 1 or writes != 1:
-            raise BenchError("trim deck has no single save and write line")
+                         self.extracted, sources, stop, "resolve.raw", saved=nodes)
         self.ngspice("resolve", text)
         vectors = self.raw("resolve.raw", nodes)
         time_s = vectors["time"]
