@@ -4,16 +4,14 @@
 * tail, 6 um, SAE to dout within about 0.7 ns at tt on the schematic with the SR latch and driver
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* input pair, 2 um2 a device so the worst of 30 untrimmed offsets at ss_cold fits 7.5 steps
-* on the schematic
-xinp intp sa_in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xinn intn sa_inb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.25 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* input pair, 4 um2 a device: it carries most of the untrimmed spread at ss_cold, and the longer
+* gate raises its overdrive, so the trim step varies less over corners
+xinp intp sa_in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xinn intn sa_inb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* input pair dummies, one at each end of its two rows, off, bordering the tail
-xdin0 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdin1 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdin2 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdin3 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair dummies, off, one at each end of the row, bordering the tail
+xdin0 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdin1 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch pairs, drawn as eight fingers of 1.26 um. At ss_cold Vtn + |Vtp| is above the 1.62 V
 * supply, so where the outputs meet both devices sit in weak inversion, and with the drawn
@@ -25,32 +23,38 @@ xlnn outp outn intn vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 
 xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 xlpn outp outn vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 
-* latch dummies, one at each end of the two rows of each latch pair, all terminals on the rail
-xdln0 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdln1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdln2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdln3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
+* latch dummies, off, one at each end of each row; the nfet ones border intp and intn
+xdln0 vss vss intp vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xdln1 vss vss intn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdlp0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
-xdlp3 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
 * integrating node reset, 4 um for the drawn column's wiring, whose 36 fF a node left the
 * trim bench's decisions at ss_cold depending on the previous one with 2 um
 xrip intp sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrin intn sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* output node reset, 2 um against about 37 fF of wiring a node
-xrop outp sae vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xron outn sae vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output node reset, 1.68 um, back within the reset phase at ss_cold with about 75 fF a node
+xrop outp sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+xron outn sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* fixed load, same device type and length as the trim units so the step ratio holds over corners.
-* Two units a side: the drawn column's wiring adds about 36 fF to each integrating node, and
-* with eight units the step at tt fell from 3.91 mV to 2.80 mV.
+* fixed load, same device and length as the trim units so the step ratio holds over corners.
+* Seven units a side put the step at ff_hot near 5.3 mV, the widest range at ss_cold that
+* keeps the 6 mV limit there.
 xfixp0 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixp1 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixp2 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixp3 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixp4 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixp5 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixp6 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn0 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn1 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixn2 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixn3 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixn4 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixn5 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixn6 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * trim units, one 0.52 um device each, gate on the integrating node. The step at ss_cold is
 * about half of ff_hot's, so the width trades the range at ss_cold against the 6 mV step at
