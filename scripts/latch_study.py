@@ -94,16 +94,37 @@ def variant_text(name, text):
 def device_model(name, instance):
     kind = LATCH[instance]
     if EXTRACTED:
-        lvt = kind == "pfet" and "pfet_01v8_lvt" in EXTRACTED.read_text()
-        return f"m.xcolumn.{EXTRACTED_FINGERS[instance]}.m{MODEL[kind]}{'_lvt' if lvt else ''}"
+        text = EXTRACTED.read_text()
+        lvt = kind == "pfet" and "pfet_01v8_lvt" in text
+        return f"m.xcolumn.{latch_fingers(text)[instance]}.m{MODEL[kind]}{'_lvt' if lvt else ''}"
     model = MODEL[kind]
     if (name in ("pfet_lvt", "both_lvt") and kind == "pfet") or (name == "both_lvt" and kind == "nfet"):
         model += "_lvt"
     return f"m.x1.{instance}.m{model}"
 
 
-# one finger of each extracted latch device: xlnp, xlnn, xlpp, xlpn
-EXTRACTED_FINGERS = {"xlnp": "X14", "xlnn": "X82", "xlpp": "X6", "xlpn": "X16"}
+# gate and drain of each latch device, as the extracted column names them
+LATCH_NETS = {"xlnp": ("nfet", "xsa_outp", "xsa_outn"), "xlnn": ("nfet", "xsa_outn", "xsa_outp"),
+              "xlpp": ("pfet", "xsa_outp", "xsa_outn"), "xlpn": ("pfet", "xsa_outn", "xsa_outp")}
+
+
+def latch_fingers(text):
+    """The first extracted finger of each latch device, found by its type, gate and drain."""
+    fingers = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].upper().startswith("X"):
+            continue
+        drain, gate, source = words[1:4]
+        for instance, (kind, gate_net, drain_net) in LATCH_NETS.items():
+            if instance not in fingers and words[5] == MODEL[kind] and gate == gate_net \
+                    and drain_net in (drain, source):
+                fingers[instance] = words[0]
+    missing = sorted(set(LATCH_NETS) - set(fingers))
+    if missing:
+        raise SystemExit(f"no extracted finger of {', '.join(missing)}")
+    return fingers
+
 COLUMN = """* extracted sense column, column 0 selected, precharge and write path off
 xcolumn rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wblb1 wblb2 wblb3
 + csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 pre_n wen din sae 0 0 0 0 0 dout vdd 0 sense_column

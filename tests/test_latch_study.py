@@ -171,3 +171,26 @@ def test_run_without_sae_fails():
     wave["v(sae)"] = np.zeros_like(wave["time"])
     with pytest.raises(IndexError):
         latch_study.resolve_ns(wave, VDD)
+
+
+# Latch fingers of an extracted column
+
+EXTRACTED_LINES = """.subckt sense_column sa_in sa_inb vdd vss
+X0 xsa_outp xsa_outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3
+X1 vdd xsa_outp xsa_outn vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3
+X2 xsa_intp xsa_outp xsa_outn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3
+X3 xsa_outp xsa_outn xsa_intn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3
+X4 xsa_outn xsa_outp xsa_intp vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3
+.ends
+"""
+
+
+def test_latch_fingers_found_by_gate_and_drain():
+    fingers = latch_study.latch_fingers(EXTRACTED_LINES)
+    assert fingers == {"xlpn": "X0", "xlpp": "X1", "xlnp": "X2", "xlnn": "X3"}
+
+
+def test_missing_latch_finger_fails():
+    text = EXTRACTED_LINES.replace("X3 xsa_outp xsa_outn xsa_intn", "X3 xsa_intn xsa_sae xsa_tail")
+    with pytest.raises(SystemExit, match="xlnn"):
+        latch_study.latch_fingers(text)
