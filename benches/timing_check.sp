@@ -249,6 +249,7 @@ cw_csel_n2 csel_n2 0 10f
 cw_csel_n3 csel_n3 0 10f
 
 .save v(clk) v(rwl3) v(rwl5) v(sae) v(wl5) v(rbl0) v(rblb0) v(pre_n) v(ca0) v(ca1) v(ra0) v(ra1) v(ra2) v(ra3) v(din_q0) v(din_q1) v(din_q2) v(din_q3) v(xtiming.we_q) v(round_en) v(xtiming.cal_q)
+.options klu
 .tran 10p 68n
 
 * delays from the clock edge
