@@ -2,15 +2,17 @@
 
 .subckt column_mux rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wblb1 wblb2 wblb3 csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 sa_in sa_inb wd wdb vdd vss
 * read pass, PMOS so the precharged high side passes at full level. The falling side
-* bottoms out near the PMOS threshold, after the amplifier has decided
-xrp0 rbl0  csel_n0 sa_in  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn0 rblb0 csel_n0 sa_inb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp1 rbl1  csel_n1 sa_in  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn1 rblb1 csel_n1 sa_inb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp2 rbl2  csel_n2 sa_in  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn2 rblb2 csel_n2 sa_inb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrp3 rbl3  csel_n3 sa_in  vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrn3 rblb3 csel_n3 sa_inb vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bottoms out near the PMOS threshold, after the amplifier has decided. 2 um, because the
+* selected pair's threshold mismatch turns the input pair's kickback into offset: at 1 um
+* it was the second share of the untrimmed spread at ss_cold
+xrp0 rbl0  csel_n0 sa_in  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn0 rblb0 csel_n0 sa_inb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp1 rbl1  csel_n1 sa_in  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn1 rblb1 csel_n1 sa_inb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp2 rbl2  csel_n2 sa_in  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn2 rblb2 csel_n2 sa_inb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp3 rbl3  csel_n3 sa_in  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrn3 rblb3 csel_n3 sa_inb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * write pass, NMOS to carry a full low onto the write bitline
 xwp0 wbl0  csel0 wd  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58

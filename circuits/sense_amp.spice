@@ -4,8 +4,8 @@
 * tail, 6 um, SAE to dout within about 0.7 ns at tt on the schematic with the SR latch and driver
 xtail tail sae vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* input pair, 4 um2 a device: it carries most of the untrimmed spread at ss_cold, and the longer
-* gate raises its overdrive, so the trim step varies less over corners
+* input pair, 4 um2 a device: it carries most of the untrimmed spread at ss_cold, and at 2 um2
+* its share there was 3.95 mV of 4.91 mV one sigma
 xinp intp sa_in tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinn intn sa_inb tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -14,10 +14,9 @@ xdin0 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 xdin1 vss vss tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * latch pairs, drawn as eight fingers of 1.26 um. At ss_cold Vtn + |Vtp| is above the 1.62 V
-* supply, so where the outputs meet both devices sit in weak inversion, and with the drawn
-* column's wiring (37 fF a node, 10 fF between the outputs) a 2 mV decision takes about
-* 5 ns. Pfets at 0.15 um cut that to about 1.8 ns but raised the worst offset at tt from
-* 17 mV to 31 mV, past the trim range, so the length stays at 0.3 um.
+* supply, so where the outputs meet both devices sit in weak inversion and every femtofarad on
+* an output slows the decision. Pfets at 0.15 um are faster but raised the worst offset at tt
+* from 17 mV to 31 mV, past the trim range, so the length stays at 0.3 um.
 xlnp outn outp intp vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 xlnn outp outn intn vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
 xlpp outn outp vdd vdd sky130_fd_pr__pfet_01v8 w=10.08 l=0.3 ad=2.923 as=2.923 pd=21.74 ps=21.74
@@ -29,8 +28,8 @@ xdln1 vss vss intn vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd
 xdlp0 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xdlp1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.365 as=0.365 pd=3.1 ps=3.1
 
-* integrating node reset, 4 um for the drawn column's wiring, whose 36 fF a node left the
-* trim bench's decisions at ss_cold depending on the previous one with 2 um
+* integrating node reset, 4 um: at 2 um the trim bench's decisions at ss_cold depended on the
+* previous one
 xrip intp sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrin intn sae vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -39,8 +38,8 @@ xrop outp sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 
 xron outn sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
 * fixed load, same device and length as the trim units so the step ratio holds over corners.
-* Seven units a side put the step at ff_hot near 5.3 mV, the widest range at ss_cold that
-* keeps the 6 mV limit there.
+* Eight units a side put the largest step at ff_hot near 5.4 mV, which leaves room for the
+* spread over samples under the 6 mV limit and gives the widest range at ss_cold.
 xfixp0 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixp1 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixp2 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
@@ -48,6 +47,7 @@ xfixp3 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 p
 xfixp4 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixp5 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixp6 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixp7 vss intp vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn0 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn1 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn2 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
@@ -55,6 +55,7 @@ xfixn3 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 p
 xfixn4 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn5 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xfixn6 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xfixn7 vss intn vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 
 * trim units, one 0.52 um device each, gate on the integrating node. The step at ss_cold is
 * about half of ff_hot's, so the width trades the range at ss_cold against the 6 mV step at

@@ -658,7 +658,7 @@ vw metal2 9.2 0.0 4.8
 # net: vss for the fixed load, the group's steering node for a trim weight. Gate contacts
 # alternate above and below each multi-finger device, so each row has an intp (intn) bar on
 # both sides, both tied to the integrating node's spine.
-set fixed_fingers 7
+set fixed_fingers 8
 set spine 7.5
 set passing_spine 3.9
 set y_fixed 14.45
@@ -852,18 +852,11 @@ set side L
 # Bitlines come down on metal3 at x 4c + 0.5 (wbl), 1.5 (rbl), 2.5 (rblb) and 3.5 (wblb) for
 # column c, so column c mirrors column 3 - c with rbl and rblb exchanged. Control lines run
 # across on metal2 and reach each gate contact by a metal1 stub.
-set y_top 42.3
 set sa_low 24.3
 set sa_high 24.75
 set y_mux 25.8
-set csel_n_lines {27.0 27.45 27.9 28.35}
-set y_driver 31.075
-set csel_lines {36.7 37.15 37.6 38.05}
-set y_pass 35.3
-set y_read_precharge 39.32
-set y_write_precharge 41.0
-set pre_low 38.5
-set pre_high 41.74
+set mux_w 2.0
+set csel_n_lines {28.0 28.45 28.9 29.35}
 
 # gate contact up (or down) to its control line
 proc stub {x pad line} {
@@ -881,9 +874,10 @@ proc to_bitline {x y bitline} {
 foreach side {L R} {
     foreach c {0 1} line_index {0 1} {
         set base [expr {4.0 * $c}]
-        device read_pass_$c pfet 1.0 0.15 1 [expr {$base + 1.55}] $y_mux botc 0
-        device read_pass_b$c pfet 1.0 0.15 1 [expr {$base + 2.65}] $y_mux botc 0
-        set pad [top_pad pfet 1.0 $y_mux]
+        set y_pass_mux [expr {$y_mux - 0.5 + $mux_w / 2.0}]
+        device read_pass_$c pfet $mux_w 0.15 1 [expr {$base + 1.55}] $y_pass_mux botc 0
+        device read_pass_b$c pfet $mux_w 0.15 1 [expr {$base + 2.65}] $y_pass_mux botc 0
+        set pad [top_pad pfet $mux_w $y_pass_mux]
         set line [lindex $csel_n_lines [expr {$side eq "L" ? $c : 3 - $c}]]
         stub [expr {$base + 1.55}] $pad $line
         stub [expr {$base + 2.65}] $pad $line
@@ -902,28 +896,28 @@ foreach side {L R} {
 }
 set side L
 foreach y $csel_n_lines { hw metal2 $y 0.0 16.0 }
-rect nwell 0.15 [expr {$y_mux - 0.85}] 15.85 [expr {$y_mux + 1.05}]
+rect nwell 0.15 [expr {$y_mux - 0.85}] 15.85 [expr {$y_mux + 0.55 + $mux_w}]
 
 # Write driver: din = 1 pulls wdb low, din = 0 pulls wd low, each through a series pair whose
 # two gate contacts alternate (wen below, data above). The data inverter's pfet has a well of
 # its own in the nfet row.
-set vss_rail 28.85
-set wen_line 29.3
-set vdd_line 30.0
-set y_driver 31.075
-set din_line 33.25
-set din_n_line 33.7
-set wdb_line 34.15
-set wd_line 34.6
-set pass_vss 35.05
-set y_pass 36.1
-set csel_lines {37.5 37.95 38.4 38.85}
-set pre_low 39.3
-set y_read_precharge 40.12
-set vdd_rail 40.95
-set y_write_precharge 41.7
-set pre_high 42.44
-set y_top 42.9
+set vss_rail 29.85
+set wen_line 30.3
+set vdd_line 31.0
+set y_driver 32.075
+set din_line 34.25
+set din_n_line 34.7
+set wdb_line 35.15
+set wd_line 35.6
+set pass_vss 36.05
+set y_pass 37.1
+set csel_lines {38.5 38.95 39.4 39.85}
+set pre_low 40.3
+set y_read_precharge 41.12
+set vdd_rail 41.95
+set y_write_precharge 42.7
+set pre_high 43.44
+set y_top 43.9
 
 hw metal1 $vss_rail 0.0 16.0 0.3
 foreach y [list $wen_line $vdd_line $pass_vss $pre_low $pre_high] { hw metal2 $y 0.0 16.0 }
@@ -960,7 +954,7 @@ foreach y [list $pre_low $pre_high] {
 
 # data inverter
 set side L
-set y_inverter 31.875
+set y_inverter 32.875
 device data_inv_n nfet 0.42 0.15 1 6.6 $y_inverter botc 0
 device data_inv_p pfet 0.84 0.15 1 9.0 $y_inverter botc 0
 stub 6.6 [top_pad nfet 0.42 $y_inverter] $din_line
@@ -976,7 +970,7 @@ via1 9.24 $vdd_line
 tap ntap 10.0 $y_inverter
 vw metal1 10.0 [expr {$vdd_line - 0.16}] $y_inverter 0.29
 via1 10.0 $vdd_line
-rect nwell 8.3 31.1 10.45 32.55
+rect nwell 8.3 32.1 10.45 33.55
 hw metal2 $din_line 0.0 9.16
 hw metal2 $wdb_line 2.85 15.17
 hw metal2 $wd_line 0.83 13.15
@@ -1034,16 +1028,17 @@ foreach side {L R} {
     }
 }
 set side L
-rect nwell 0.0 38.95 16.0 42.95
+rect nwell 0.0 39.95 16.0 43.95
 
 # Straps, steering outputs, dout and ports
 
-set height [expr {$steer_height + 44.8}]
+set height [expr {$steer_height + 1.9 + $y_top}]
 set lift 0.0
+# sae stops at its highest use, the tails, so that it passes over no bitline
 foreach side {L R} {
     vw metal4 0.2 0.0 $height 0.4
     vw metal4 0.875 0.0 $height 0.35
-    vw metal4 1.55 0.0 $height 0.35
+    vw metal4 1.55 0.0 [expr {$steer_height + $sae_line + 0.4}] 0.35
 }
 
 set lift $steer_height
@@ -1075,11 +1070,11 @@ foreach group {{rbl 1.5} {rblb 2.5} {wbl 0.5} {wblb 3.5}} {
     foreach c {0 1 2 3} { port_label $name$c metal3 [expr {4.0 * $c + $offset}] [expr {$top - 0.2}] [incr index] }
 }
 set base [expr {$steer_height + 1.9}]
-foreach c {0 1 2 3} y {37.5 37.95 38.4 38.85} { port_label csel$c metal2 0.4 [expr {$base + $y}] [incr index] }
-foreach c {0 1 2 3} y {27.0 27.45 27.9 28.35} { port_label csel_n$c metal2 0.4 [expr {$base + $y}] [incr index] }
-port_label pre_n metal2 0.4 [expr {$base + 39.3}] [incr index]
-port_label wen metal2 0.4 [expr {$base + 29.3}] [incr index]
-port_label din metal2 0.4 [expr {$base + 33.25}] [incr index]
+foreach c {0 1 2 3} y $csel_lines { port_label csel$c metal2 0.4 [expr {$base + $y}] [incr index] }
+foreach c {0 1 2 3} y $csel_n_lines { port_label csel_n$c metal2 0.4 [expr {$base + $y}] [incr index] }
+port_label pre_n metal2 0.4 [expr {$base + $pre_low}] [incr index]
+port_label wen metal2 0.4 [expr {$base + $wen_line}] [incr index]
+port_label din metal2 0.4 [expr {$base + $din_line}] [incr index]
 port_label sae metal4 1.55 0.3 [incr index]
 foreach {net layer x} {trim0 metal2 11.18 trim1 metal2 4.82 trim2 metal2 1.26 trim3 metal3 12.80 round_en metal2 14.74} {
     port_label $net $layer $x 0.15 [incr index]
