@@ -43,12 +43,28 @@ Block diagram
        | driver, trimmed StrongARM, SR latch, driver  |
        +----------------------------------------------+
 
-The sense column is drawn in Magic (layout/sense_column.tcl) and every figure marked
-"extracted" below comes from its extracted netlist, capacitance only, inside a macro that
-is otherwise schematic.
+Layout and area
+---------------
+
+The sense column is drawn in Magic (layout/sense_column.tcl) as one placed cell, 16.0 um
+wide (four bit-cell pitches) and 54.8 um tall, or 876 um2. Every figure marked "extracted"
+below comes from its extracted netlist, capacitance only, inside a macro that is otherwise
+schematic.
 
 .. image:: figures/sense_column_layout.png
-   :alt: The drawn sense column, 16 um wide
+   :alt: The sense column, 16.0 um by 54.8 um, turned a quarter turn with the array edge on the left
+
+The bit cell, the decoders and the timing block are not drawn, so the macro's footprint is
+an estimate: the array on its planned 4 um by 3 um cell pitch takes 64 um by 48 um
+(3,072 um2), the four sense columns beside each other 64 um by 54.8 um (3,507 um2), and the
+routed controller a die of CONTROLLER_DIE um2 at 30% utilisation (CONTROLLER_CELLS um2 of
+cells, stock OpenROAD flow on sky130hd, CONTROLLER_RUN). That is about MACRO_SUM um2, or
+MACRO_MM2 mm2, before the decoders and the timing block.
+
+No block has feedback around an amplifier or biases itself: the sense amplifier is a
+clocked latch, reset in every cycle, and the precharge, mux, write driver, decoders and
+timing are switches and gates. So no stability or start-up row applies. The macro's own
+start-up is reset and calibration, which the macro bench runs at every corner.
 
 Pins
 ----
@@ -443,8 +459,9 @@ another. The table gives the largest offset left over five mismatch samples when
 found at one point (the column heading) is kept at another (the row), from
 scripts/trim_drift.py with --window and --at set to each calibration point (what
 ``make trim-drift-window`` runs, each point with its own output folder), tt process,
-schematic sense column with the 0.52 um trim units, seeds 11 to 15, 2026-12-26. Figures
-over the 6 mV limit are marked with an asterisk.
+schematic sense column with the compact column's devices (8 um by 0.5 um input pair, 2 um
+read mux), seeds 11 to 15, 2026-12-26. Figures over the 6 mV limit are marked with an
+asterisk.
 
 .. list-table:: Offset left with a frozen code (mV), worst of five samples
    :header-rows: 1
@@ -457,76 +474,77 @@ over the 6 mV limit are marked with an asterisk.
      - Found at 1.98 V, 105 C
    * - 1.62
      - -40
-     - 1.76
-     - 3.89
-     - 7.00 *
+     - 0.70
+     - 5.04
+     - 5.39
    * - 1.62
      - 27
-     - 3.00
-     - 1.68
-     - 4.94
+     - 3.41
+     - 3.33
+     - 3.97
    * - 1.62
      - 105
-     - 5.70
-     - 1.10
-     - 3.27
+     - 5.93
+     - 1.80
+     - 2.74
    * - 1.71
      - 27
-     - 5.29
-     - 1.22
-     - 4.00
+     - 5.17
+     - 2.59
+     - 3.71
    * - 1.80
      - -40
-     - 4.97
-     - 1.95
-     - 4.82
+     - 4.44
+     - 3.35
+     - 4.61
    * - 1.80
      - -7
-     - 6.31 *
-     - 1.71
-     - 3.91
+     - 5.70
+     - 2.65
+     - 4.03
    * - 1.80
      - 27
-     - 7.63 *
-     - 2.04
-     - 3.12
+     - 6.93 *
+     - 1.95
+     - 3.47
    * - 1.80
      - 60
-     - 8.77 *
-     - 3.03
-     - 2.42
+     - 7.98 *
+     - 1.80
+     - 3.00
    * - 1.80
      - 105
-     - 10.24 *
-     - 4.23
-     - 1.92
+     - 9.39 *
+     - 2.71
+     - 2.39
    * - 1.89
      - 27
-     - 9.95 *
-     - 3.74
-     - 2.21
+     - 8.69 *
+     - 1.86
+     - 3.27
    * - 1.98
      - -40
-     - 10.15 *
-     - 3.50
-     - 2.77
+     - 8.19 *
+     - 1.86
+     - 4.00
    * - 1.98
      - 27
-     - 12.29 *
-     - 5.29
-     - 2.53
+     - 10.44 *
+     - 2.59
+     - 3.09
    * - 1.98
      - 105
-     - 14.60 *
-     - 7.22 *
-     - 3.62
+     - 12.79 *
+     - 4.09
+     - 2.12
 
-A code found at the nominal point held 6 mV over the operating range except at 1.98 V and
-105 C, where one of the five samples kept 7.22 mV. A code found cold at low supply is the
-most sensitive, because the step there is the smallest, so the
-code is the largest and overcorrects once the step grows with the supply. Every condition
-measured within 0.09 V and 67 C of its calibration point stayed within 6 mV, and every
-condition that exceeded 6 mV lay outside that window.
+A code found at the nominal point or at 1.98 V and 105 C held 6 mV at every measured
+condition, at most 5.04 mV and 5.39 mV (both at 1.62 V and -40 C). A code found cold at
+low supply is the most sensitive, because the step there is the smallest, so the code is
+the largest and overcorrects once the step grows with the supply: it missed at seven of
+the 13 conditions, up to 12.79 mV at 1.98 V and 105 C. Every condition measured within
+0.09 V and 67 C of its calibration point stayed within 6 mV, and every condition that
+exceeded 6 mV lay outside that window.
 
 Calibrate near 1.8 V and 27 C when you can. A code holds while the supply stays within
 0.09 V and the temperature within 67 C of the point where cal_done rose. Outside
@@ -665,34 +683,36 @@ Known limitations
 Calibration at the cold corner
    On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves small inputs
    unresolved while SAE is high, and the SR latch then keeps the previous decision. In the
-   trim bench, inputs within about 1 mV of the threshold stayed unresolved 2.95 ns after
-   SAE. Reads are not affected, since the amplifier sees at least 279 mV when SAE fires. In
-   a 12-cycle macro run at ss_cold (flow/arrival.sh, 2026-12-26, nominal sample) the three
-   magnitude decisions of every amplifier resolved within 2.8 ns of the clock edge and
-   reached dout 4.16 ns after it. The sign decision, made at code 0 on the column's own
-   offset of about 1.9 mV, did not resolve by the falling edge. An unresolved decision
-   happens only for inputs that small, so it is expected to cost no more than about 2 mV of
-   residue, which was not measured. For the smallest residue, calibrate near 1.8 V and
-   27 C. A code found there held within 3.89 mV at 1.62 V and -40 C on the schematic (see
-   Trim drift).
+   trim bench, inputs within about 1 to 2 mV of the threshold stayed unresolved 2.95 ns
+   after SAE. Reads are not affected, since the amplifier sees at least READ_MIN_SS mV when SAE
+   fires. In a 12-cycle macro run at ss_cold (flow/arrival.sh -40, 2026-12-26, nominal
+   sample) two of the four decisions of every amplifier resolved 2.66 and 2.72 ns after the
+   clock edge and reached dout 3.76 ns after it. The sign decision, made at code 0 on the
+   column's own offset of about 0.5 mV, and the last decision did not resolve by the falling
+   edge. An unresolved decision happens only for inputs that small, so it is expected to
+   cost no more than about 2 mV of residue, which was not measured. For the smallest
+   residue, calibrate near 1.8 V and 27 C. A code found there held within 5.04 mV at 1.62 V
+   and -40 C on the schematic (see Trim drift).
 
 Trim range at the cold corner
-   Over 30 mismatch samples at ss_cold the trim range fell short of the untrimmed offset on
-   4 samples, and the worst kept at most 5.30 mV after trim. It stays within the 6 mV limit, but
-   not within the 3 mV stretch figure.
+   Over 30 mismatch samples the trim range covered every untrimmed offset at ss_cold (by at
+   least 5.16 mV) and at sf_cold (by at least 8.36 mV), extracted, 2026-12-26. At ss_cold
+   one sample kept 3.75 mV after trim, within the 6 mV limit but over the 3 mV stretch
+   figure, with thresholds from unresolved bands counted at their far edges.
 
 Controller timing at the cold corner
    The routed controller meets 100 MHz at the slow (ss, 1.60 V, 100 C) and fast (ff,
    1.95 V, -40 C) library corners with the amplifier's arrival at the matching
    temperature. With the ss library at -40 C, which pairs with the cold corner, and the
-   4.16 ns at which the resolved decisions reach dout there, it misses setup by 0.53 ns (a
+   3.76 ns at which the resolved decisions reach dout there, it misses setup by 0.13 ns (a
    run outside CI, 2026-12-26). Keep the cold corner in mind if you close the controller's
    timing in your own flow.
 
 Offset with mismatch off
-   The drawn column has a systematic offset of 1.9 mV at tt, 1.9 mV at ss_cold, 2.4 mV at
-   ff_hot, 1.6 mV at sf_cold and 2.2 mV at fs_hot (extracted run, nominal sample), which
-   the trim removes like any other offset.
+   The drawn column has a systematic offset of 0.65 mV at tt, 0.47 mV at ss_cold, 0.76 mV
+   at ff_hot, 0.70 mV at sf_cold and 0.65 mV at fs_hot (trim bench, nominal sample,
+   extracted, 2026-12-26; the cold figures are middles of unresolved bands), which the trim
+   removes like any other offset.
 
 Trim drift
    A code found at one extreme of supply and temperature does not hold at the other. Keep

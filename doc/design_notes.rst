@@ -139,10 +139,12 @@ Array supply left unconnected
    gave the same results as without it. Every block is placed inside the core, so
    tests/test_port_count.py fails on any subcircuit in circuits/ with more than 99 ports.
 
-Drawn sense column
-------------------
+First drawing of the sense column
+---------------------------------
 
-The figures in this section are from the extracted layout (capacitance only) unless they say
+The sense column was first drawn with trunks the height of the array, 16 um by 198 um. The
+compact column (Compact sense column, below) replaced it; this section records what the
+first drawing taught. The figures in this section are from the extracted layout (capacitance only) unless they say
 otherwise. They come from development runs of 2026-12-25: ``signoff run
 signoff/sense_column.toml --only drc,lvs,pex`` for the extraction, and ``signoff sim
 signoff/kabru_bank.toml trim --corner CORNER --samples 0`` (nominal sample, no mismatch) for
@@ -505,8 +507,331 @@ Recommendation
    and 5 under Decisions held over at the cold corners) and raised the offset past what the
    trim covers, so they were not kept. The layout should put a VSS track between the outp
    and outn trunks and keep each output off the far integrating node, because the outp to
-   outn coupling alone costs about 2.5 ns at ss_cold. That change is not made yet. A larger
-   tail, narrower latch pairs and a timed pull-down pair do not help.
+   outn coupling alone costs about 2.5 ns at ss_cold. The first drawing then took VSS
+   shields between the output trunks (4.4 fF left between them), and the compact column
+   shortened the trunks instead (Compact sense column: 6.1 fF between the outputs, 16.8 fF
+   on each, and 2 mV resolved within 2.26 ns at ss_cold). A larger tail, narrower latch
+   pairs and a timed pull-down pair do not help.
+
+Compact sense column
+--------------------
+
+The sense column is now a placed cell of 16.0 um by 54.8 um (876 um2, against 3,171 um2 for
+the first drawing). layout/sense_column.tcl places every device and every wire at
+coordinates written in the script, and draws the right half of the amplifier from the same
+coordinates mirrored, with the kit's generated devices flipped, so every shape on the
+intp, outp and sa_in side has its mirror image on the intn, outn and sa_inb side. The rows,
+from the bottom edge up:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 60
+
+   * - Rows
+     - Height (um)
+     - Contents
+   * - Trim steering
+     - 9.0
+     - Sign and bit inverters, select gates and unit drivers of both sides, next to the trim
+       pins. The eight steering nodes go up on metal4 to their trim groups.
+   * - Output stage
+     - 7.1
+     - Output inverters and resets under the outn riser (left) and the outp riser (right), SR
+       latch halves beside them, the driver in the middle
+   * - Latch pairs
+     - 5.9
+     - Pfet row, gate blocks of the two rows joined in metal1, nfet row, each pair four
+       two-finger units a device placed A B B A B A A B, which puts both centroids on the axis
+       and maps A onto B under the mirror, with a dummy at each end
+   * - Trim units and fixed load
+     - 6.2
+     - Eight fixed units of 2.1 um, the 4-, 2-, 1- and half-weight groups, intp's on the
+       left and intn's on the right, each row tied to its node's spine
+   * - Tails and resets
+     - 2.4
+     - The tail (two fingers of 1.5 um a side) and the integrating-node reset (two fingers of
+       2 um a side in a well of its own), sae across on metal2
+   * - Input pair
+     - 5.2
+     - Tail bus, the integrating-node tracks and the input pair, 8 um by 0.5 um a device in
+       two-finger units A B B A B A A B on one shared tail, with an end dummy each side
+   * - Read mux to array edge
+     - 19.0
+     - sa tracks, read mux (2 um pfets), csel_n lines, write driver with the data inverter in
+       a well of its own, write-data lines, write pass, csel lines, read precharge and
+       equalizer, write precharge
+
+.. figure:: figures/sense_column_layout.png
+
+   The compact sense column, turned a quarter turn, with the array edge (write precharge) on
+   the left and the trim steering on the right. Metal1 is blue, metal2 orange, metal3
+   magenta and metal4 teal. It is written by ``make layout-picture`` from the GDS of
+   ``make layout``.
+
+The three pairs of amplifier nodes cross the axis once each, where their two tracks change
+places: sa_in and sa_inb on the tracks under the read mux, intp and intn on the tracks under
+the input pair, outp and outn on the tracks under the latch. There one net drops on metal2
+and the other crosses on metal3 (metal1 for intn, whose spines take metal3 there) for about
+2 um. The rest of the amplifier is mirrored shape for shape; the write driver, the output
+driver and part of the steering logic, which carry no amplifier node, are not. The intp spine of the left half and the
+intn spine of the right half carry the trim units' gates, and a passing spine on each side
+joins that side's latch sources to the input pair's drains. vss runs on metal4 along both
+edges and vdd beside it, and sae on metal4 at x 1.55 um and 14.45 um up to the tails. The
+bitlines are metal3 at x 4c + 0.5 (wbl), 1.5 (rbl), 2.5 (rblb) and 3.5 (wblb) for column c,
+so that column c mirrors column 3 - c with rbl and rblb exchanged.
+
+The steering logic sits along the bottom edge, not beside its trim units as first planned.
+Its 58 devices would have doubled the height between the latch and the input pair, and
+with it the spines, while at the bottom edge they sit beside the trim pins and drive only
+static nets up to the units. The trim pins and dout leave at the bottom edge, the bitlines
+at the top and the shared controls (pre_n, csel, csel_n, wen, din) at the left edge on the
+lines that cross the column.
+
+The figures below come from the extracted layout (capacitance only). The extraction is
+``signoff extract signoff/sense_column.toml sense_column``, with capacitances summed per net
+from its netlist as for the first drawing. The nominal trim runs are ``signoff sim
+signoff/kabru_bank.toml trim --corner CORNER --samples 0``, all on 2026-12-26.
+
+Wiring on the amplifier nodes
+   The plan set targets of 10 fF of wiring on each output node, 2 fF between the outputs
+   and 15 fF on each integrating node. The drawn column does not reach them.
+
+   .. list-table:: Extracted wiring (fF)
+      :header-rows: 1
+      :widths: 34 14 14 14 14 14
+
+      * - Net
+        - First drawing
+        - Compact
+        - Target
+        - Largest coupling
+        - Coupling (fF)
+      * - intp, intn
+        - 38.2, 38.2
+        - 20.0, 20.1
+        - 15
+        - vss
+        - 6.3
+      * - outp, outn
+        - 37.4, 37.5
+        - 16.8, 17.0
+        - 10
+        - the other output
+        - 6.1
+      * - sa_in, sa_inb
+        - 31.1, 30.8
+        - 8.2, 8.3
+        -
+        - the other input
+        - 2.5
+      * - All nets of the column
+        - 629
+        - 307
+        -
+        -
+        -
+
+   A large part of the output nodes' wiring belongs to the latch devices themselves. An
+   extraction of the two latch rows, their gate blocks and drain risers alone, with no
+   other routing, gave 8.8 fF on each output and 3.2 fF between them, from the gate
+   fingers beside their own drain contacts and the blocks under the risers. Two attempts
+   at the routing's share were made:
+
+   1. First extraction of the compact column: 6.24 fF between the outputs, 16.9 fF on each.
+   2. The output tracks between the latch rows moved from 0.45 um to 1.05 um apart, and
+      those under the pfet row from 0.45 um to 0.8 um, with the nfet row 0.5 um higher:
+      6.12 fF and 16.8 fF. The tracks' own coupling was a small part.
+
+   The integrating nodes' 20 fF include the trim and fixed units' gate contacts and the
+   two metal1 bars along each unit row, which tie the alternating gate contacts of the
+   kit's multi-finger devices. The targets stay open in signoff/pending
+   (sense_column_wiring). What they were meant to secure, a fast latch at ss_cold and a
+   step ratio over corners set by the gate-capacitor units, is measured below.
+
+Offset with mismatch off
+   The trim bench with column 0 selected gave 0.65 mV at tt, 0.47 mV at ss_cold, 0.76 mV at
+   ff_hot, 0.70 mV at sf_cold and 0.65 mV at fs_hot before trim (the cold figures are
+   middles of unresolved bands), all under the plan's 1 mV, against 1.6 to 2.4 mV for the
+   first drawing. sae couples 0.66 fF into intp and 0.65 fF into intn.
+
+sae over a bitline
+   With the read mux at 2 um, the offset with mismatch off rose from 0.76 mV to 2.05 mV at
+   tt. The sae strap at x 1.55 um ran the full height of the column, over rbl0, and
+   coupled 0.56 fF into it, so in a column-0 read or calibration the sae edge kicked rbl0
+   and not rblb0. sae now stops at the tails, its highest use, and passes over no bitline,
+   and the offset came back to 0.65 mV.
+
+Right half's write pass on the wrong line
+   The first LVS run of the whole column found wd and wdb split. The right half's write
+   pass was drawn as the mirror of the left's, but the wd and wdb lines are not mirror
+   images, so the right half's wd contacts reached the wdb line. Each half now names its
+   own lines.
+
+sae straps not joined
+   LVS found the right half's tail and resets on a net of their own. The two sae straps
+   were joined only through the port. The sae line to the tails and resets now runs the
+   width of the column.
+
+Input pair and read mux sized from the spread's shares
+   ``python3 scripts/offset_shares.py`` switched mismatch on for one group of devices at a
+   time on the schematic sense column, with wiring capacitors standing in for the compact
+   column's, over seeds 1 to 30 at ss_cold. Each group's share came out as follows, with
+   the input pair at 2 um2 and the read mux at 1 um:
+
+   .. list-table:: Untrimmed offset over 30 seeds at ss_cold, schematic with lumped wiring (mV)
+      :header-rows: 1
+      :widths: 40 20 20
+
+      * - Devices with mismatch on
+        - Sigma
+        - Worst of 30
+      * - Input pair
+        - 3.95
+        - 9.61
+      * - Selected column's read mux pfets
+        - 1.65
+        - 3.38
+      * - Latch nfets
+        - 1.20
+        - 2.86
+      * - Resets
+        - 0.11
+        - 0.42
+      * - Latch pfets
+        - 0.08
+        - 0.38
+      * - Trim and fixed units
+        - 0.09
+        - 0.42
+      * - All
+        - 4.91
+        - 12.75
+
+   The read mux is second because the selected pair's threshold mismatch turns the input
+   pair's kickback into an offset. With the input pair at 8 um by 0.5 um the pair's share
+   fell to 2.35 mV, the whole to 4.52 mV, and the ratio of the range at ss_cold to the
+   average step at ff_hot from 3.31 to 3.09. With the pair at 16 um by 0.25 um the whole
+   was 3.83 mV, but the step fell by a third, and the fixed load could not be cut enough to
+   bring it back. The column takes the 8 um by 0.5 um pair, and read mux pfets of 2 um,
+   which cut the mux's share by about the square root of 8 in theory. The study ran at
+   ss_cold (115 CPU minutes for every group), sf_cold and tt, and for the two variants at
+   ss_cold and ff_hot.
+
+Fixed load for the step at ff_hot
+   With ten fixed units a side the largest step at ff_hot was 4.59 mV and the range at
+   ss_cold 12.8 mV. Seven units gave 5.40 mV, and the wider read mux then raised it to
+   5.72 mV, so the column has eight: 5.46 mV at ff_hot, within the spread of steps over
+   samples (about 7%) of the 6 mV limit.
+
+   .. list-table:: Trim bench, nominal sample, compact column (mV)
+      :header-rows: 1
+      :widths: 30 14 14 14 14 14
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf_cold
+        - fs_hot
+      * - Offset before trim
+        - 0.65
+        - 0.47
+        - 0.76
+        - 0.70
+        - 0.65
+      * - Offset after trim
+        - 1.25
+        - 1.88
+        - 1.83
+        - 1.17
+        - 1.83
+      * - Range (half the span from code -7 to +7)
+        - 26.0
+        - 15.4
+        - 36.5
+        - 18.2
+        - 33.3
+      * - Largest step
+        - 3.92
+        - 4.71 (bound)
+        - 5.46
+        - 4.61 (bound)
+        - 4.95
+
+   At ss_cold and sf_cold every threshold came from an unresolved band 1.1 to 2.1 mV wide,
+   so the step there is an upper bound and the offsets are counted at the bands' far edges.
+
+Latch resolution at ss_cold
+   ``scripts/latch_study.py --extracted`` on the compact column (SAE held 6 ns, nominal
+   sample) resolved a 2 mV input in 1.75 ns and 2.26 ns after SAE at ss_cold (minus and
+   plus), and a 1 mV input in 2.20 ns and 3.60 ns, the slower one being 0.53 mV from the
+   column's own threshold. The first drawing took 4.77 ns for 2 mV. At tt every input
+   resolved within 0.97 ns. The trim bench's measurement cycles keep SAE high 3 ns, which
+   still leaves an unresolved band of 1 to 2 mV at the cold corners, and ``make kickback``
+   at ss_cold still ends on a band 1.85 mV wide. Holding SAE to the next rising edge in
+   calibration cycles, planned with the chip-enable work, gives a decision about 8 ns.
+
+Kickback with the wider read mux
+   ``scripts/kickback.py`` on the same runs gave 587 mV of kickback on the higher input at
+   tt (285 mV with the 1 um mux) and 469 mV at ss_cold, reached after the latch has decided.
+   With floating inputs the threshold at tt lay between -0.56 and -0.37 mV, and with driven
+   inputs between 0.56 and 0.74 mV, so the bitlines' float moves the offset by about
+   1.1 mV there.
+
+Trim under mismatch at the cold corners
+   ``signoff sim signoff/kabru_bank.toml trim --corner CORNER --samples 30`` on the compact
+   column (extracted, seeds 1 to 30, 2026-12-26) covered every sample at ss_cold and at
+   sf_cold. The per-sample step was not bisected in these two runs (TRIM_SAMPLE_STEPS
+   unset), so the step in the table is the nominal sample's. The first drawing's figures
+   are from ``make trim-mismatch`` with the 0.52 um trim units. The mismatch draws follow
+   the devices, so a sample number names a different die in the two drawings.
+
+   .. list-table:: Trim over 30 mismatch samples, extracted (mV)
+      :header-rows: 1
+      :widths: 40 15 15 15 15
+
+      * - Figure
+        - ss_cold, compact
+        - sf_cold, compact
+        - ss_cold, first drawing
+        - sf_cold, first drawing
+      * - Offset before trim, worst
+        - 8.91
+        - 8.82
+        - 19.34
+        - not recorded
+      * - Offset after trim, worst (limit 6, stretch 3)
+        - 3.75
+        - 2.34
+        - 5.30
+        - 2.81
+      * - Range less untrimmed offset, least
+        - 5.16
+        - 8.36
+        - -6.99
+        - -0.59
+      * - Samples whose offset the range missed
+        - 0
+        - 0
+        - 4
+        - 1
+      * - Largest step, nominal sample
+        - 4.71 (bound)
+        - 4.61 (bound)
+        - 5.59 (bound)
+        - 4.75 (bound)
+
+   Sample 18 at ss_cold ended 3.75 mV from its threshold after trim, over the 3 mV stretch
+   and within the 6 mV limit, with thresholds from unresolved bands counted at their far
+   edges. The spread of the untrimmed offset fell with the input pair's larger area and the
+   wider read mux, as the shares above predicted.
+
+   At ff_hot, where the step is largest, the same command with TRIM_SAMPLE_STEPS=1, which
+   bisects every code of every sample (137 CPU minutes, 35 minutes with -j 4), gave a
+   largest step of 5.66 mV (sample 30) over the 30 samples, from 5.37 mV up, under the
+   6 mV limit. The offset before trim was at most 9.90 mV, with a sigma of 4.76 mV on its
+   signed values, and after trim at most 2.94 mV, and the range covered every sample by at
+   least 29.0 mV.
 
 Crossings and bit-cell mismatch, schematic
 ------------------------------------------
@@ -642,14 +967,8 @@ and 70.2 mV of disturb. The 105 runs of the 30-sample command (15 nominal, 90 mi
 took 500 s of CPU, so the mismatch rows add an estimated 430 s to CI (30 of every 35 runs
 of each bench).
 
-Drawn sense column, kickback and floating inputs
-------------------------------------------------
-
-.. figure:: figures/sense_column_layout.png
-
-   The drawn sense column, turned a quarter turn, with the precharge row on the left and the
-   trim unit drivers on the right. Metal1 is blue, metal2 orange, metal3 magenta and metal4
-   teal. It is written by ``make layout-picture`` from the GDS of ``make layout``.
+First drawing, kickback and floating inputs
+-------------------------------------------
 
 In a read, the selected bitlines float on their own 16-cell load when SAE rises, so the
 amplifier's kickback through the 8 um input pair and the PMOS mux pulls the bitlines down,
@@ -666,7 +985,8 @@ and dout agrees 2.95 ns after SAE. A probe that has not resolved by then is list
 unresolved and never narrows the bracket.
 
 The figures below are from ``make kickback`` of 2026-12-26 on the extracted layout with the
-output shields and the 0.42 um trim units that it had then (capacitance only).
+output shields and the 0.42 um trim units that it had then (capacitance only). The
+compact column's figures are under Compact sense column.
 
 ========================================================  ======================  ==========================
 Figure                                                    tt                      ss_cold
@@ -1269,7 +1589,7 @@ the extracted column gave weights out of order (2.06, 1.86 and 1.10 mV for bits 
 at ss_cold, minus 0.63 mV for bit 0 at sf_cold), and the bench fails when a unit of more
 devices weighs less than one of fewer. Cycles of the macro's 10 ns period were tried there
 and gave weights just as disordered, because SAE still fired 1.6 ns after the code
-changed. Once the trim bench gave the code 3 ns to settle (Drawn sense column), the weights
+changed. Once the trim bench gave the code 3 ns to settle (First drawing of the sense column), the weights
 came out in order at every corner, and the final CI run of 2026-12-25 gave
 access_error_pct 10.57 (tt), 8.03 (ss_cold), 10.00 (ff_hot), 8.57 (sf_cold) and 11.56
 (fs_hot), with the model at 2.493, 3.798, 1.947, 3.296 and 2.246 ns against the
@@ -1327,7 +1647,7 @@ Corners (CORNERS)             slow (ss_100C_1v60) and fast (ff_n40C_1v95), repai
 Derate                        0.95 early, 1.05 late, on cells and nets
 HOLD_SLACK_MARGIN             0.1 ns
 Floorplan                     CORE_UTILIZATION 30, PLACE_DENSITY 0.6
-sa_out[3:0]                   arrives 0 to 4.67 ns after the rising edge, 0.44 ns slew
+sa_out[3:0]                   arrives 0 to 3.65 ns after the rising edge, 0.44 ns slew
 rst_n                         released 0 to 2.5 ns after the rising edge
 trim, cal_mode, cal_done      must settle 1.5 ns before the rising edge, 1.8 fF load
 ============================= ==============================================================
@@ -1371,7 +1691,14 @@ needs about 1 ns there. On the final design (output shields, 0.52 um trim units)
 three magnitude decisions resolved 2.70 to 2.78 ns after the clock edge, reaching dout at
 4.16 ns. The same flow on a copy with the ss_n40C_1v60 library and sa_out_latest at 4.16 ns
 gave a setup slack of -0.527 ns at the slow corner, 0.387 ns at the fast one, a hold slack of
-0.144 ns and no route violation (``python3 scripts/flow.py``, outside CI). The cure for both
+0.144 ns and no route violation (``python3 scripts/flow.py``, outside CI). On the compact
+column the same two runs (2026-12-26) gave, at -40 C, the sign decision and the last
+magnitude decision unresolved in all four amplifiers and the other two resolved 2.66 and
+2.72 ns after the edge, reaching dout at 3.76 ns, and at 105 C every decision resolved,
+reaching dout at 2.98 ns. The flow on a copy with the ss_n40C_1v60 library and
+sa_out_latest at 3.76 ns gave a setup slack of -0.126 ns at the slow corner, 0.787 ns at
+the fast one, a hold slack of 0.144 ns and no route violation (125 s of user CPU). The
+constraint keeps 3.65 ns at 105 C. The cure for both
 cold cases is in the controller: sample sa_out on
 the next rising edge, where dout has been stable for about 5 ns, and spend two cycles a
 decision, so calibration takes four cycles more. That change reaches the trim bench, the
@@ -1393,8 +1720,8 @@ calibration point was measured at the nominal point, at four temperatures at 1.8
 supplies at 27 C and at the four extremes of supply and temperature.
 
 The runs were made first with the trim bench's 4.8 ns measurement cycles and then again,
-with the same seeds and conditions, after the cycles were lengthened to 6.2 ns (Drawn sense
-column). The figures below are from the second set. Its worst figures differed from the
+with the same seeds and conditions, after the cycles were lengthened to 6.2 ns (First drawing of the
+sense column). The figures below are from the second set. Its worst figures differed from the
 first set's by at most 0.08 mV, with one change of verdict noted below.
 
 Calibrated at 1.8 V and 27 C, the worst offset over the five samples and 13 conditions was
@@ -1420,3 +1747,14 @@ so every drift. Calibrated at 1.8 V and 27 C, the code now misses at 1.98 V and 
 105 C, only 1.62 V and -40 C misses (7.00 mV). Calibrated at 1.62 V and -40 C, eight of 13
 conditions miss, up to 14.60 mV at 1.98 V and 105 C. The window of 0.09 V and 67 C still
 holds on every measured condition, and every miss still lies outside it.
+
+The same three runs on the schematic with the compact column's devices (8 um by 0.5 um
+input pair, 2 um read mux, eight fixed units a side; 2026-12-26, 39 to 40 CPU minutes a
+point with -j 2 or -j 3) found smaller codes, because the untrimmed offsets are smaller:
+magnitudes 0 to 1 at 1.8 V and 27 C and at 1.98 V and 105 C, 0 to 3 at 1.62 V and -40 C.
+Calibrated at 1.8 V and 27 C the code held at all 13 conditions, at most 5.04 mV (seed 13
+at 1.62 V and -40 C), and calibrated at 1.98 V and 105 C it held at all 13, at most
+5.39 mV (seed 15, same condition). Calibrated at 1.62 V and -40 C, seven of 13 conditions
+missed, up to 12.79 mV at 1.98 V and 105 C (seed 13, code 3 of sign 1). The window of
+0.09 V and 67 C holds on every measured condition, and every miss lies outside it. The
+datasheet's table is from these runs.

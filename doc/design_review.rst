@@ -267,6 +267,175 @@ Findings of the review of the first cut
      - The crossing runs of FC-6.
      - Done: make crossing runs the macro from a copy of the configuration with minutes = 150, never a shorter pattern. The ff 1.98 V -40 C run took 3,921 CPU s (66 minutes), 2.6 times the tt run.
 
+Findings of the review of the drawn column and of the later plan
+----------------------------------------------------------------
+
+The first drawing of the sense column was read as at a design review, with one CI run and
+trim runs on held-out mismatch draws at ss_cold (findings CR). The plan for the cold corners,
+the compact column, noise and the tracking mode was then reviewed by a reviewer who had no
+part in it (findings RV). The architecture's sections Compact sense column, Trim range at
+the cold corners, Noise, Idle cycles and background tracking and CI budget hold the fixes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 30 12
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - State
+   * - CR-1
+     - serious
+     - The first drawing was 16.2 um by 195.7 um, and its trunks put about 38 fF on each
+       integrating node and 37 fF on each output, so a 2 mV decision took 4.8 ns at ss_cold
+       against a 3.1 ns window.
+     - The compact floorplan, with the integrating nodes' total held by fixed load.
+     - Extracted size and node capacitances, latch_study at ss_cold on the extracted column,
+       the trim bench at ss_cold, flow/arrival.sh -40.
+     - Done for the size and the latch: 16.0 um by 54.8 um, 20.0 fF of wiring on each
+       integrating node and 16.8 fF on each output, and 2 mV resolved in 1.75 to 2.26 ns at
+       ss_cold (4.77 ns before). The plan's wiring targets (15 fF and 10 fF) are missed and
+       stand in signoff/pending (sense_column_wiring). In the macro at ss_cold and -40 C two
+       of the four calibration decisions still stay unresolved in the 3 ns window
+       (calibration_cold_unresolved), which the chip-enable work addresses.
+   * - CR-2
+     - serious
+     - layout/sense_column.tcl assigned metal3 tracks and metal4 trunks by program.
+     - A placed cell: device calls, placements and wires as coordinates.
+     - Reading the script, and the column's height.
+     - Done: the script places every device and wire at coordinates written in it, and draws
+       the right half of the amplifier from the left half's coordinates mirrored. The column
+       is 54.8 um tall.
+   * - CR-3
+     - serious
+     - The range missed the untrimmed offset on 4 of 30 samples at ss_cold and on 1 at
+       sf_cold.
+     - Size from the measured shares of the spread and the measured ratio of the ss_cold range
+       to the ff_hot step.
+     - make trim-mismatch at ss_cold and sf_cold on the compact column.
+     - Done: on the compact column the range covered all 30 samples at ss_cold (least
+       cover 5.16 mV, worst untrimmed 8.91 mV, at most 3.75 mV after trim) and at sf_cold
+       (8.36 mV, 8.82 mV, 2.34 mV), signoff sim trim with --samples 30, extracted,
+       2026-12-26.
+   * - CR-4
+     - serious
+     - No noise figure exists for the amplifier.
+     - The Noise plan of the architecture.
+     - .noise estimate at tt and ss_cold, and a noisy trim run over 30 samples at tt.
+     - Open: not built. It stands in signoff/pending (noise_estimate).
+   * - CR-5
+     - serious
+     - Every cycle after cal_done is an access, so a tracking mode has no cycle to run in.
+     - A chip-enable pin whose idle cycles host the tracking decisions.
+     - The tracking bench and the logic bench's rule cases.
+     - Open: the chip-enable pin and the tracking mode are not built, and trim_drift stays in
+       signoff/pending.
+   * - CR-6
+     - minor
+     - The locked rows alone cost about 250 CPU minutes against a budget of 190.
+     - Drop only work that no row judges, give every new bench a line in the budget, and
+       record the sum as a miss while it stays over.
+     - The CPU table of each final CI run.
+     - CR6_STATE
+   * - CR-7
+     - minor
+     - Neither the README nor the datasheet said why no stability or start-up row applies,
+       and the datasheet gave no area.
+     - Say it once in the datasheet with the drawn column's area and the macro's estimated
+       footprint.
+     - Reading the datasheet.
+     - Done: the datasheet's Layout and area section.
+   * - RV-1
+     - serious
+     - SAE falls with the clock's falling edge, so moving the controller's sampling edge gives
+       a decision no more time.
+     - Hold SAE to the next rising edge in calibration and idle cycles, two cycles a
+       decision.
+     - A timing_check row for SAE's high time, flow/arrival.sh -40, the ss_n40C_1v60 flow row.
+     - Open: part of the chip-enable work, not built. The compact column resolves 2 mV in
+       1.75 to 2.26 ns at ss_cold, but the trim bench's 3 ns window still leaves bands of 1 to
+       2 mV there.
+   * - RV-2
+     - serious
+     - A probe code loaded at the rising edge has too little time to settle before SAE.
+     - Load each probe code at a sampling edge and hold it until its idle cycle.
+     - The tracking bench at ss_cold and ff_hot, the logic bench.
+     - Open: part of the tracking work, not built.
+   * - RV-3
+     - serious
+     - The plan's range at ss_cold rested on step ratios, not on the measured range.
+     - Hold the ff_hot step at 5.4 mV and keep the worst untrimmed offset at ss_cold near
+       15.5 mV or less over both tails.
+     - make trim-mismatch at ss_cold and sf_cold, and trim_step at ff_hot on the nominal
+       sample.
+     - Done on the nominal sample and the 30 cold samples: the ff_hot step is 5.46 mV,
+       0.06 mV over the plan's 5.4 mV and within the 6 mV limit, and the worst untrimmed
+       offset at ss_cold is 8.91 mV against the plan's 15.5 mV. Over 30 samples at ff_hot with every
+       sample's step bisected the largest step was 5.66 mV (sample 30), under the 6 mV
+       limit.
+   * - RV-4
+     - serious
+     - Less wiring on the integrating nodes would raise every step by about a quarter.
+     - Fixed load of the trim units' device in place of the wiring removed.
+     - signoff run signoff/sense_column.toml, the trim step at every corner.
+     - Done: eight fixed units of 2.1 um a side (two before) with 20 fF of wiring in place
+       of 38 fF set the largest step at 3.92 mV at tt and 5.46 mV at ff_hot on the nominal
+       sample. The node totals were not measured separately; the step is the figure that the
+       load sets.
+   * - RV-5
+     - serious
+     - The CPU floor of the plan did not follow, and new benches add time.
+     - A line in the budget for every bench, and the sum recorded as a miss while over.
+     - The CPU table of the final CI run, per bench.
+     - RV5_STATE
+   * - RV-6
+     - minor
+     - A held decision bit repeats the previous decision when the amplifier has not resolved.
+     - A dual-rail decision output, registered twice.
+     - A logic bench model that leaves decisions unresolved, and the tracking bench.
+     - Open: part of the tracking work, not built.
+   * - RV-7
+     - minor
+     - Read literally on the signed code, the tracking rule runs away for negative codes.
+     - Probe on the magnitude with the present sign and flip the sign at magnitude 0.
+     - Logic bench cases with negative codes.
+     - Open: part of the tracking work, not built.
+   * - RV-8
+     - minor
+     - Two cycles a decision move cal_done, so the fill's first writes would be lost.
+     - Move everything timed from cal_done with it.
+     - A short macro run that checks the first accepted access.
+     - Open: part of the chip-enable work, not built.
+   * - RV-9
+     - minor
+     - A read right after a decision does not see a settled rounded code.
+     - Keep the probe code through accesses and drop the claim.
+     - The macro idle run.
+     - Open: part of the tracking work, not built.
+   * - RV-10
+     - minor
+     - The precharge shunts a noise source placed at the trim bench's inputs.
+     - Measure that divider and scale the source.
+     - A DC differential at the sources in a calibration cycle.
+     - Open: part of the noise work, not built.
+   * - RV-11
+     - minor
+     - A limit on the difference of the intp and intn totals is a weak proxy for the mirror.
+     - Match each coupling to a switching net with its mirror image, judged by the offset
+       with mismatch off.
+     - The offset with mismatch off at every corner.
+     - Done: 0.47 to 0.76 mV at the five corners (trim bench, nominal sample, extracted,
+       2026-12-26), under the 1 mV of the plan, with sae coupling 0.66 fF into intp and
+       0.65 fF into intn.
+   * - RV-12
+     - minor
+     - The tracking bench started only from a code found at 1.8 V and 27 C.
+     - A tracking point from the code found at 1.62 V and -40 C.
+     - The tracking bench.
+     - Open: part of the tracking work, not built.
+
 CPU time
 --------
 
