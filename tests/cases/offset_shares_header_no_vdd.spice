@@ -1,0 +1,5 @@
+* ss_cold header without its supply
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.option seed=1
+.temp -40
