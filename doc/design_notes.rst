@@ -675,8 +675,10 @@ sae straps not joined
 Input pair and read mux sized from the spread's shares
    ``python3 scripts/offset_shares.py`` switched mismatch on for one group of devices at a
    time on the schematic sense column, with wiring capacitors standing in for the compact
-   column's, over seeds 1 to 30 at ss_cold. Each group's share came out as follows, with
-   the input pair at 2 um2 and the read mux at 1 um:
+   column's, over seeds 1 to 30 at ss_cold (``--group``, the first four groups and the rest
+   in one run; the read mux and the resets, split out of the rest, in a second). Each
+   group's share came out as follows, with the input pair at 2 um2 and the read mux at
+   1 um:
 
    .. list-table:: Untrimmed offset over 30 seeds at ss_cold, schematic with lumped wiring (mV)
       :header-rows: 1
@@ -703,6 +705,10 @@ Input pair and read mux sized from the spread's shares
       * - Trim and fixed units
         - 0.09
         - 0.42
+      * - All other devices (output stage, steering, precharge, write driver, other mux
+          columns), as two groups of a one-off split not kept in the script
+        - 0.01 or less
+        - 0.23
       * - All
         - 4.91
         - 12.75

@@ -27,12 +27,16 @@ BUFFER = "sky130_fd_sc_hd__buf_2"
 KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 QUIET_MULT = "1e8"
 
-# Instance patterns inside the amplifier only, because write_driver has its own xinp and xinn.
+# Each group names its subcircuit, because write_driver has its own xinp and xinn. The read
+# mux group is the selected column's pair (column 0), whose threshold mismatch turns the
+# input pair's kickback into offset.
 GROUPS = {
-    "input_pair": ["xinp", "xinn"],
-    "nfet_latch": ["xlnp", "xlnn"],
-    "pfet_latch": ["xlpp", "xlpn"],
-    "trim_units": ["xup*", "xun*", "xfix*"],
+    "input_pair": (AMPLIFIER, ["xinp", "xinn"]),
+    "nfet_latch": (AMPLIFIER, ["xlnp", "xlnn"]),
+    "pfet_latch": (AMPLIFIER, ["xlpp", "xlpn"]),
+    "trim_units": (AMPLIFIER, ["xup*", "xun*", "xfix*"]),
+    "read_mux": ("column_mux", ["xrp0", "xrn0"]),
+    "resets": (AMPLIFIER, ["xrip", "xrin", "xrop", "xron"]),
 }
 ALL_GROUPS = [*GROUPS, "rest", "all"]
 
@@ -82,16 +86,19 @@ def kit_device(line):
     return words[0].lower(), models[0].lower()
 
 
+def named_in(group, subcircuit, instance):
+    owner, patterns = GROUPS[group]
+    return subcircuit == owner and any(fnmatch.fnmatchcase(instance, pattern) for pattern in patterns)
+
+
 def in_group(group, subcircuit, instance):
     if group == "all":
         return True
-    named = subcircuit == AMPLIFIER and any(
-        fnmatch.fnmatchcase(instance, pattern) for patterns in GROUPS.values() for pattern in patterns)
     if group == "rest":
-        return not named
+        return not any(named_in(name, subcircuit, instance) for name in GROUPS)
     if group not in GROUPS:
         raise StudyError(f"unknown group {group}")
-    return subcircuit == AMPLIFIER and any(fnmatch.fnmatchcase(instance, pattern) for pattern in GROUPS[group])
+    return named_in(group, subcircuit, instance)
 
 
 def edit_devices(text, edit):
@@ -149,7 +156,7 @@ def resize_input_pair(circuits, width, length):
     resized = []
 
     def edit(subcircuit, instance, line):
-        if subcircuit != AMPLIFIER or instance not in GROUPS["input_pair"]:
+        if not named_in("input_pair", subcircuit, instance):
             return line
         for name, value in values.items():
             line, count = re.subn(rf"(?i)(\s{name}\s*=\s*)[^\s]+", rf"\g<1>{value:.6g}", line)
@@ -159,7 +166,7 @@ def resize_input_pair(circuits, width, length):
         return line
 
     text = edit_devices(circuits[AMPLIFIER], edit)
-    if sorted(resized) != sorted(GROUPS["input_pair"]):
+    if sorted(resized) != sorted(GROUPS["input_pair"][1]):
         raise StudyError(f"input pair found as {resized}")
     return {**circuits, AMPLIFIER: text}
 

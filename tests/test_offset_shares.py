@@ -14,9 +14,11 @@ import offset_shares  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 NAMED = {
-    "input_pair": {"xinp", "xinn"},
-    "nfet_latch": {"xlnp", "xlnn"},
-    "pfet_latch": {"xlpp", "xlpn"},
+    "input_pair": ("sense_amp", {"xinp", "xinn"}),
+    "nfet_latch": ("sense_amp", {"xlnp", "xlnn"}),
+    "pfet_latch": ("sense_amp", {"xlpp", "xlpn"}),
+    "read_mux": ("column_mux", {"xrp0", "xrn0"}),
+    "resets": ("sense_amp", {"xrip", "xrin", "xrop", "xron"}),
 }
 
 
@@ -35,16 +37,17 @@ def devices(texts):
 
 
 def expected_in_group(group, subcircuit, instance):
-    amplifier = subcircuit == "sense_amp"
-    trim_unit = amplifier and re.match(r"x(up|un|fix)", instance) is not None
-    named = amplifier and (trim_unit or any(instance in members for members in NAMED.values()))
+    trim_unit = subcircuit == "sense_amp" and re.match(r"x(up|un|fix)", instance) is not None
+    named = trim_unit or any(
+        subcircuit == owner and instance in members for owner, members in NAMED.values())
     if group == "all":
         return True
     if group == "rest":
         return not named
     if group == "trim_units":
         return trim_unit
-    return amplifier and instance in NAMED[group]
+    owner, members = NAMED[group]
+    return subcircuit == owner and instance in members
 
 
 def other_lines(texts):
@@ -84,7 +87,7 @@ def test_input_pair_resize_touches_the_pair_only(width, length, diffusion, perim
     resized = offset_shares.resize_input_pair(circuits, width, length)
     before, after = devices(circuits), devices(resized)
     for key, line in before.items():
-        if key[0] == "sense_amp" and key[1] in NAMED["input_pair"]:
+        if key[0] == "sense_amp" and key[1] in NAMED["input_pair"][1]:
             words = after[key].split()
             assert f"w={width:g}" in words and f"l={length:g}" in words
             assert f"ad={diffusion}" in words and f"as={diffusion}" in words
