@@ -66,9 +66,10 @@ WEIGHT_TOLERANCE_MV = 2 * THRESHOLD_RESOLUTION_MV
 ZERO_SPAN_MV = 15.0
 CODE_SPAN_MV = (-10.0, 40.0)
 TIMING_MEASURES = ["clk_to_rwl_ps", "clk_to_sae_ps", "clk_to_sae_cal_ps", "bitline_100mv_ps", "sa_input_mv",
-                   "sae_rise_ps", "clk_to_pre_ps"]
+                   "sae_to_dout_ps", "sae_rise_ps", "clk_to_pre_ps"]
 ADDRESS_REGISTERS = [f"clk_q_addr{bit}" for bit in range(6)]
-# figures of the timing check that the timing run keeps; it adds sa_input_mv, sae_rise_ps and clk_to_pre_ps
+# figures of the timing check that the timing run keeps; it adds sa_input_mv, sae_to_dout_ps, sae_rise_ps and
+# clk_to_pre_ps
 CHECK_FIGURES = ["clk_to_rwl_ps", "clk_to_sae_ps", "clk_to_sae_cal_ps", "bitline_100mv_ps", *ADDRESS_REGISTERS]
 
 
@@ -180,6 +181,30 @@ def split_resolve(cycles, offset_mv):
     if not resolve > 0:
         raise BenchError(f"resolve time {resolve:.4f} ns after taking out the latch's {latch:.4f} ns")
     return dict(RESOLVE_NS=resolve, TAU_NS=tau, LATCH_OUTPUT_NS=latch)
+
+
+def read_differential_mv(parameters):
+    """The model's differential at SAE in a read: linear discharge from RWL, up to what the mux passes."""
+    developed = parameters["READ_CURRENT_UA"] / parameters["BITLINE_CAPACITANCE_FF"] * 1e3 * (
+        parameters["SENSE_ENABLE_NS"] - parameters["CLOCK_REGISTER_NS"] - parameters["DECODE_WORDLINE_NS"])
+    return min(max(developed, 0.0), parameters["SWING_LIMIT_MV"])
+
+
+def read_latch_output(sae_to_dout_ns, parameters):
+    """LATCH_OUTPUT_NS from a read of the timing block: its SAE to dout less the fitted resolve time.
+
+    The resolve run drives the amplifier from ideal sources at the precharge level. In a read the
+    inputs come from floating bitlines through the mux, far below VDD on the falling side, and
+    the latch decides and drives dout more slowly, so the read's own delay sets the output term.
+    """
+    differential = read_differential_mv(parameters)
+    if not differential > 0:
+        raise BenchError(f"read differential {differential:.1f} mV")
+    resolve = parameters["RESOLVE_NS"] + parameters["TAU_NS"] * math.log(REFERENCE_MV / differential)
+    latch = sae_to_dout_ns - resolve
+    if not latch > 0:
+        raise BenchError(f"read SAE to dout {sae_to_dout_ns:.4f} ns is within the fitted resolve {resolve:.4f} ns")
+    return latch
 
 
 def trim_weights(thresholds):
@@ -330,6 +355,16 @@ def timing_deck(header, netlist):
                         f"to={timing_check.ns(timing_check.cycle_end_ns(index))}")
         signed.append(f"sa_input_{index}" if expected[index] else f"(-sa_input_{index})")
     measures.append(f".meas tran sa_input_mv param='1e3*{timing_check.nested('min', signed)}'")
+
+    # SAE to dout in each read that changes dout, whose slower edge sets the latch and driver delay
+    changing = [index for previous, index in zip(reads, reads[1:]) if expected[index] != expected[previous]]
+    if not changing:
+        raise BenchError("timing check deck has no read that changes dout")
+    for index in changing:
+        after = timing_check.ns(timing_check.edge_ns(index) - 1.0)
+        measures.append(f".meas tran sae_dout_{index} trig v(sae) val={{vdd/2}} rise=1 td={after} "
+                        f"targ v(dout0) val={{vdd/2}} cross=1 td={after}")
+    measures.append(f".meas tran sae_to_dout_ps param='1e12*{timing_check.nested('max', [f'sae_dout_{i}' for i in changing])}'")
 
     # SAE's own rise, 10% to 90%, in each read; the amplifier runs copy it
     rises = []
@@ -678,6 +713,8 @@ def main():
         offset = -thresholds["zero"]
         print("sense column resolve time", file=sys.stderr, flush=True)
         parameters.update(bench.resolve(offset, bench.sae_rise_ns))
+        resolve_latch_ns = parameters["LATCH_OUTPUT_NS"]
+        parameters["LATCH_OUTPUT_NS"] = read_latch_output(timing_values["sae_to_dout_ps"] * 1e-3, parameters)
         for bit in range(BITS):
             parameters[f"OFFSET{bit}_MV"] = offset
         parameters.update(BIT0_MV=weights["bit0"], BIT1_MV=weights["bit1"], BIT2_MV=weights["bit2"],
@@ -697,12 +734,13 @@ def main():
         return 1
 
     model_ns, transistor_ns = worst(model), worst(transistor)
-    differential = parameters["READ_CURRENT_UA"] / parameters["BITLINE_CAPACITANCE_FF"] * 1e3 * (
-        parameters["SENSE_ENABLE_NS"] - parameters["CLOCK_REGISTER_NS"] - parameters["DECODE_WORDLINE_NS"])
     print(f"timing block: pre_n at {timing_values['clk_to_pre_ps'] * 1e-3:.3f} ns after the edge, "
           f"{timing_values['sa_input_mv']:.1f} mV at the amplifier when SAE fires, bitline 100 mV "
-          f"{timing_values['bitline_100mv_ps']:.1f} ps after RWL", file=sys.stderr)
-    print(f"model differential at SAE {min(differential, parameters['SWING_LIMIT_MV']):.1f} mV", file=sys.stderr)
+          f"{timing_values['bitline_100mv_ps']:.1f} ps after RWL, SAE to dout "
+          f"{timing_values['sae_to_dout_ps'] * 1e-3:.4f} ns", file=sys.stderr)
+    print(f"model differential at SAE {read_differential_mv(parameters):.1f} mV", file=sys.stderr)
+    print(f"latch and driver at 300 mV in the resolve run {resolve_latch_ns:.4f} ns, "
+          f"from the read {parameters['LATCH_OUTPUT_NS']:.4f} ns", file=sys.stderr)
     print(f"access model {model_ns:.4f} ns, transistors {transistor_ns:.4f} ns", file=sys.stderr)
     print(f"access_error_pct = {access_error_pct(model_ns, transistor_ns):.3f}")
     print(f"sae_rise_ns = {bench.sae_rise_ns:.4f}")

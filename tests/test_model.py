@@ -138,6 +138,35 @@ def test_split_resolve_keeps_the_slower_edge_whole():
     assert split["TAU_NS"] == pytest.approx(0.05)
 
 
+def read_parameters(**changes):
+    parameters = dict(READ_CURRENT_UA=200.0, BITLINE_CAPACITANCE_FF=40.0, SENSE_ENABLE_NS=1.3, CLOCK_REGISTER_NS=0.2,
+                      DECODE_WORDLINE_NS=0.7, SWING_LIMIT_MV=1000.0, RESOLVE_NS=0.25, TAU_NS=0.03)
+    parameters.update(changes)
+    return parameters
+
+
+def test_read_differential_is_the_linear_discharge_up_to_the_mux_limit():
+    # 200 uA over 40 fF for 0.4 ns is 2,000 mV, cut to what the mux passes
+    assert model.read_differential_mv(read_parameters()) == pytest.approx(1000.0)
+    assert model.read_differential_mv(read_parameters(SWING_LIMIT_MV=3000.0)) == pytest.approx(2000.0)
+    assert model.read_differential_mv(read_parameters(READ_CURRENT_UA=50.0)) == pytest.approx(500.0)
+
+
+def test_read_latch_output_leaves_the_read_delay_whole_in_the_model():
+    parameters = read_parameters()
+    latch = model.read_latch_output(0.6, parameters)
+    resolve = 0.25 + 0.03 * math.log(100.0 / 1000.0)
+    assert latch == pytest.approx(0.6 - resolve)
+    assert resolve + latch == pytest.approx(0.6)
+
+
+def test_read_latch_output_within_the_resolve_time_fails():
+    with pytest.raises(model.BenchError):
+        model.read_latch_output(0.1, read_parameters())
+    with pytest.raises(model.BenchError):
+        model.read_latch_output(0.6, read_parameters(READ_CURRENT_UA=0.0))
+
+
 def test_worst_picks_the_largest_in_either_order():
     assert model.worst([2.1, 2.7]) == 2.7
     assert model.worst([2.7, 2.1]) == 2.7

@@ -84,5 +84,6 @@ def test_model_timing_run_measures_what_the_bench_reads():
         assert figure in figures
     assert not {"clk_to_wl_ps", "pre_lead_ps", "pre_lag_ps", "sae_minus_rwl_ps", "clk_to_q_ps"} & set(figures)
     assert sorted(deck_saves(text)) == sorted(["clk", "rwl3", "rwl5", "sae", "rbl0", "rblb0", "ca0", "ca1", "ra0",
-                                               "ra1", "ra2", "ra3", "xsc0.sa_in", "xsc0.sa_inb", "pre_n"])
+                                               "ra1", "ra2", "ra3", "xsc0.sa_in", "xsc0.sa_inb", "pre_n",
+                                               "dout0"])
     assert ".include header.spice" in text and "$ROOT" not in text and ".control" not in text
