@@ -839,6 +839,14 @@ Trim under mismatch at the cold corners
    signed values, and after trim at most 2.94 mV, and the range covered every sample by at
    least 29.0 mV.
 
+   At fs_hot, ``signoff sim signoff/kabru_bank.toml trim --corner fs_hot --samples 30``
+   (TRIM_SAMPLE_STEPS unset, 2026-12-26) covered every sample as well. The worst untrimmed
+   threshold was -10.14 mV (sample 7), and the worst on the positive side 7.21 mV (sample
+   25). After trim the worst residue was -2.62 mV (sample 4), the range exceeded the
+   untrimmed offset by at least 25.24 mV (sample 7), and the nominal sample's step was
+   4.95 mV. The signs of the worst samples at ss_cold, sf_cold and ff_hot were not kept
+   from those runs, whose folders were not saved.
+
 Crossings and bit-cell mismatch, schematic
 ------------------------------------------
 
@@ -1387,6 +1395,18 @@ corners) and the model bench at five corners, the budget is spent before the tim
 and the faults. The solver settings tried above (CPU time) saved about 1%, so the budget
 is out of reach with this pattern and array under the present rules.
 
+A mismatch sample of the trim bench now measures only what its rows judge: the offset
+before trim, the code, the offset after trim and the two full-scale thresholds for the
+cover. The step sweep stays on each corner's nominal run, which trim_step judges, and
+TRIM_SAMPLE_STEPS=1 brings it back on every sample (make trim-mismatch sets it). On five
+samples at tt (``signoff sim signoff/kabru_bank.toml trim --corner tt --samples 5``, with
+and without TRIM_SAMPLE_STEPS=1, extracted compact column, 2026-12-26) the offset before
+trim (2.402 to 4.512 mV) and the offset after trim (0.513 to 1.392 mV) printed the same on
+every sample. The cover printed the same on samples 1 and 3 and moved by 0.115 to 0.116 mV
+on samples 2, 4 and 5 (23.072 against 23.188 mV at the least), within the 0.2 mV to which
+the full-trim threshold is bisected, because that search shares its deck with the inner
+positions in one run and not in the other.
+
 Controller bench and reset test
 -------------------------------
 
@@ -1532,7 +1552,10 @@ READ_CURRENT_UA                         bitline deck                    row 0's 
 SWING_LIMIT_MV                          bitline deck                    sa_inb less sa_in 2.5 ns after RWL
 OFFSETn_MV                              trim bench deck                 minus the threshold at trim zero
 BIT0_MV, BIT1_MV, BIT2_MV, ROUND_MV     trim bench deck                 threshold shift of each unit alone (sign 1)
-RESOLVE_NS, TAU_NS, LATCH_OUTPUT_NS     trim bench deck, slow SAE       SAE to dout at 30, 100 and 300 mV, slower edge
+RESOLVE_NS, TAU_NS                      trim bench deck, slow SAE       SAE to decision at 30, 100 and 300 mV, slower edge
+LATCH_OUTPUT_NS                         timing check deck               SAE to dout in the reads that change dout, slower
+                                                                        edge, less the fitted resolve time at the model's
+                                                                        read differential
 ======================================= =============================== ==================================================
 
 The timing check deck is the one that scripts/timing_check.py types out (timing block,
@@ -1542,8 +1565,13 @@ thresholds are bisected to 0.1 mV with the trim bench's cycles and search, and
 trim_step_mv is the largest step between successive magnitude codes built from the three
 weights. In the resolve run SAE rises as slowly as the timing block drives it (0.39 to
 0.46 ns from 10% to 90%), because the trim bench's sharp SAE made the amplifier about
-0.08 ns faster at tt. The slower output edge (dout rising) is fitted, and the SR latch and
-driver delay is that edge's at 300 mV.
+0.08 ns faster at tt. The slower output edge (dout rising) is fitted. The SR latch and
+driver term is taken from the timing check deck's reads instead. There the amplifier sees
+its inputs through the mux from floating bitlines, and the falling side is far below VDD
+when SAE fires, so it decides and drives dout more slowly than from the resolve run's ideal
+sources at the precharge level. The term is the read's SAE to dout delay (slower edge) less
+the fitted resolve time at the model's own read differential, so the model's read takes
+exactly the timing block's SAE to dout.
 
 The model then runs in Icarus on a read sequence, and the macro runs on transistors with
 the same sequence, stimulus, solver settings and array contents as the macro bench. The
@@ -1606,6 +1634,32 @@ CI run of 2026-12-26 gave weights in binary order at every corner (2.19, 4.14 an
 ss_cold), known to about 1 mV at the cold corners, and access_error_pct 9.91 (tt), 8.12
 (ss_cold), 9.85 (ff_hot), 11.52 (sf_cold) and 10.66 (fs_hot). The access time does not use
 the weights.
+
+On the compact column the model missed at ff_hot. The CI run of that design, which did not
+finish within CI's 120 minutes, gave access_error_pct from 11.46% to 16.92%, 16.92% at
+ff_hot (model 1.766 ns, transistors 2.126 ns). The compact column's lighter output nodes
+took the resolve run's latch and driver delay at ff_hot from 0.462 ns down to 0.291 ns,
+while the macro's own SAE to dout barely moved. In the macro at ff_hot the amplifier saw
+1.65 V and 0.84 V when SAE fired, took 0.30 ns to decide and 0.36 ns more to drive dout,
+against 0.23 ns and 0.29 ns from the resolve run's sources at the precharge level. The
+timing check deck, whose reads come from floating bitlines through the mux, gave 0.567 ns
+from SAE to dout. The output term now comes from those reads (Model bench, above). Runs of
+``signoff sim signoff/kabru_bank.toml model --corner CORNER -j 1`` on 2026-12-26 (extracted
+sense column, nominal sample) then gave:
+
+========== ============ ============ ================ ================== ==================
+Corner     Model (ns)   Transistors  access_error_pct LATCH_OUTPUT_NS,   LATCH_OUTPUT_NS,
+                        (ns)                          resolve run (ns)   from the reads (ns)
+========== ============ ============ ================ ================== ==================
+tt         2.342        2.540        7.78             0.390              0.504
+ss_cold    3.488        3.785        7.84             0.645              0.782
+ff_hot     1.857        2.126        12.64            0.291              0.382
+sf_cold    3.021        3.338        9.50             0.566              0.679
+fs_hot     2.141        2.307        7.19             0.323              0.423
+========== ============ ============ ================ ================== ==================
+
+The model still reads early at every corner, by the later SAE of the full array described
+above (0.12 to 0.18 ns at ff_hot), which stays the largest part of the gap at ff_hot.
 
 The bench costs about 6 CPU minutes a corner, of which the macro read run (13 cycles,
 130 ns) takes about 190 s and the timing check deck about 120 s. The macro read run at tt

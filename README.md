@@ -115,25 +115,25 @@ path by the write margin (263 mV at fs_hot), the 2-weight trim unit by the trim 
 mV at tt, 9.545 mV at ff_hot and 8.31 mV at fs_hot), the controller's wrong-decision fault by the
 logic bench (56 failures) and the input-pair dummy on sa_in by LVS.
 
-The drawn column costs time and current: its wiring (about 38 fF on each integrating node
-and 37 fF on each output node) slows the latch and adds about 0.1 mA at tt. A vss shield
-between the two output trunks of each half lets the trim bench resolve its searches at
-ss_cold, and the trim units are 0.52 um wide to widen the range at the cold corners, which
-still falls short on 4 of 30 samples at ss_cold and 1 at sf_cold. With mismatch off
-the column's offset before trim is 1.6 to 2.4 mV (extracted run). The design notes (Drawn
-sense column) give the attempts made and what stays open.
+The sense column is a placed cell of 16.0 um by 54.8 um (876 um2, against 3,171 um2 for
+its first drawing), with its extracted wiring at 20 fF on each integrating node and 17 fF on
+each output node (38 fF and 37 fF before). At ss_cold a 2 mV input now resolves within
+2.26 ns (4.77 ns before), the trim range covered the untrimmed offset on every one of 30
+mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot (the first drawing missed 4 at
+ss_cold and 1 at sf_cold), and the column's offset with mismatch off is 0.47 to 0.76 mV (1.6 to
+2.4 mV before). These figures are from development runs of 2026-12-26 on the extracted
+column, named in the design notes (Compact sense column), which also give the attempts.
 
-Not yet met, each in `signoff/pending` with its figures: the trim range at ss_cold, which
-fell short of the untrimmed offset on 4 of 30 samples (the offset after trim stayed within
-6 mV, at most 5.30 mV), and where thresholds at ss_cold are known only as bands, so the
-trim step there is a bound within 0.41 mV of its limit; the sign decision of the calibration at ss_cold, made on the column's own offset of
-about 2 mV, which stays unresolved in the macro; the controller's setup at the ss Liberty
-corner at -40 C, which no row holds; the trim code holding only near the supply and
-temperature at which it was found (the datasheet gives the recalibration window); a
-reversed trim bit order caught by the trim step but not by the offset after trim; the
-drawn column's offset with mismatch off; and the CPU budget of a 2-core CI machine.
+Not yet met, each in `signoff/pending` with its figures: the trim code holding only near
+the supply and temperature at which it was found (the datasheet gives the recalibration
+window); two of the four calibration decisions at ss_cold and -40 C, which stay unresolved
+in the macro because SAE stays high only 3 ns; the controller's setup at the ss Liberty
+corner at -40 C, which no row holds; the offset with floating inputs at ss_cold, known
+only as a band; the plan's wiring targets for the compact column; the noise estimate,
+not built; a reversed trim bit order caught by the trim step but not by the offset after
+trim; and the CPU budget of a 2-core CI machine.
 
-![The drawn sense column](doc/figures/sense_column_layout.png)
+![The sense column, 16.0 um by 54.8 um, turned a quarter turn](doc/figures/sense_column_layout.png)
 
 The plots below are from the extracted run, written by `make plots` from its results.
 
