@@ -69,6 +69,16 @@ MAX_BAND_MV = 2 * STEP_GUESS_MV
 # run, so a sample skips the inner trim positions unless this variable is 1.
 SAMPLE_STEPS = "TRIM_SAMPLE_STEPS"
 
+# Noise in the calibration cycles, off unless this variable gives the rms in uV wanted at
+# sa_in - sa_inb. Its PWL steps once a cycle, every 10 ns with 0.1 ns edges, 1 ns before SAE
+# rises, so each integration window holds one independent draw of the asked rms. White noise of
+# the estimated density averaged over t_int, a noise bandwidth of 1/(2 t_int), gives a decision
+# that same rms, and decisions 10 ns apart are uncorrelated in both.
+NOISE = "TRIM_NOISE_UV"
+NOISE_LEAD_NS = 1.0
+DIVIDER_PROBE_MV = 10.0
+DIVIDER_HOLD_NS = 3.0
+
 
 class BenchError(RuntimeError):
     pass
@@ -249,6 +259,50 @@ def residue(after_mv):
     return abs(after_mv)
 
 
+def noise_setting(text):
+    """Rms in uV asked for at the amplifier input, or None when the option is off."""
+    if text is None or text == "":
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{NOISE}={text!r} is not a number") from None
+    if not np.isfinite(value) or value <= 0:
+        raise BenchError(f"{NOISE}={text!r} is not a positive rms in uV")
+    return value
+
+
+def noise_seed(header_text, sample):
+    """Seed of the noise draw, from the header's mismatch seed and whether the run is a sample."""
+    seeds = re.findall(r"(?im)^\s*\.option\s+seed\s*=\s*(\S+)", header_text)
+    if len(seeds) != 1 or not seeds[0].isdigit():
+        raise BenchError(f"header sets the seed to {seeds}, not once to a number")
+    return [int(seeds[0]), int(sample)]
+
+
+def noise_values(count, rms_v, seed):
+    """count independent normal values of the given rms, the same for the same seed."""
+    if count < 1 or not np.isfinite(rms_v) or rms_v <= 0:
+        raise BenchError(f"cannot draw {count} noise values of rms {rms_v}")
+    return np.random.default_rng(seed).standard_normal(count) * rms_v
+
+
+def divider_ratio(source_mv, input_mv):
+    """Slope of sa_in - sa_inb over the differential at the bitline sources, from paired levels."""
+    source_mv = np.asarray(source_mv, dtype=float)
+    input_mv = np.asarray(input_mv, dtype=float)
+    if source_mv.size < 2 or source_mv.shape != input_mv.shape:
+        raise BenchError("the divider needs at least two paired levels")
+    if not (np.all(np.isfinite(source_mv)) and np.all(np.isfinite(input_mv))):
+        raise BenchError("a divider level is not a number")
+    if np.ptp(source_mv) == 0:
+        raise BenchError("the divider levels do not differ at the sources")
+    ratio = float(np.polyfit(source_mv, input_mv, 1)[0])
+    if not 0 < ratio <= 1:
+        raise BenchError(f"divider {ratio:.4f} is not between 0 and 1")
+    return ratio
+
+
 # Deck writing
 
 def pwl(points):
@@ -313,6 +367,57 @@ def calibration_sources():
         "ridle idle 0 1k",
     ]
     return lines, stop, [PERIOD_NS * (CALIBRATION_CYCLES - 1) + FIRST_RISE_NS + PERIOD_NS / 2 + 1.5]
+
+
+def noise_pwl(values_v):
+    """PWL of a differential noise that takes values_v[c] for the decision of calibration cycle c."""
+    points = [(0.0, f"{values_v[0]:.6e}")]
+    for cycle in range(1, len(values_v)):
+        moment = FIRST_RISE_NS + PERIOD_NS * cycle + SAE_DELAY_NS - NOISE_LEAD_NS
+        points.append((moment, f"{values_v[cycle - 1]:.6e}"))
+        points.append((moment + EDGE_NS, f"{values_v[cycle]:.6e}"))
+    return pwl(points)
+
+
+def with_noise(lines, values_v):
+    """Calibration sources with half the differential noise in series with each bitline source."""
+    quiet = {"vbl rbl_source 0 {vdd}": "rbl", "vblb rblb_source 0 {vdd}": "rblb"}
+    if sorted(line for line in lines if line in quiet) != sorted(quiet):
+        raise BenchError("calibration sources lack their two bitline sources")
+    half = noise_pwl([0.5 * value for value in values_v])
+    noisy = []
+    for line in lines:
+        if line not in quiet:
+            noisy.append(line)
+            continue
+        bitline = quiet[line]
+        noisy.append(line.replace(f"{bitline}_source", f"{bitline}_quiet"))
+        if bitline == "rbl":
+            noisy.append(f"vnoise_{bitline} {bitline}_source {bitline}_quiet pwl({half})")
+        else:
+            noisy.append(f"vnoise_{bitline} {bitline}_quiet {bitline}_source pwl({half})")
+    return noisy
+
+
+def divider_sources():
+    """Precharge on as in a calibration cycle, SAE low, and a differential at the bitline sources
+    of plus then minus DIVIDER_PROBE_MV, each held DIVIDER_HOLD_NS."""
+    half = 0.5e-3 * DIVIDER_PROBE_MV
+    levels = [(0.0, half), (DIVIDER_HOLD_NS, half), (DIVIDER_HOLD_NS + EDGE_NS, -half), (2 * DIVIDER_HOLD_NS, -half)]
+    lines = [
+        "vclk clk 0 0",
+        "vreset rst_n 0 0",
+        "vsae sae_source 0 0",
+        "vprecharge pre_source 0 0",
+        "vround round_source 0 0",
+        "vbl rbl_source 0 pwl(" + pwl([(moment, f"{{vdd{value:+.7f}}}") for moment, value in levels]) + ")",
+        "vblb rblb_source 0 pwl(" + pwl([(moment, f"{{vdd{-value:+.7f}}}") for moment, value in levels]) + ")",
+    ]
+    for bit in (3, 2, 1, 0):
+        lines += [f"vtrim{bit} trim_source{bit} 0 0", f"rtrim{bit} trim_source{bit} trim_gate{bit} 200"]
+    lines.append("vdone done_gate 0 0")
+    reads = [DIVIDER_HOLD_NS - 0.1, 2 * DIVIDER_HOLD_NS - 0.1]
+    return lines, 2 * DIVIDER_HOLD_NS, reads, [DIVIDER_PROBE_MV, -DIVIDER_PROBE_MV]
 
 
 def measurement_sources(cycles):
@@ -432,6 +537,7 @@ class Runner:
         self.has_sense_column = re.search(r"(?im)^\s*\.subckt\s+sense_column\b", netlist_text) is not None
         self.has_bitcell = re.search(r"(?im)^\s*\.subckt\s+bitcell\b", netlist_text) is not None
         self.latch_nodes = latch_nodes(netlist_text)
+        self.noise_v = None
         prepare(self.folder)
 
     def run(self, name, sources, stop_ns, names):
@@ -444,8 +550,20 @@ class Runner:
         run_deck(self.folder, name, text, BenchError, raw=raw)
         return read_vectors(self.folder / raw, names, BenchError, label=name)
 
+    def divider(self):
+        """Share of a differential at the bitline sources that reaches sa_in - sa_inb in a calibration cycle."""
+        sources, stop, reads, source_mv = divider_sources()
+        names = ["xcolumn.sa_in", "xcolumn.sa_inb"]
+        vectors = self.run("divider", sources, stop, names)
+        time = vectors["time"]
+        input_mv = [1e3 * (sample(time, vectors[names[0]], moment * 1e-9) - sample(time, vectors[names[1]], moment * 1e-9))
+                    for moment in reads]
+        return divider_ratio(source_mv, input_mv)
+
     def calibrate(self):
         sources, stop, (read_ns,) = calibration_sources()
+        if self.noise_v is not None:
+            sources = with_noise(sources, self.noise_v)
         vectors = self.run("calibration", sources, stop, ["trim0", "trim1", "trim2", "trim3", "cal_done", "dout"])
         time = vectors["time"]
         if decision(sample(time, vectors["cal_done"], read_ns * 1e-9), self.vdd) != 1:
@@ -511,6 +629,18 @@ def main():
             print(f"mismatch seed {seed} from TRIM_MISMATCH_SEED", file=sys.stderr)
         runner = Runner(folder, header, netlist, vdd)
 
+        # draw the calibration noise, on request
+        noise_uv = noise_setting(os.environ.get(NOISE))
+        if noise_uv is not None:
+            divider = runner.divider()
+            seed = noise_seed(Path(header).read_text(), sample)
+            runner.noise_v = noise_values(CALIBRATION_CYCLES, 1e-6 * noise_uv / divider, seed)
+            print(f"calibration noise from {NOISE}: {noise_uv:.1f} uV rms at sa_in - sa_inb (an estimate), "
+                  f"divider {divider:.4f}, {noise_uv / divider:.1f} uV rms at the sources, seed {seed}",
+                  file=sys.stderr)
+            print("calibration noise at sa_in - sa_inb by cycle (uV): "
+                  + " ".join(f"{1e6 * divider * value:+.1f}" for value in runner.noise_v), file=sys.stderr)
+
         # calibrate with the controller
         (sign, magnitude), first = runner.calibrate()
         print(f"controller code: sign {sign}, magnitude {magnitude}, first decision {first}", file=sys.stderr)
@@ -524,7 +654,9 @@ def main():
         runner.bisect([before, after, *ends.values()], "first")
 
         # the first decision at zero input must agree with the sign of the offset
-        if abs(before.threshold) > 1.0 and (before.threshold < 0) != (first == 1):
+        # Calibration noise may turn the first decision near threshold, so allow four sigma of it.
+        margin_mv = 0.0 if noise_uv is None else 4e-3 * noise_uv
+        if abs(before.threshold) > 1.0 + margin_mv and (before.threshold < 0) != (first == 1):
             raise BenchError(f"first decision {first} disagrees with threshold {before.threshold:.2f} mV; "
                              "the runs do not share one mismatch draw")
 

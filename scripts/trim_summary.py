@@ -16,10 +16,10 @@ class SummaryError(RuntimeError):
     pass
 
 
-def read_sample(text, name):
+def read_sample(text, name, wanted=FIGURES):
     """Figures of one trim run from its command log, with the signed threshold at trim zero."""
     figures = {}
-    for figure in FIGURES:
+    for figure in wanted:
         found = re.findall(rf"(?m)^{figure}=(\S+)\s*$", text)
         if len(found) != 1:
             # samples print the step only when the bench is asked to sweep them
