@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift trim-drift-window plots crossings crossing kickback layout-picture clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift trim-drift-window plots crossings crossing kickback noise trim-noise layout-picture clean
 
 all: generated cosim layout
 
@@ -218,6 +218,40 @@ kickback: cosim layout
 			> build/kickback/$$corner.log 2>&1 || status=1; \
 		cat build/kickback/$$corner.log; \
 	done; exit $$status
+
+# input-referred noise of the extracted amplifier at two corners, an estimate, outside CI
+NOISE_CORNERS := tt ss_cold
+noise: cosim layout
+	@mkdir -p build/noise; status=0; folders=""; \
+	for corner in $(NOISE_CORNERS); do \
+		echo "== trim bench at $$corner"; \
+		$(SIGNOFF) sim $(CONFIG) trim --corner $$corner --samples 0 --out build/noise/trim_$$corner -j 1 \
+			> build/noise/trim_$$corner.log 2>&1 || status=1; \
+		tail -4 build/noise/trim_$$corner.log; \
+		folders="$$folders build/noise/trim_$$corner/spec/trim/$$corner"; \
+	done; \
+	echo "== noise estimate"; \
+	$(PYTHON) scripts/noise_estimate.py $$folders --out build/noise > build/noise/noise.log 2>&1 || status=1; \
+	cat build/noise/noise.log; exit $$status
+
+# Calibration at tt over the mismatch samples, without and then with the estimated amplifier
+# noise, outside CI. NOISE_UV is the rms at the amplifier input, by default the tt estimate of
+# make noise.
+NOISE_UV ?= 677.8
+NOISE_JOBS ?= 4
+trim-noise: cosim layout
+	@mkdir -p build/trim_noise; status=0; \
+	echo "== trim at tt, $(TRIM_SAMPLES) samples, quiet"; \
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) --out build/trim_noise/quiet -j $(NOISE_JOBS) \
+		> build/trim_noise/quiet.log 2>&1 || status=1; \
+	tail -4 build/trim_noise/quiet.log; \
+	echo "== trim at tt, $(TRIM_SAMPLES) samples, $(NOISE_UV) uV rms of calibration noise, an estimate"; \
+	TRIM_NOISE_UV=$(NOISE_UV) $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(TRIM_SAMPLES) \
+		--out build/trim_noise/noisy -j $(NOISE_JOBS) > build/trim_noise/noisy.log 2>&1 || status=1; \
+	tail -4 build/trim_noise/noisy.log; \
+	$(PYTHON) scripts/trim_noise.py build/trim_noise/quiet/spec build/trim_noise/noisy/spec tt --samples $(TRIM_SAMPLES) \
+		> build/trim_noise/summary.log 2>&1 || status=1; \
+	cat build/trim_noise/summary.log; exit $$status
 
 # picture of the drawn column for the docs, with KLayout's Python module
 layout-picture: layout
