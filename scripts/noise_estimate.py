@@ -19,8 +19,8 @@ from spice_run import run_deck  # noqa: E402
 # integrating nodes together, so their common mode stands for both.
 INTEGRATION_MV = (3.0, -3.0)
 
-# Band. Noise slower than a calibration of 90 ns looks like offset to the search, so 1 MHz
-# keeps a decade more of flicker noise than the search can see and errs high.
+# The band starts at 1 MHz, a microsecond, about ten calibrations of 90 ns. Slower noise
+# stands still over a calibration and acts on the search as offset does.
 LOW_HZ = 1e6
 SWEEP = "dec 50 1e5 1e11"
 
@@ -214,7 +214,8 @@ xcolumn rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wb
 + round_en dout vdd 0 sense_column
 cdout dout 0 20f
 
-* differential input on the selected bitlines at VDD, through noiseless controlled sources
+* Drive the selected bitlines at VDD plus and minus half the input through noiseless sources.
+* They shunt the precharge, so the figure holds the amplifier and read mux alone.
 vcommon common 0 {{vdd}}
 vinput difference 0 dc 0 ac 1
 ebl rbl0 common difference 0 0.5

@@ -13,6 +13,7 @@ from trim_summary import SummaryError, read_sample, sample_numbers  # noqa: E402
 
 WANTED = ("offset_before_mv", "offset_after_mv", "cover_mv")
 NOISE_LINE = re.compile(r"(?m)^calibration noise from TRIM_NOISE_UV: (\S+) uV rms at sa_in - sa_inb")
+CODE_LINE = re.compile(r"(?m)^controller code: sign ([01]), magnitude ([0-7]),")
 
 
 def noise_of(text, name):
@@ -26,6 +27,20 @@ def noise_of(text, name):
     if not np.isfinite(value) or value <= 0:
         raise SummaryError(f"{name}: calibration noise {found[0]} uV is not a positive number")
     return value
+
+
+def code_of(text, name):
+    """Sign and magnitude that the controller found. The sign counts at magnitude zero too,
+    because the rounding unit of the final code sits on the sign's side."""
+    found = CODE_LINE.findall(text)
+    if len(found) != 1:
+        raise SummaryError(f"{name}: {len(found)} controller code lines")
+    return tuple(int(value) for value in found[0])
+
+
+def code_text(code):
+    sign, magnitude = code
+    return f"{'+' if sign else '-'}{magnitude}"
 
 
 def read_run(spec, corner, expected, noisy):
@@ -44,6 +59,7 @@ def read_run(spec, corner, expected, noisy):
         if not noisy and noise is not None:
             raise SummaryError(f"{name}: calibration noise in a run meant to be quiet")
         figures["noise_uv"] = noise
+        figures["code"] = code_of(text, name)
         samples[number] = figures
     return samples
 
@@ -86,14 +102,14 @@ def main(argv=None):
 
     # list the samples
     print(f"trim at {args.corner}, {len(quiet)} samples, calibration noise {levels[0]:.1f} uV rms at the "
-          "amplifier input (an estimate), offsets in mV")
+          "amplifier input (an estimate), offsets in mV, codes as sign and magnitude")
     print("        quiet                  noisy")
     print("sample  before  code  after    before  code  after")
     for number in sorted(quiet):
         mark = "  code changed" if number in changed else ""
-        print(f"{number:6d}  {quiet[number]['offset_before_mv']:6.3f}  {quiet[number]['code']:+4d}  "
+        print(f"{number:6d}  {quiet[number]['offset_before_mv']:6.3f}  {code_text(quiet[number]['code']):>4}  "
               f"{quiet[number]['offset_after_mv']:5.3f}    {noisy[number]['offset_before_mv']:6.3f}  "
-              f"{noisy[number]['code']:+4d}  {noisy[number]['offset_after_mv']:5.3f}{mark}")
+              f"{code_text(noisy[number]['code']):>4}  {noisy[number]['offset_after_mv']:5.3f}{mark}")
 
     # report the changes and the extremes
     listed = ", ".join(str(number) for number in changed) if changed else "none"

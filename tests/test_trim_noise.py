@@ -137,7 +137,7 @@ def test_divider_probe_is_plus_then_minus():
 # Comparison of quiet and noisy runs
 
 def command_log(code, before, after, noise_uv=None):
-    sign, magnitude = int(code > 0), abs(code)
+    sign, magnitude = int(code[0] == "+"), int(code[1:])
     noise = "" if noise_uv is None else (
         f"calibration noise from TRIM_NOISE_UV: {noise_uv:.1f} uV rms at sa_in - sa_inb (an estimate), "
         "divider 0.6493, 1.0 uV rms at the sources, seed [1, 1]\n")
@@ -159,18 +159,20 @@ def run_folder(path, samples, noise_uv=None):
     return spec
 
 
-QUIET = {1: (-3, 8.1, 0.4), 2: (2, -5.2, 0.9), 3: (0, 0.3, 0.3)}
-NOISY = {1: (-3, 8.1, 0.4), 2: (1, -5.2, 2.7), 3: (-1, 0.3, 1.1)}
+QUIET = {1: ("-3", 8.1, 0.4), 2: ("+2", -5.2, 0.9), 3: ("+0", 0.3, 0.3), 4: ("-0", 0.2, 0.2)}
+NOISY = {1: ("-3", 8.1, 0.4), 2: ("+1", -5.2, 2.7), 3: ("-1", 0.3, 1.1), 4: ("+0", 0.2, 1.4)}
 
 
 def test_changed_codes_and_worst_offset(tmp_path, capsys):
     quiet = run_folder(tmp_path / "quiet", QUIET)
     noisy = run_folder(tmp_path / "noisy", NOISY, noise_uv=678.0)
-    assert trim_noise.main([str(quiet), str(noisy), CORNER, "--samples", "3"]) == 0
+    assert trim_noise.main([str(quiet), str(noisy), CORNER, "--samples", "4"]) == 0
     output = capsys.readouterr().out
     print(output)
     assert "calibration noise 678.0 uV rms" in output
-    assert "code changed by the noise in 2 of 3 samples: 2, 3" in output
+    # a sign turned at magnitude zero moves the rounding unit, so it counts as a change
+    assert "code changed by the noise in 3 of 4 samples: 2, 3, 4" in output
+    assert re.search(r"(?m)^ +4 +0\.200 +-0 +0\.200 +0\.200 +\+0 +1\.400 +code changed$", output)
     assert "worst offset after trim without noise: 0.900 mV, sample 2" in output
     assert "worst offset after trim with noise: 2.700 mV, sample 2" in output
 
@@ -197,5 +199,5 @@ def test_garbled_or_missing_sample_fails(tmp_path, capsys):
     assert trim_noise.main([str(quiet), str(noisy), CORNER]) == 1
     log.unlink()
     assert trim_noise.main([str(quiet), str(noisy), CORNER]) == 1
-    assert trim_noise.main([str(quiet), str(noisy), CORNER, "--samples", "4"]) == 1
+    assert trim_noise.main([str(quiet), str(noisy), CORNER, "--samples", "5"]) == 1
     assert "trim_noise:" in capsys.readouterr().err

@@ -183,6 +183,8 @@ Other targets run outside CI and record their results in `build/`:
 | `make dr5-mismatch` | both trim wiring patches over the 30 samples at tt, on the schematic |
 | `make crossings` | every block's shortest bench and the macro at the three supply and temperature crossings |
 | `make kickback` | kickback and floating-input offset of the extracted sense column at tt and ss_cold |
+| `make noise` | an estimate of the extracted amplifier's input-referred noise at tt and ss_cold, from a .noise analysis integrated over 1/(2 t_int) |
+| `make trim-noise` | the trim bench over the 30 samples at tt without and with the estimated noise in the calibration cycles (`NOISE_UV`, rms at the amplifier input), with the codes that changed |
 | `make layout-picture` | doc/figures/sense_column_layout.png from the drawn column's GDS |
 | `make plots` | the datasheet's plots in doc/figures, from the last full signoff run in build/ |
 | `make model-tt` | the model bench at tt, then on a copy with the trim-unit fault, with the trim step of both |
