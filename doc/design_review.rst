@@ -314,10 +314,12 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
        sf_cold.
      - Size from the measured shares of the spread and the measured ratio of the ss_cold range
        to the ff_hot step.
-     - make trim-mismatch at ss_cold and sf_cold on the compact column.
+     - 30 mismatch samples of the trim bench at ss_cold, sf_cold, ff_hot and fs_hot on the
+       compact column.
      - Done: on the compact column the range covered all 30 samples at ss_cold (least
-       cover 5.16 mV, worst untrimmed 8.91 mV, at most 3.75 mV after trim) and at sf_cold
-       (8.36 mV, 8.82 mV, 2.34 mV), signoff sim trim with --samples 30, extracted,
+       cover 5.16 mV, worst untrimmed 8.91 mV, at most 3.75 mV after trim), at sf_cold
+       (8.36 mV, 8.82 mV, 2.34 mV), at ff_hot (29.0 mV, 9.90 mV, 2.94 mV) and at fs_hot
+       (25.24 mV, 10.14 mV, 2.62 mV), signoff sim trim with --samples 30, extracted,
        2026-12-26.
    * - CR-4
      - serious
