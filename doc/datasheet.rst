@@ -432,16 +432,51 @@ the codes must stay under 6 mV.
      - 4.12
 
 Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
-was at most 20.7 mV and after trim at most 1.77 mV, against a limit of 6 mV, and the trim
-range exceeded the untrimmed offset by at least 4.1 mV. The same 30 samples at sf_cold
-(``make trim-mismatch TRIM_CORNERS=sf_cold``, extracted, 2026-12-26) left at most 2.81 mV
-after trim, and the range fell short on one sample, by 0.59 mV. At ss_cold the range fell short of
-the untrimmed offset on 4 of the 30 samples, by up to 6.99 mV, and the sample with
-19.3 mV before trim kept at most 5.30 mV after it, within the 6 mV limit (thresholds from
-unresolved bands counted at their unfavourable edge, see below). On the schematic, before
-the column was drawn, the 30 samples at ss_cold, sf_cold, ff_hot and fs_hot left at most
-2.80 mV after trim (``make trim-mismatch``, 2026-12-25). The schematic and extracted rows
-of the table are from the two runs named under Results.
+was at most 9.43 mV and after trim at most 1.95 mV, against a limit of 6 mV, and the trim
+range exceeded the untrimmed offset by at least 18.3 mV (CI run named under Results). The
+same 30 samples at the four extreme corners were run with ``signoff sim
+signoff/kabru_bank.toml trim --corner CORNER --samples 30`` on the extracted column
+(2026-12-26), and the range covered every sample at each of them:
+
+.. list-table:: Trim over 30 mismatch samples, extracted (mV)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss_cold
+     - sf_cold
+     - ff_hot
+     - fs_hot
+   * - Offset before trim, worst
+     - 8.91
+     - 8.82
+     - 9.90
+     - 10.14
+   * - Offset after trim, worst (limit 6)
+     - 3.75
+     - 2.34
+     - 2.94
+     - 2.62
+   * - Range less untrimmed offset, least
+     - 5.16
+     - 8.36
+     - 29.0
+     - 25.24
+   * - Samples not covered
+     - 0
+     - 0
+     - 0
+     - 0
+
+At ff_hot every sample's step was bisected as well (TRIM_SAMPLE_STEPS=1), and the largest
+was 5.66 mV. On the schematic, before the column was drawn, the same corners left at most
+2.80 mV after trim (``make trim-mismatch``, 2026-12-25).
+
+The amplifier's input-referred noise is an estimate from a .noise analysis, integrated over
+the integration window's noise bandwidth, because ngspice has no periodic noise analysis:
+678 uV rms at tt and 595 uV at ss_cold (``make noise``, extracted, 2026-12-26). With that
+noise in the calibration cycles, the code found at tt changed on 6 of the 30 samples and the
+worst offset after trim rose from 1.95 mV to 2.68 mV (``make trim-noise``).
 
 At ss_cold and sf_cold the amplifier leaves inputs within about 1 to 2 mV of its threshold
 unresolved in the 3 ns that SAE stays high, so the thresholds there are known only as

@@ -847,6 +847,65 @@ Trim under mismatch at the cold corners
    4.95 mV. The signs of the worst samples at ss_cold, sf_cold and ff_hot were not kept
    from those runs, whose folders were not saved.
 
+Amplifier noise
+---------------
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+amplifier's input-referred noise is an estimate from a .noise analysis about one bias
+point. ``make noise`` runs the trim bench once at tt and at ss_cold for the corner's models
+and the extracted column, then scripts/noise_estimate.py does three things:
+
+* It measures the integration time t_int in a short trim-bench transient at plus and minus
+  3 mV, from SAE rising through VDD/2 to the mean of xsa_intp and xsa_intn falling through
+  VDD/2.
+* It biases the extracted column as in the middle of that phase: SAE high, inputs at the
+  precharge level, latch outputs held at VDD through 10 ohm, and the integrating nodes fed
+  their common mode at the middle of t_int through 1 kH inductors, which are open over the
+  whole band. Holding the outputs alone left the integrating nodes at 0.57 V at tt, with the
+  input pair in triode and a gain of 0.19, which is no integration phase.
+* It runs .noise (sparse solver, since KLU breaks .noise) from a differential input to
+  v(xsa_intp, xsa_intn), and integrates the input-referred density from 1 MHz to 1/(2 t_int),
+  the noise bandwidth of an integrator over t_int. Slower noise stands still over a
+  calibration and acts on the search as offset does.
+
+Results of ``make noise`` (2026-12-26, extracted column, nominal sample), each an estimate:
+
+============================================ ============ ============
+Figure                                       tt           ss_cold
+============================================ ============ ============
+t_int (ps)                                   135.0        157.4
+Upper band edge, 1/(2 t_int) (GHz)           3.70         3.18
+Gain to the integrating nodes at 1 MHz       33.5         44.1
+Input-referred density at 1 MHz (nV/rtHz)    36.7         33.2
+Input-referred density at 1 GHz (nV/rtHz)    9.7          9.3
+Input-referred noise, rms (uV)               678          595
+============================================ ============ ============
+
+The bitlines are driven by noiseless sources in this deck, so the precharge devices' noise
+is not in the figure. The read mux's is.
+
+``make trim-noise`` runs the trim bench at tt over its 30 samples twice, once quiet and once
+with TRIM_NOISE_UV set to the tt estimate. The bench then adds a seeded differential source
+in series with the two bitline sources in the calibration cycles. The source takes one
+independent value a decision, stepped 1 ns before SAE rises, so each integration window sees
+one draw of the asked rms, as a window average of white noise over 1/(2 t_int) would. Its
+seed is the sample's mismatch seed. In calibration cycles the precharge and equalizer
+shunt the bench's 1 kohm sources, so the bench measures that divider at run time, with a DC
+differential of plus and minus 10 mV at the sources read as sa_in - sa_inb. The divider is
+0.649 at tt (0.713 at ss_cold), and the source is scaled by it. The noise is off unless the
+variable is set, and with it off the bench's decks and printout are unchanged.
+
+The run of 2026-12-26 (extracted column, 62 CPU minutes, 18 minutes with four runs at
+once) gave:
+
+* the code changed by the noise on 6 of the 30 samples (2, 5, 9, 15, 17 and 21), five of
+  them by one magnitude step and sample 15 by its sign at magnitude 0, which moves the
+  rounding unit;
+* a worst offset after trim of 2.68 mV with noise (sample 5) against 1.95 mV without
+  (sample 21), within the 6 mV limit and the 3 mV stretch;
+* an unchanged offset before trim on every sample, since the noise acts only while the
+  controller searches.
+
 Crossings and bit-cell mismatch, schematic
 ------------------------------------------
 

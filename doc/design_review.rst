@@ -326,7 +326,10 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - No noise figure exists for the amplifier.
      - The Noise plan of the architecture.
      - .noise estimate at tt and ss_cold, and a noisy trim run over 30 samples at tt.
-     - Open: not built. It stands in signoff/pending (noise_estimate).
+     - Done as an estimate: 678 uV rms at tt and 595 uV at ss_cold (make noise). With that
+       noise in the calibration cycles the code changed on 6 of 30 samples at tt and the
+       worst offset after trim went from 1.95 mV to 2.68 mV (make trim-noise), extracted,
+       2026-12-26.
    * - CR-5
      - serious
      - Every cycle after cal_done is an access, so a tracking mode has no cycle to run in.
@@ -421,7 +424,8 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - The precharge shunts a noise source placed at the trim bench's inputs.
      - Measure that divider and scale the source.
      - A DC differential at the sources in a calibration cycle.
-     - Open: part of the noise work, not built.
+     - Done: the trim bench measures the divider whenever its noise is on (0.649 at tt,
+       0.713 at ss_cold) and scales the source by it.
    * - RV-11
      - minor
      - A limit on the difference of the intp and intn totals is a weak proxy for the mirror.

@@ -124,14 +124,19 @@ ss_cold and 1 at sf_cold), and the column's offset with mismatch off is 0.47 to 
 2.4 mV before). These figures are from development runs of 2026-12-26 on the extracted
 column, named in the design notes (Compact sense column), which also give the attempts.
 
+The amplifier's input-referred noise is an estimate, because ngspice has no periodic noise
+analysis: 678 uV rms at tt and 595 uV at ss_cold (`make noise`, extracted column). With
+that noise added to the calibration cycles, 6 of the 30 samples at tt found another code and
+the worst offset after trim rose from 1.95 mV to 2.68 mV (`make trim-noise`, 2026-12-26).
+
 Not yet met, each in `signoff/pending` with its figures: the trim code holding only near
 the supply and temperature at which it was found (the datasheet gives the recalibration
 window); two of the four calibration decisions at ss_cold and -40 C, which stay unresolved
 in the macro because SAE stays high only 3 ns; the controller's setup at the ss Liberty
 corner at -40 C, which no row holds; the offset with floating inputs at ss_cold, known
-only as a band; the plan's wiring targets for the compact column; the noise estimate,
-not built; a reversed trim bit order caught by the trim step but not by the offset after
-trim; and the CPU budget of a 2-core CI machine.
+only as a band; the plan's wiring targets for the compact column, and its 5.4 mV trim step
+at ff_hot (5.46 mV, within the 6 mV limit); a reversed trim bit order caught by the trim
+step but not by the offset after trim; and the CPU budget of a 2-core CI machine.
 
 ![The sense column, 16.0 um by 54.8 um, turned a quarter turn](doc/figures/sense_column_layout.png)
 
