@@ -57,9 +57,10 @@ schematic.
 The bit cell, the decoders and the timing block are not drawn, so the macro's footprint is
 an estimate: the array on its planned 4 um by 3 um cell pitch takes 64 um by 48 um
 (3,072 um2), the four sense columns beside each other 64 um by 54.8 um (3,507 um2), and the
-routed controller a die of CONTROLLER_DIE um2 at 30% utilisation (CONTROLLER_CELLS um2 of
-cells, stock OpenROAD flow on sky130hd, CONTROLLER_RUN). That is about MACRO_SUM um2, or
-MACRO_MM2 mm2, before the decoders and the timing block.
+routed controller a die of 3,882 um2, floorplanned at 30% utilisation (1,465 um2 of cells
+after timing repair, 43% of the core, stock OpenROAD flow on sky130hd in the CI run named
+under Results). That is about 10,460 um2, or 0.0105 mm2, before the decoders and the timing
+block.
 
 No block has feedback around an amplifier or biases itself: the sense amplifier is a
 clocked latch, reset in every cycle, and the precharge, mux, write driver, decoders and
@@ -205,62 +206,62 @@ positive at every corner.
      - sf_cold
      - fs_hot
    * - Clock to input register output (slowest of 13)
-     - 362
-     - 522
-     - 289
-     - 450
      - 345
-   * - Clock to WL, write
-     - 1,297
-     - 1,916
-     - 1,031
-     - 1,670
-     - 1,184
-   * - Clock to RWL, read
-     - 1,237
-     - 1,832
-     - 982
-     - 1,594
-     - 1,129
-   * - Clock to SAE, read
-     - 1,670
-     - 2,479
-     - 1,329
-     - 2,167
-     - 1,517
-   * - Clock to SAE, calibration
-     - 1,293
-     - 1,900
-     - 1,032
-     - 1,670
-     - 1,178
-   * - RWL to 100 mV on the read bitline
-     - 65
-     - 111
-     - 42
-     - 71
-     - 67
-   * - SAE after RWL (hazard row)
+     - 501
+     - 274
      - 432
-     - 645
-     - 345
-     - 571
-     - 388
+     - 326
+   * - Clock to WL, write
+     - 1,274
+     - 1,875
+     - 1,014
+     - 1,635
+     - 1,164
+   * - Clock to RWL, read
+     - 1,214
+     - 1,791
+     - 965
+     - 1,560
+     - 1,109
+   * - Clock to SAE, read
+     - 1,623
+     - 2,402
+     - 1,290
+     - 2,098
+     - 1,478
+   * - Clock to SAE, calibration
+     - 1,270
+     - 1,864
+     - 1,011
+     - 1,635
+     - 1,159
+   * - RWL to 100 mV on the read bitline
+     - 75
+     - 125
+     - 51
+     - 81
+     - 78
+   * - SAE after RWL (hazard row)
+     - 407
+     - 609
+     - 324
+     - 535
+     - 368
    * - Precharge released before the word line rises (hazard row)
-     - 311
-     - 497
-     - 219
-     - 377
-     - 288
+     - 330
+     - 517
+     - 236
+     - 405
+     - 303
    * - Word line off before precharge starts (hazard row)
-     - 179
-     - 276
-     - 131
-     - 230
-     - 157
+     - 176
+     - 272
+     - 128
+     - 226
+     - 154
 
-The figures are from the timing bench at each corner in the CI run of 2026-12-26
-(``bash .ci/run`` on a clean clone). Thresholds are at 50% of the supply except the hazard rows,
+The figures are from the timing bench at each corner in the CI run of 2026-12-26 named
+under Results (``bash .ci/run`` on a clean clone, compact sense column). Thresholds are at 50% of the supply except the hazard rows,
 which take pre_n at 90% and the word line at 10%. The benches present addr, din and we
 2.5 ns ahead of the rising edge and hold them to the next one. The input registers' setup
 and hold were not characterised beyond that, so keep to that window.
@@ -269,10 +270,10 @@ Results
 -------
 
 Each row gives the figure from three sources: the first cut with every block as a
-schematic (bash .ci/run on a clean clone, 2026-12-25), the macro with the drawn sense
-column extracted (bash .ci/run on a clean clone, 2026-12-26), and the real-number model (model/kabru_bank_model.sv,
-run by the model bench in the same run, with parameters from block simulations at the same
-corner on the extracted column).
+schematic (bash .ci/run on a clean clone, 2026-12-25), the macro with the compact sense
+column extracted (bash .ci/run on a clean clone, 2026-12-26, 69 minutes on 8 cores), and
+the real-number model (model/kabru_bank_model.sv, run by the model bench in the same run,
+with parameters from block simulations at the same corner on the extracted column).
 
 .. list-table:: Results per corner
    :header-rows: 1
@@ -308,25 +309,25 @@ corner on the extracted column).
      - 1.98
    * - 
      - extracted
-     - 2.83
-     - 4.39
-     - 2.21
-     - 3.74
-     - 2.59
+     - 2.75
+     - 3.90
+     - 2.14
+     - 3.39
+     - 2.34
    * - 
      - model
-     - 2.53
-     - 3.85
-     - 1.97
-     - 3.35
-     - 2.27
+     - 2.34
+     - 3.49
+     - 1.86
+     - 3.02
+     - 2.14
    * - Model against transistors (%, at most 15)
      - model
-     - 9.9
-     - 8.1
-     - 9.9
-     - 11.5
-     - 10.7
+     - 7.8
+     - 7.8
+     - 12.6
+     - 9.5
+     - 7.2
    * - Amplifier input at SAE, least (mV)
      - schematic
      - 584
@@ -336,11 +337,11 @@ corner on the extracted column).
      - 668
    * - 
      - extracted
-     - 364
-     - 279
-     - 450
-     - 280
-     - 389
+     - 455
+     - 346
+     - 570
+     - 331
+     - 541
    * - Supply current, reads and writes alternating (mA, at most 0.5 at tt)
      - schematic
      - 0.216
@@ -350,11 +351,11 @@ corner on the extracted column).
      - 0.267
    * - 
      - extracted
-     - 0.332
-     - 0.288
-     - 0.408
-     - 0.283
-     - 0.390
+     - 0.284
+     - 0.246
+     - 0.361
+     - 0.246
+     - 0.345
    * - Read static noise margin (mV, at least 180)
      - schematic
      - 655
@@ -377,8 +378,8 @@ corner on the extracted column).
      - 25.6
      - 59.1
 
-The model's access time is shorter than the transistors' at every corner, by 8 to 12%,
-mostly because SAE fires about 0.1 ns later in the macro than in the timing block from
+The model's access time is shorter than the transistors' at every corner, by 7 to 13%,
+mostly because SAE fires 0.1 to 0.2 ns later in the macro than in the timing block from
 which the model takes it. Over 30 mismatch samples each at their own corners (sf_cold,
 ss_cold and fs_hot), the bit cell's least read SNM was 428 mV, its least write margin
 589 mV and its largest disturb 72 mV, on the schematic. At 1.5 V and tt the pattern read
@@ -425,11 +426,11 @@ the codes must stay under 6 mV.
      - 2.88
      - 4.87
    * - extracted
-     - 3.50
-     - 5.59 (bound)
-     - 4.74
-     - 4.75 (bound)
-     - 4.12
+     - 3.92
+     - 4.71 (bound)
+     - 5.46
+     - 4.61 (bound)
+     - 4.95
 
 Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
 was at most 9.43 mV and after trim at most 1.95 mV, against a limit of 6 mV, and the trim
@@ -602,10 +603,11 @@ Compile it with its two sources:
 
    iverilog -g2012 model/kabru_bank_model.sv model/sense_amp_model.sv rtl/calibration_controller.sv your_testbench.sv
 
-Its parameter defaults are tt figures from before the trim units were widened, so take
-the trim weights from the table below. Set the offsets (OFFSET0_MV to OFFSET3_MV)
-to study calibration, and take the other parameters for another corner from the model
-bench's printout at that corner.
+Its parameter defaults are tt figures of the first drawing of the sense column, so take
+the parameters of the corner you simulate from the table below. Set the offsets
+(OFFSET0_MV to OFFSET3_MV) to study calibration. LATCH_OUTPUT_NS is the SR latch and driver
+term of a read, taken from the timing block's reads, so the model's read matches the
+timing block's SAE to dout.
 
 .. list-table:: Model parameters from the model bench of the extracted run
    :header-rows: 1
@@ -624,93 +626,93 @@ bench's printout at that corner.
      - 0.361
      - 0.261
    * - DECODE_WORDLINE_NS
-     - 0.956
-     - 1.410
-     - 0.763
-     - 1.234
-     - 0.867
+     - 0.934
+     - 1.369
+     - 0.745
+     - 1.199
+     - 0.848
    * - SENSE_ENABLE_NS
-     - 1.670
-     - 2.479
-     - 1.329
-     - 2.167
-     - 1.517
+     - 1.623
+     - 2.402
+     - 1.290
+     - 2.097
+     - 1.478
    * - CALIBRATION_SENSE_ENABLE_NS
-     - 1.294
-     - 1.899
-     - 1.031
-     - 1.670
-     - 1.174
+     - 1.270
+     - 1.863
+     - 1.009
+     - 1.635
+     - 1.159
    * - READ_CURRENT_UA
-     - 252
-     - 165
-     - 338
-     - 283
-     - 205
+     - 147
+     - 100
+     - 198
+     - 174
+     - 129
    * - BITLINE_CAPACITANCE_FF
-     - 58.6
-     - 54.4
-     - 58.7
-     - 52.4
-     - 59.6
+     - 42.5
+     - 42.5
+     - 42.4
+     - 41.2
+     - 43.2
    * - SWING_LIMIT_MV
-     - 845
-     - 542
-     - 1,168
-     - 523
-     - 1,165
+     - 933
+     - 606
+     - 1,271
+     - 594
+     - 1,268
    * - RESOLVE_NS
-     - 0.335
-     - 0.483
-     - 0.263
-     - 0.374
-     - 0.331
+     - 0.303
+     - 0.402
+     - 0.254
+     - 0.324
+     - 0.313
    * - TAU_NS
-     - 0.0472
-     - 0.0664
-     - 0.0329
-     - 0.0498
-     - 0.0381
+     - 0.0391
+     - 0.0541
+     - 0.0271
+     - 0.0446
+     - 0.0306
    * - LATCH_OUTPUT_NS
-     - 0.621
-     - 0.996
-     - 0.460
-     - 0.895
-     - 0.519
+     - 0.504
+     - 0.782
+     - 0.382
+     - 0.679
+     - 0.423
    * - BIT0_MV
-     - 3.43
-     - 2.19
-     - 4.71
-     - 2.89
-     - 4.07
+     - 3.90
+     - 2.42
+     - 5.41
+     - 2.90
+     - 4.87
    * - BIT1_MV
-     - 6.80
-     - 4.14
-     - 9.30
-     - 5.64
-     - 8.12
+     - 7.61
+     - 4.77
+     - 10.54
+     - 5.39
+     - 9.61
    * - BIT2_MV
-     - 13.44
-     - 8.44
-     - 18.53
-     - 11.11
-     - 16.08
+     - 15.03
+     - 9.06
+     - 20.99
+     - 10.49
+     - 19.13
    * - ROUND_MV
-     - 1.77
-     - 0.93
-     - 2.36
-     - 1.64
-     - 2.07
+     - 1.94
+     - 1.25
+     - 2.63
+     - 1.48
+     - 2.33
    * - trim_step_mv (printed)
-     - 3.43
-     - 2.19
-     - 4.71
-     - 2.89
-     - 4.07
+     - 3.90
+     - 2.42
+     - 5.41
+     - 2.90
+     - 4.87
 
 Note that the trim weights at ss_cold and sf_cold are known only to 1 to 2 mV, because
 decisions within about 1 mV of a threshold do not resolve there while SAE is high (the
-bench counted 31 and 34 such decisions). The access time does not depend on them.
+bench counted 40 and 47 such decisions). The access time does not depend on them.
 
 Known limitations
 -----------------
@@ -719,8 +721,8 @@ Calibration at the cold corner
    On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves small inputs
    unresolved while SAE is high, and the SR latch then keeps the previous decision. In the
    trim bench, inputs within about 1 to 2 mV of the threshold stayed unresolved 2.95 ns
-   after SAE. Reads are not affected, since the amplifier sees at least READ_MIN_SS mV when SAE
-   fires. In a 12-cycle macro run at ss_cold (flow/arrival.sh -40, 2026-12-26, nominal
+   after SAE. Reads are not affected, since the amplifier sees at least 346 mV when SAE fires
+   (macro bench at ss_cold in the CI run named under Results). In a 12-cycle macro run at ss_cold (flow/arrival.sh -40, 2026-12-26, nominal
    sample) two of the four decisions of every amplifier resolved 2.66 and 2.72 ns after the
    clock edge and reached dout 3.76 ns after it. The sign decision, made at code 0 on the
    column's own offset of about 0.5 mV, and the last decision did not resolve by the falling

@@ -1454,6 +1454,18 @@ corners) and the model bench at five corners, the budget is spent before the tim
 and the faults. The solver settings tried above (CPU time) saved about 1%, so the budget
 is out of reach with this pattern and array under the present rules.
 
+The first CI run of the compact column did not finish within CI's 120 minutes. Its spec
+check took 6,295 s, two of the five corner macro runs (ff_hot among them) were stopped by
+the macro bench's 50-minute time-out, and the job was stopped during the faults. The compact
+column is not the cause. Side by side on one machine, the full pattern at ff_hot (``signoff
+sim signoff/kabru_bank.toml macro --corner ff_hot --at vdd=1.98``, 2026-12-26) took 1,796 s
+and 116,954 transient iterations with the compact column and 1,810 s and 115,173 iterations
+with the first drawing, and 30-cycle runs at tt took 12,261 and 12,216 iterations. Five
+30-cycle runs at once took 15.7 ms an iteration, against 12.7 ms for one run alone, so the
+macro runs of that CI run were about 1.6 times slower than the same runs here. The time-out
+stays at 50 minutes. A machine that slow would take the whole CI run past 120 minutes
+anyway, because the six macro runs fill two rounds of the five runs that fit in memory.
+
 A mismatch sample of the trim bench now measures only what its rows judge: the offset
 before trim, the code, the offset after trim and the two full-scale thresholds for the
 cover. The step sweep stays on each corner's nominal run, which trim_step judges, and
@@ -1465,6 +1477,40 @@ every sample. The cover printed the same on samples 1 and 3 and moved by 0.115 t
 on samples 2, 4 and 5 (23.072 against 23.188 mV at the least), within the 0.2 mV to which
 the full-trim threshold is bisected, because that search shares its deck with the inner
 positions in one run and not in the other.
+
+The final CI run of the compact column (``bash .ci/run`` on a clean clone, 2026-12-26,
+8 cores, five runs at once from the free memory) ended SIGNOFF PASS on both configurations.
+It took 17,394 CPU s in all (17,111 s user and 283 s system, ``/usr/bin/time -v`` around the
+whole command) and 69 minutes of wall time, of which the spec check took 3,366 s, the faults
+637 s and the sense column's configuration about 2 minutes. Its logs give:
+
+================================ ============== ====================================== ==============
+Bench                            CPU s          Source                                 Change
+================================ ============== ====================================== ==============
+macro, 5 corners and 1.5 V       10,908         ngspice elapsed time (1,448 to         +1,550
+                                                2,031 s a run)
+trim, 35 runs                    about 2,160    file times (53 to 110 s a run)         -1,670
+model, 5 corners                 about 1,930    file times (351 to 415 s a corner)     +210
+timing_check, 5 corners          845            ngspice elapsed time                   -107
+bit-cell benches and mismatch    about 450      file times of the 105 runs             none
+faults (3)                       about 1,180    file times (the trim fault's five      not comparable
+                                                runs 1,155 s)
+sense_column configuration       about 280      file times of its three trim runs      -20
+flow and logic                   about 85       file times                             none
+================================ ============== ====================================== ==============
+
+The change is against the CI run of 2026-12-26 that landed with the first drawing (17,475
+CPU s). File times give the wall time of each single-threaded run, a little above its CPU
+time, so the list adds up to about 17,800 s against the 17,394 s measured. The lean trim
+samples saved about 1,670 s and timing_check 107 s, while the model bench took about 210 s
+more. The macro runs took 1,811 to 2,031 s at the five corners, against 1,368 to 1,743 s in
+the earlier run, while the side-by-side runs above gave the compact column 1.5% more
+iterations than the first drawing at ff_hot, so the machine was slower that day by about
+as much as the savings. The faults were
+estimated from their wall time in the earlier run, so their two figures do not compare.
+
+The sum, 290 CPU minutes, is a miss of the budget of 190, and a 2-core machine would need
+about 145 minutes, past CI's 120. The six macro runs alone take 182 CPU minutes in this run.
 
 Controller bench and reset test
 -------------------------------

@@ -30,7 +30,7 @@ Findings of the first review
      - tests/test_calibration_search.py runs the controller in Icarus against a
        behavioural comparator at 0.02, 0.48, 0.52 and 0.98 of a step in both signs and
        beyond the range. The trim bench's offset_after_mv over 30 samples.
-     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column with 0.52 um trim units the worst offset after trim over 30 samples at tt was 1.77 mV (CI run of 2026-12-26), and at most 2.81 mV at sf_cold and 5.30 mV at ss_cold with thresholds from unresolved bands counted at their unfavourable edge (make trim-mismatch, 2026-12-26).
+     - Met on the schematic: the controller test passes every case, and the worst offset after trim over 30 samples at tt was 1.98 mV (first-cut CI run of 2026-12-25). On the extracted sense column with 0.52 um trim units the worst offset after trim over 30 samples at tt was 1.77 mV (CI run of 2026-12-26), and at most 2.81 mV at sf_cold and 5.30 mV at ss_cold with thresholds from unresolved bands counted at their unfavourable edge (make trim-mismatch, 2026-12-26). On the compact column it was 1.95 mV at tt (final CI run of 2026-12-26) and at most 3.75 mV over 30 samples at ss_cold, 2.34 mV at sf_cold, 2.94 mV at ff_hot and 2.62 mV at fs_hot.
    * - DR-2
      - serious
      - One minimum gate unit on a bare integrating node moves the offset by 17 to 36 mV,
@@ -45,7 +45,7 @@ Findings of the first review
        range.
      - Input pair at least 1 um2 a device and each latch pair at least 0.75 um2 a device.
      - Trim bench offset_before_mv and cover_mv over 30 samples.
-     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples (CI run of 2026-12-25). The input pair is now 2 um2 a device to keep the range at ss_cold. On the extracted column (CI run of 2026-12-26, a different draw of the 30 samples) the worst untrimmed offset was 20.7 mV and the least cover 4.1 mV.
+     - Met at tt on the schematic: worst untrimmed offset 15.5 mV and least cover 12.9 mV over 30 samples (CI run of 2026-12-25). The input pair is now 2 um2 a device to keep the range at ss_cold. On the extracted column (CI run of 2026-12-26, a different draw of the 30 samples) the worst untrimmed offset was 20.7 mV and the least cover 4.1 mV. On the compact column (final CI run of 2026-12-26) they were 9.43 mV and 18.3 mV.
    * - DR-4
      - serious
      - A planted SAE chain one stage pair short is caught by no row, because the bitline
@@ -343,7 +343,10 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - Drop only work that no row judges, give every new bench a line in the budget, and
        record the sum as a miss while it stays over.
      - The CPU table of each final CI run.
-     - CR6_STATE
+     - Open, recorded as a miss: the final CI run took 17,394 CPU s (290 CPU minutes), of
+       which the six macro runs took 10,908 s. Trim samples without the inner positions
+       saved about 1,670 s. The design notes' CPU time section gives the table, and
+       ci_cpu_budget stands in signoff/pending.
    * - CR-7
      - minor
      - Neither the README nor the datasheet said why no stability or start-up row applies,
@@ -394,7 +397,10 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - The CPU floor of the plan did not follow, and new benches add time.
      - A line in the budget for every bench, and the sum recorded as a miss while over.
      - The CPU table of the final CI run, per bench.
-     - RV5_STATE
+     - Open, recorded as a miss: every bench has a line in the CPU table of the final CI
+       run (design notes, CPU time), and the sum, 290 CPU minutes, is over the 190 that a
+       2-core machine needs. The noise targets run outside CI (62 CPU minutes for make
+       trim-noise).
    * - RV-6
      - minor
      - A held decision bit repeats the previous decision when the amplifier has not resolved.

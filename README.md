@@ -68,8 +68,7 @@ Two runs give the figures below, both `bash .ci/run` on a clean clone, nominal s
 unless a sample count is given:
 
 - schematic: the first cut's run of 2026-12-25, with every block as a schematic;
-- extracted: the runs of 2026-12-26 (71 and 69 minutes on 8 cores; the trim step at ss_cold
-  and sf_cold is from the second, the rest is the same in both), with the drawn sense column,
+- extracted: the run of 2026-12-26 with the compact sense column (69 minutes on 8 cores),
   whose extracted netlist (capacitance only) stands in the macro, trim, model and timing
   benches inside a macro that is otherwise schematic. The bit-cell rows do not involve the
   sense column and are the same in both.
@@ -86,33 +85,34 @@ planted fault was caught. What stays open is listed in `signoff/pending` (see be
 | Cells changed before calibration is done | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Read access time (ns) | at most 6 | schematic | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
-| | | extracted | 2.83 | 4.39 | 2.21 | 3.74 | 2.59 |
-| | | model | 2.53 | 3.85 | 1.97 | 3.35 | 2.27 |
-| Model against transistors (%) | at most 15 | model | 9.9 | 8.1 | 9.9 | 11.5 | 10.7 |
+| | | extracted | 2.75 | 3.90 | 2.14 | 3.39 | 2.34 |
+| | | model | 2.34 | 3.49 | 1.86 | 3.02 | 2.14 |
+| Model against transistors (%) | at most 15 | model | 7.8 | 7.8 | 12.6 | 9.5 | 7.2 |
 | Amplifier input at SAE, least (mV) | none | schematic | 584 | 428 | 761 | 402 | 668 |
-| | | extracted | 364 | 279 | 450 | 280 | 389 |
+| | | extracted | 455 | 346 | 570 | 331 | 541 |
 | Supply current, alternating reads and writes (mA) | at most 0.5 at tt | schematic | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
-| | | extracted | 0.332 | 0.288 | 0.408 | 0.283 | 0.390 |
+| | | extracted | 0.284 | 0.246 | 0.361 | 0.246 | 0.345 |
 | Trim step, largest (mV) | at most 6 | schematic | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
-| | | extracted | 3.50 | 5.59 (bound) | 4.74 | 4.75 (bound) | 4.12 |
+| | | extracted | 3.92 | 4.71 (bound) | 5.46 | 4.61 (bound) | 4.95 |
 | Read static noise margin (mV) | at least 180 | schematic | 655 | 621 | 631 | 516 | 746 |
 | Write margin (mV) | at least 500 | schematic | 844 | 658 | 1029 | 791 | 889 |
 | Half-select disturb (mV) | at most 300 | schematic | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
-| Precharge off before the word line (ps) | at least 0 | extracted | 311 | 497 | 219 | 377 | 288 |
-| SAE after RWL (ps) | at least 0 | extracted | 432 | 645 | 345 | 571 | 388 |
-| Word line off before precharge (ps) | at least 0 | extracted | 179 | 276 | 131 | 230 | 157 |
+| Precharge off before the word line (ps) | at least 0 | extracted | 330 | 517 | 236 | 405 | 303 |
+| SAE after RWL (ps) | at least 0 | extracted | 407 | 609 | 324 | 535 | 368 |
+| Word line off before precharge (ps) | at least 0 | extracted | 176 | 272 | 128 | 226 | 154 |
 
-Over 30 mismatch samples at tt, extracted, the offset before trim was at most 20.7 mV, the
-offset after trim at most 1.77 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
-the untrimmed offset by at least 4.1 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
+Over 30 mismatch samples at tt, extracted, the offset before trim was at most 9.43 mV, the
+offset after trim at most 1.95 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
+the untrimmed offset by at least 18.3 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
 and tt the pattern ran with zero bit errors in both runs (stretch row), with an access time
-of 4.225 ns on the extracted run. The bit cell's mismatch rows (30 samples each at its
+of 4.05 ns on the extracted run. The bit cell's mismatch rows (30 samples each at its
 binding corner) were met, with the figures in the design notes (Crossings and bit-cell
 mismatch). The controller's bench had no failure and its reset test no unknown output, and
 the routed controller had no route violation, a worst setup slack of 0.143 ns and a worst
 hold slack of 0.143 ns. Every planted fault was caught: the pull-up sized like the write
-path by the write margin (263 mV at fs_hot), the 2-weight trim unit by the trim step (6.93
-mV at tt, 9.545 mV at ff_hot and 8.31 mV at fs_hot), the controller's wrong-decision fault by the
+path by the write margin (263 mV at fs_hot), the 2-weight trim unit by the trim step at
+every corner (7.62 mV at tt, 6.80 mV at ss_cold, 10.60 mV at ff_hot, 6.84 mV at sf_cold and
+9.74 mV at fs_hot), the controller's wrong-decision fault by the
 logic bench (56 failures) and the input-pair dummy on sa_in by LVS.
 
 The sense column is a placed cell of 16.0 um by 54.8 um (876 um2, against 3,171 um2 for
