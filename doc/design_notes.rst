@@ -1208,6 +1208,36 @@ Trim wiring faults over the mismatch samples
         - 3.97, met
         - 3.90 to 4.40
 
+   ``make dr5-mismatch`` was run again on 2026-12-26 (TRIM_JOBS=6) with the compact
+   column's devices, on the schematic, whose 30 draws are smaller (at most 8.73 mV before
+   trim, sample 13):
+
+   .. list-table:: Trim wiring faults over 30 mismatch samples at tt, schematic with the compact column's devices, ``make dr5-mismatch``, 2026-12-26 (mV)
+      :header-rows: 1
+
+      * - Patch
+        - Samples over 6 mV after trim
+        - Worst offset after trim
+        - Samples over 3 mV after trim (stretch)
+        - Step on the nominal sample (at most 6)
+        - Step over the samples
+      * - trim[2:0] in reverse order
+        - 0
+        - 2.18 (samples 6 and 8)
+        - 0
+        - 21.77, missed
+        - 21.52 to 22.26
+      * - Sign bit reversed
+        - 30
+        - 41.29 (sample 13)
+        - 30
+        - 4.53, met
+        - 4.45 to 4.93
+
+   With these draws the reversed bit order stays within the 3 mV stretch limit on every
+   sample as well, so trim_step is again the only row that catches it. Both patches took
+   24 minutes of wall time with six runs at once.
+
    The reversed bit order is caught by trim_step alone. Its offset after trim stays under
    6 mV on every sample, and the stretch limit of 3 mV is missed on 8 samples (1, 2, 4, 5,
    9, 13, 15 and 18). With the weights reversed the search tries 1, then 2, then 4 steps,

@@ -232,7 +232,7 @@ Findings of the review of the first cut
      - Which of the 30 samples each trim-wiring patch fails was not recorded.
      - Run both patches over the 30 samples at tt.
      - make dr5.
-     - Done outside CI with make dr5-mismatch (schematic, 30 samples at tt, 2026-12-25). Bits reversed: no sample over 6 mV after trim (worst 5.20 mV, sample 13), caught by trim_step (18.95 mV on the nominal sample). Sign reversed: all 30 samples over 6 mV after trim (27.67 to 43.40 mV), trim_step passes (3.97 mV). dr5_bit_order stays in signoff/pending.
+     - Done outside CI with make dr5-mismatch (schematic, 30 samples at tt, 2026-12-25). Bits reversed: no sample over 6 mV after trim (worst 5.20 mV, sample 13), caught by trim_step (18.95 mV on the nominal sample). Sign reversed: all 30 samples over 6 mV after trim (27.67 to 43.40 mV), trim_step passes (3.97 mV). Rerun on 2026-12-26 with the compact column's devices: bits reversed at most 2.18 mV after trim and 21.77 mV step, sign reversed 32.5 to 41.3 mV after trim and 4.53 mV step. dr5_bit_order stays in signoff/pending.
    * - FC-4
      - minor
      - The non-discharging input drops by about 0.5 V when SAE fires, and the trim bench's
