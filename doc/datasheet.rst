@@ -379,8 +379,8 @@ with parameters from block simulations at the same corner on the extracted colum
      - 59.1
 
 The model's access time is shorter than the transistors' at every corner, by 7 to 13%,
-mostly because SAE fires 0.1 to 0.2 ns later in the macro than in the timing block from
-which the model takes it. Over 30 mismatch samples each at their own corners (sf_cold,
+mostly because SAE fires 0.11 to 0.27 ns later in the macro than in the timing block from
+which the model takes it (the model bench's macro read runs in the same CI run). Over 30 mismatch samples each at their own corners (sf_cold,
 ss_cold and fs_hot), the bit cell's least read SNM was 428 mV, its least write margin
 589 mV and its largest disturb 72 mV, on the schematic. At 1.5 V and tt the pattern read
 back without error in both runs.

@@ -1773,9 +1773,11 @@ the weights.
 On the compact column the model missed at ff_hot. The CI run of that design, which did not
 finish within CI's 120 minutes, gave access_error_pct from 11.46% to 16.92%, 16.92% at
 ff_hot (model 1.766 ns, transistors 2.126 ns). The compact column's lighter output nodes
-took the resolve run's latch and driver delay at ff_hot from 0.462 ns down to 0.291 ns,
-while the macro's own SAE to dout barely moved. In the macro at ff_hot the amplifier saw
-1.65 V and 0.84 V when SAE fired, took 0.30 ns to decide and 0.36 ns more to drive dout,
+took the resolve run's latch and driver delay at ff_hot from about 0.46 ns (first drawing,
+runs above) down to 0.291 ns,
+while the macro's own SAE to dout barely moved. In the model bench's macro read run at
+ff_hot, run again with the amplifier's nodes saved (2026-12-26, read at 120 ns), the
+amplifier saw 1.65 V and 0.84 V when SAE fired, took 0.30 ns to decide and 0.36 ns more to drive dout,
 against 0.23 ns and 0.29 ns from the resolve run's sources at the precharge level. The
 timing check deck, whose reads come from floating bitlines through the mux, gave 0.567 ns
 from SAE to dout. The output term now comes from those reads (Model bench, above). Runs of

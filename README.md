@@ -135,7 +135,8 @@ window); two of the four calibration decisions at ss_cold and -40 C, which stay 
 in the macro because SAE stays high only 3 ns; the controller's setup at the ss Liberty
 corner at -40 C, which no row holds; the offset with floating inputs at ss_cold, known
 only as a band; the plan's wiring targets for the compact column, and its 5.4 mV trim step
-at ff_hot (5.46 mV, within the 6 mV limit); a reversed trim bit order caught by the trim
+at ff_hot (5.46 mV, within the 6 mV limit); the trim step at ss_cold and sf_cold, still a
+bound from unresolved bands; a reversed trim bit order caught by the trim
 step but not by the offset after trim; and the CPU budget of a 2-core CI machine.
 
 ![The sense column, 16.0 um by 54.8 um, turned a quarter turn](doc/figures/sense_column_layout.png)
