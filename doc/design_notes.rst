@@ -1539,8 +1539,12 @@ iterations than the first drawing at ff_hot, so the machine was slower that day 
 as much as the savings. The faults were
 estimated from their wall time in the earlier run, so their two figures do not compare.
 
-The sum, 290 CPU minutes, is a miss of the budget of 190, and a 2-core machine would need
-about 145 minutes, past CI's 120. The six macro runs alone take 182 CPU minutes in this run.
+A second CI run on a clean clone, after changes to the documents and the pending list only,
+printed the same figures and took 16,880 CPU s (16,597 s user and 283 s system) and 67
+minutes, with the spec check at 3,252 s and the faults at 619 s.
+
+The sum, 290 CPU minutes (281 in the second run), is a miss of the budget of 190, and a
+2-core machine would need about 145 minutes, past CI's 120. The six macro runs alone take 182 CPU minutes in this run.
 
 Controller bench and reset test
 -------------------------------
