@@ -18,10 +18,12 @@ SENSE_COLUMN = ROOT / "circuits" / "sense_column.spice"
 BITCELL = ROOT / "circuits" / "bitcell.spice"
 CONTROLLER = ROOT / "build" / "cosim" / "calibration_controller.vvp"
 
-# Only the selected column carries its 16 cells, so a sample fits its CPU budget. The other
-# columns sit behind mux devices that are off.
+# Every read goes through one of the four read-mux columns, so the offset after trim is found
+# through each. A run carries the 16 cells of the columns that it reads through and no others,
+# since the rest sit behind mux devices that are off, and cells on all four columns cost twice
+# the CPU time a decision.
 ROWS = 16
-LOADED_COLUMNS = 1
+COLUMNS = 4
 MAGNITUDE_MAX = 7
 
 # Calibration clock and phases (ns): 100 MHz, with SAE 1.9 ns after the rising edge as the
@@ -33,6 +35,13 @@ FIRST_RISE_NS = 1.0
 RESET_RELEASE_NS = 8.5
 SAE_DELAY_NS = 1.9
 CALIBRATION_CYCLES = 9
+FIRST_DECISION_CYCLE = 5
+# the column address reaches the selects this long after each rising edge
+SELECT_DELAY_NS = 0.3
+
+# Column selected in each calibration cycle, as digits taken in turn ("0", or "0123" for an
+# address that changes every cycle). The datasheet leaves the address free during calibration.
+CALIBRATION_COLUMNS = "TRIM_CALIBRATION_COLUMNS"
 
 # Measurement cycles (ns). SAE stays high for 3 ns, about what a read leaves it at ss_cold.
 # The code and the inputs change at the start of a cycle and SAE rises 3 ns later: at 1.6 ns
@@ -56,7 +65,7 @@ POINTS = 3
 # round, so the searches there need more rounds than at tt.
 MAX_ROUNDS = 12
 MAX_WIDENINGS = 2
-MAX_RUNS = 24
+MAX_RUNS = 60
 BEFORE_SPAN_MV = 60.0
 AFTER_SPAN_MV = 15.0
 STEP_GUESS_MV = 4.0
@@ -129,10 +138,13 @@ class Search:
     still wider than its resolution after MAX_ROUNDS rounds has failed.
     """
 
-    def __init__(self, name, sign, magnitude, round_en, low_mv, high_mv, resolution_mv=RESOLUTION_MV):
+    def __init__(self, name, sign, magnitude, round_en, low_mv, high_mv, resolution_mv=RESOLUTION_MV, column=0):
         if not high_mv > low_mv:
             raise BenchError(f"{name}: empty bracket {low_mv} to {high_mv} mV")
+        if column not in range(COLUMNS):
+            raise BenchError(f"{name}: no read-mux column {column!r}")
         self.name = name
+        self.column = column
         self.sign = sign
         self.magnitude = magnitude
         self.round_en = round_en
@@ -259,6 +271,26 @@ def residue(after_mv):
     return abs(after_mv)
 
 
+def worst_column(residues):
+    """Column and figure of the largest offset after trim, from {column: residue_mv}."""
+    if not residues:
+        raise BenchError("no column was measured after trim")
+    for column, value in residues.items():
+        if not np.isfinite(value):
+            raise BenchError(f"column {column}: offset after trim {value} is not a number")
+    column = max(residues, key=lambda key: residues[key])
+    return column, residues[column]
+
+
+def calibration_columns(text):
+    """Column of each calibration cycle from a setting such as "0" or "0123"; column 0 when unset."""
+    if text is None or text == "":
+        text = "0"
+    if not text.isdigit() or any(int(digit) >= COLUMNS for digit in text):
+        raise BenchError(f"{CALIBRATION_COLUMNS}={text!r} is not a list of column digits 0 to {COLUMNS - 1}")
+    return [int(text[cycle % len(text)]) for cycle in range(CALIBRATION_CYCLES)]
+
+
 def noise_setting(text):
     """Rms in uV asked for at the amplifier input, or None when the option is off."""
     if text is None or text == "":
@@ -328,6 +360,24 @@ def pulses(starts_ns, width_ns, low, high):
     return pwl(points)
 
 
+def select_sources(columns, start_ns=None, period_ns=None):
+    """csel and csel_n sources that select columns[c] for reading from the start of cycle c."""
+    start_ns = MEASURE_START_NS if start_ns is None else start_ns
+    period_ns = MEASURE_PERIOD_NS if period_ns is None else period_ns
+    if not columns or any(column not in range(COLUMNS) for column in columns):
+        raise BenchError(f"columns {columns} are not all read-mux columns 0 to {COLUMNS - 1}")
+    lines = []
+    for line in range(COLUMNS):
+        chosen = [int(column == line) for column in columns]
+        for prefix, values in (("csel", chosen), ("csel_n", [1 - value for value in chosen])):
+            if len(set(values)) == 1:
+                level = f"{{vdd*{values[0]}}}"
+            else:
+                level = "pwl(" + stepped([f"{{vdd*{value}}}" for value in values], start_ns, period_ns) + ")"
+            lines.append(f"v{prefix}{line} {prefix}_source{line} 0 {level}")
+    return lines
+
+
 def load_text(has_sense_column, has_bitcell=True):
     """Include the schematic sense column unless the netlist brings an extracted one, and the
     bit cell of the bitline load where the configuration does not list it as a cell."""
@@ -337,7 +387,10 @@ def load_text(has_sense_column, has_bitcell=True):
     return "\n".join(lines)
 
 
-def calibration_sources():
+def calibration_sources(columns=None):
+    columns = [0] * CALIBRATION_CYCLES if columns is None else columns
+    if len(columns) != CALIBRATION_CYCLES:
+        raise BenchError(f"{len(columns)} calibration columns for {CALIBRATION_CYCLES} cycles")
     clock_edges = [FIRST_RISE_NS + PERIOD_NS * cycle for cycle in range(CALIBRATION_CYCLES)]
     sae = pulses([edge + SAE_DELAY_NS for edge in clock_edges], PERIOD_NS / 2 - SAE_DELAY_NS, 0, "{vdd}")
     stop = FIRST_RISE_NS + PERIOD_NS * (CALIBRATION_CYCLES - 1) + PERIOD_NS / 2 + 2.0
@@ -352,6 +405,7 @@ def calibration_sources():
         "vround round_source 0 0",
         "vbl rbl_source 0 {vdd}",
         "vblb rblb_source 0 {vdd}",
+        *select_sources(columns, FIRST_RISE_NS + SELECT_DELAY_NS, PERIOD_NS),
         "",
         "* controller in Icarus; only amplifier 0 sees a column, the other inputs stay low",
         "abridge_in [clk rst_n dout idle idle idle] "
@@ -399,9 +453,9 @@ def with_noise(lines, values_v):
     return noisy
 
 
-def divider_sources():
+def divider_sources(column=0):
     """Precharge on as in a calibration cycle, SAE low, and a differential at the bitline sources
-    of plus then minus DIVIDER_PROBE_MV, each held DIVIDER_HOLD_NS."""
+    of plus then minus DIVIDER_PROBE_MV, each held DIVIDER_HOLD_NS, through one column."""
     half = 0.5e-3 * DIVIDER_PROBE_MV
     levels = [(0.0, half), (DIVIDER_HOLD_NS, half), (DIVIDER_HOLD_NS + EDGE_NS, -half), (2 * DIVIDER_HOLD_NS, -half)]
     lines = [
@@ -412,6 +466,7 @@ def divider_sources():
         "vround round_source 0 0",
         "vbl rbl_source 0 pwl(" + pwl([(moment, f"{{vdd{value:+.7f}}}") for moment, value in levels]) + ")",
         "vblb rblb_source 0 pwl(" + pwl([(moment, f"{{vdd{-value:+.7f}}}") for moment, value in levels]) + ")",
+        *select_sources([column]),
     ]
     for bit in (3, 2, 1, 0):
         lines += [f"vtrim{bit} trim_source{bit} 0 0", f"rtrim{bit} trim_source{bit} trim_gate{bit} 200"]
@@ -421,7 +476,8 @@ def divider_sources():
 
 
 def measurement_sources(cycles):
-    """Cycles are (sign, magnitude, round_en, differential_mv), precharge off, bitlines at VDD plus or minus half."""
+    """Cycles are (sign, magnitude, round_en, differential_mv) with an optional read-mux column,
+    column 0 if absent. Precharge off, every bitline pair at VDD plus or minus half."""
     count = len(cycles)
     starts = [MEASURE_START_NS + MEASURE_PERIOD_NS * index for index in range(count)]
     sae = pulses([start + MEASURE_SAE_NS for start in starts], MEASURE_SAE_WIDTH_NS, 0, "{vdd}")
@@ -439,6 +495,7 @@ def measurement_sources(cycles):
         "vround round_source 0 pwl(" + levels([f"{{vdd*{cycle[2]}}}" for cycle in cycles]) + ")",
         "vbl rbl_source 0 pwl(" + levels([f"{{vdd{value:+.7f}}}" for value in half]) + ")",
         "vblb rblb_source 0 pwl(" + levels([f"{{vdd{-value:+.7f}}}" for value in half]) + ")",
+        *select_sources([cycle[4] if len(cycle) > 4 else 0 for cycle in cycles]),
         "",
         "* trim held by sources in place of the controller, through the same buffers",
     ]
@@ -460,18 +517,21 @@ def latch_nodes(netlist_text):
 
 
 def deck(title, header, netlist, has_sense_column, sources, stop_ns, raw_name, has_bitcell=True,
-         saved=("dout", "trim0", "trim1", "trim2", "trim3", "cal_done", "xcolumn.xsa.outp", "xcolumn.xsa.outn")):
+         saved=("dout", "trim0", "trim1", "trim2", "trim3", "cal_done", "xcolumn.xsa.outp", "xcolumn.xsa.outn"),
+         loaded=(0,)):
     text = TEMPLATE.read_text()
     if not text.startswith("*"):
         raise BenchError(f"{TEMPLATE}: no title line")
     text = text.split("\n", 1)[1]
+    if not loaded or any(column not in range(COLUMNS) for column in loaded) or len(set(loaded)) != len(loaded):
+        raise BenchError(f"cannot load columns {loaded}")
     cells = []
-    for column in range(LOADED_COLUMNS):
+    for column in loaded:
         for row in range(ROWS):
             cells.append(f"xcell_c{column}_r{row} wbl{column} wblb{column} rbl{column} rblb{column} "
                          f"word_off word_off word_off vdd 0 bitcell")
     states = []
-    for column in range(LOADED_COLUMNS):
+    for column in loaded:
         for row in range(ROWS):
             value = (row + column) % 2
             states.append(f".ic v(xcell_c{column}_r{row}.q)={{vdd*{value}}} "
@@ -540,45 +600,60 @@ class Runner:
         self.noise_v = None
         prepare(self.folder)
 
-    def run(self, name, sources, stop_ns, names):
+    def run(self, name, sources, stop_ns, names, loaded=(0,)):
         self.runs += 1
         if self.runs > MAX_RUNS:
             raise BenchError(f"more than {MAX_RUNS} ngspice runs")
         raw = f"{name}.raw"
         text = deck(f"kabru-bank trim bench, {name}", self.header, self.netlist, self.has_sense_column,
-                    sources, stop_ns, raw, self.has_bitcell, names)
+                    sources, stop_ns, raw, self.has_bitcell, names, loaded)
         run_deck(self.folder, name, text, BenchError, raw=raw)
         return read_vectors(self.folder / raw, names, BenchError, label=name)
 
-    def divider(self):
+    def divider(self, column=0):
         """Share of a differential at the bitline sources that reaches sa_in - sa_inb in a calibration cycle."""
-        sources, stop, reads, source_mv = divider_sources()
+        sources, stop, reads, source_mv = divider_sources(column)
         names = ["xcolumn.sa_in", "xcolumn.sa_inb"]
-        vectors = self.run("divider", sources, stop, names)
+        vectors = self.run("divider", sources, stop, names, (column,))
         time = vectors["time"]
         input_mv = [1e3 * (sample(time, vectors[names[0]], moment * 1e-9) - sample(time, vectors[names[1]], moment * 1e-9))
                     for moment in reads]
         return divider_ratio(source_mv, input_mv)
 
-    def calibrate(self):
-        sources, stop, (read_ns,) = calibration_sources()
+    def calibrate(self, columns=None):
+        columns = [0] * CALIBRATION_CYCLES if columns is None else columns
+        sources, stop, (read_ns,) = calibration_sources(columns)
         if self.noise_v is not None:
             sources = with_noise(sources, self.noise_v)
-        vectors = self.run("calibration", sources, stop, ["trim0", "trim1", "trim2", "trim3", "cal_done", "dout"])
+        vectors = self.run("calibration", sources, stop, ["trim0", "trim1", "trim2", "trim3", "cal_done", "dout"],
+                           tuple(sorted(set(columns))))
         time = vectors["time"]
         if decision(sample(time, vectors["cal_done"], read_ns * 1e-9), self.vdd) != 1:
             raise BenchError("cal_done never rose")
         levels = [sample(time, vectors[f"trim{bit}"], read_ns * 1e-9) for bit in (3, 2, 1, 0)]
-        first_ns = FIRST_RISE_NS + PERIOD_NS * 5 + PERIOD_NS / 2 - 0.1
+        first_ns = FIRST_RISE_NS + PERIOD_NS * FIRST_DECISION_CYCLE + PERIOD_NS / 2 - 0.1
         first = decision(sample(time, vectors["dout"], first_ns * 1e-9), self.vdd)
         return code_bits(levels, self.vdd), first
 
     def measure(self, name, cycles):
+        """Decisions of cycles of (sign, magnitude, round_en, differential_mv[, column]), one run a column."""
+        groups = {}
+        for index, cycle in enumerate(cycles):
+            groups.setdefault(cycle[4] if len(cycle) > 4 else 0, []).append(index)
+        decisions = [None] * len(cycles)
+        for column, indices in sorted(groups.items()):
+            label = name if len(groups) == 1 else f"{name}_column{column}"
+            for index, decided in zip(indices, self.measure_column(label, column, [cycles[i] for i in indices])):
+                decisions[index] = decided
+        return decisions
+
+    def measure_column(self, name, column, cycles):
         # Lead with decided cycles at trim zero and drop them, because the first decisions after
         # the operating point came out up to 2 mV away from the same probe later in the run.
-        sources, stop, reads = measurement_sources([*WARM_UP_CYCLES, *cycles])
+        warm_up = [(*cycle[:4], column) for cycle in WARM_UP_CYCLES]
+        sources, stop, reads = measurement_sources([*warm_up, *[(*cycle[:4], column) for cycle in cycles]])
         outp, outn = self.latch_nodes
-        vectors = self.run(name, sources, stop, ["dout", outp, outn])
+        vectors = self.run(name, sources, stop, ["dout", outp, outn], (column,))
         time = vectors["time"]
         return [latched(sample(time, vectors[outp], moment * 1e-9), sample(time, vectors[outn], moment * 1e-9),
                         sample(time, vectors["dout"], moment * 1e-9), self.vdd)
@@ -589,7 +664,7 @@ class Runner:
             cycles, owners = [], []
             for search in searches:
                 for probe in search.probes():
-                    cycles.append((search.sign, search.magnitude, search.round_en, probe))
+                    cycles.append((search.sign, search.magnitude, search.round_en, probe, search.column))
                     owners.append((search, probe))
             if not cycles:
                 return
@@ -629,10 +704,16 @@ def main():
             print(f"mismatch seed {seed} from TRIM_MISMATCH_SEED", file=sys.stderr)
         runner = Runner(folder, header, netlist, vdd)
 
+        # the column of each calibration cycle, and the one of the first decision for the
+        # thresholds before trim
+        columns = calibration_columns(os.environ.get(CALIBRATION_COLUMNS))
+        reference = columns[FIRST_DECISION_CYCLE]
+        print(f"calibration through columns {' '.join(str(column) for column in columns)}", file=sys.stderr)
+
         # draw the calibration noise, on request
         noise_uv = noise_setting(os.environ.get(NOISE))
         if noise_uv is not None:
-            divider = runner.divider()
+            divider = runner.divider(reference)
             seed = noise_seed(Path(header).read_text(), sample)
             runner.noise_v = noise_values(CALIBRATION_CYCLES, 1e-6 * noise_uv / divider, seed)
             print(f"calibration noise from {NOISE}: {noise_uv:.1f} uV rms at sa_in - sa_inb (an estimate), "
@@ -642,16 +723,19 @@ def main():
                   + " ".join(f"{1e6 * divider * value:+.1f}" for value in runner.noise_v), file=sys.stderr)
 
         # calibrate with the controller
-        (sign, magnitude), first = runner.calibrate()
+        (sign, magnitude), first = runner.calibrate(columns)
         print(f"controller code: sign {sign}, magnitude {magnitude}, first decision {first}", file=sys.stderr)
 
-        # find thresholds at trim zero, at the final code, and at full trim against the offset
-        before = Search("before", 0, 0, 0, -BEFORE_SPAN_MV, BEFORE_SPAN_MV)
-        after = Search("after", sign, magnitude, 1, -AFTER_SPAN_MV, AFTER_SPAN_MV, AFTER_RESOLUTION_MV)
+        # find thresholds at trim zero, at the final code through every column, and at full trim
+        # against the offset
+        before = Search("before", 0, 0, 0, -BEFORE_SPAN_MV, BEFORE_SPAN_MV, column=reference)
+        afters = {column: Search(f"after_column{column}", sign, magnitude, 1, -AFTER_SPAN_MV, AFTER_SPAN_MV,
+                                 AFTER_RESOLUTION_MV, column=column)
+                  for column in range(COLUMNS)}
         ends = {position: Search(f"code{position:+d}", int(position > 0), abs(position), 0,
-                                 -1.5 * BEFORE_SPAN_MV, 1.5 * BEFORE_SPAN_MV)
+                                 -1.5 * BEFORE_SPAN_MV, 1.5 * BEFORE_SPAN_MV, column=reference)
                 for position in (-MAGNITUDE_MAX, MAGNITUDE_MAX)}
-        runner.bisect([before, after, *ends.values()], "first")
+        runner.bisect([before, *afters.values(), *ends.values()], "first")
 
         # the first decision at zero input must agree with the sign of the offset
         # Calibration noise may turn the first decision near threshold, so allow four sigma of it.
@@ -668,17 +752,18 @@ def main():
                 continue
             guess = before.threshold + average * position
             inner[position] = Search(f"code{position:+d}", int(position > 0), abs(position), 0,
-                                     guess - 0.5 * abs(average), guess + 0.5 * abs(average))
+                                     guess - 0.5 * abs(average), guess + 0.5 * abs(average), column=reference)
         # full trim with rounding against the measured offset, for the range
         against = int(average * before.threshold < 0)
         guess = before.threshold + average * (MAGNITUDE_MAX + 0.5) * (1 if against else -1)
-        full = Search("full", against, MAGNITUDE_MAX, 1, guess - abs(average), guess + abs(average))
+        full = Search("full", against, MAGNITUDE_MAX, 1, guess - abs(average), guess + abs(average),
+                      column=reference)
         runner.bisect([*inner.values(), full], "steps" if steps else "full")
         offsets = {0: before.threshold, **{key: value.threshold for key, value in ends.items()},
                    **{key: value.threshold for key, value in inner.items()}}
 
         # list the thresholds taken from an unresolved band
-        for search in [before, after, *ends.values(), *inner.values(), full]:
+        for search in [before, *afters.values(), *ends.values(), *inner.values(), full]:
             if search.band is not None:
                 print(f"{search.name}: unresolved between {search.band[0]:.2f} and {search.band[1]:.2f} mV",
                       file=sys.stderr)
@@ -689,12 +774,21 @@ def main():
     print(f"ngspice runs: {runner.runs}", file=sys.stderr)
     for position in sorted(offsets):
         print(f"threshold at trim {position:+d}: {offsets[position]:.2f} mV", file=sys.stderr)
-    print(f"threshold after trim {after.threshold:.2f} mV, at full trim {full.threshold:.2f} mV", file=sys.stderr)
+    for column, after in afters.items():
+        print(f"threshold after trim through column {column}: {after.threshold:.2f} mV", file=sys.stderr)
+    print(f"threshold at full trim {full.threshold:.2f} mV", file=sys.stderr)
     print(f"offset_before_mv={abs(before.threshold):.3f}")
     # a threshold from an unresolved band counts at the unfavourable edge of that band
     spreads = {0: before.spread, **{key: value.spread for key, value in ends.items()},
                **{key: value.spread for key, value in inner.items()}}
-    print(f"offset_after_mv={residue(after.threshold) + after.spread:.3f}")
+    try:
+        column, worst = worst_column({column: residue(after.threshold) + after.spread
+                                      for column, after in afters.items()})
+    except BenchError as error:
+        print(f"trim: {error}", file=sys.stderr)
+        return 1
+    print(f"largest offset after trim through column {column}", file=sys.stderr)
+    print(f"offset_after_mv={worst:.3f}")
     print(f"cover_mv={cover(before.threshold, full.threshold) - before.spread - full.spread:.3f}")
     if steps:
         print(f"step_mv={largest_step(offsets, spreads):.3f}")

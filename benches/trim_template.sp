@@ -5,16 +5,15 @@
 
 vsupply vdd 0 {vdd}
 
-* column 0 selected for reading, write path idle
-vselect select_on 0 {vdd}
-rcsel0 select_on csel0 500
-rcsel_n1 select_on csel_n1 500
-rcsel_n2 select_on csel_n2 500
-rcsel_n3 select_on csel_n3 500
-rcsel_n0 0 csel_n0 500
-rcsel1 0 csel1 500
-rcsel2 0 csel2 500
-rcsel3 0 csel3 500
+* column selects from the sources below, write path idle
+rcsel0 csel_source0 csel0 500
+rcsel1 csel_source1 csel1 500
+rcsel2 csel_source2 csel2 500
+rcsel3 csel_source3 csel3 500
+rcsel_n0 csel_n_source0 csel_n0 500
+rcsel_n1 csel_n_source1 csel_n1 500
+rcsel_n2 csel_n_source2 csel_n2 500
+rcsel_n3 csel_n_source3 csel_n3 500
 rwen 0 wen 500
 rdin 0 din 500
 rword word_off 0 100
@@ -25,7 +24,7 @@ xcolumn rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wb
 + round_en dout vdd 0 sense_column
 cdout dout 0 20f
 
-* sixteen cells on the selected pair, word lines off
+* sixteen cells on each loaded pair, word lines off
 {{CELLS}}
 
 * bitline wire, 48 um at 0.15 fF/um
@@ -53,9 +52,15 @@ xbuffer_trim2 trim_gate2 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
 xbuffer_trim3 trim_gate3 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
 xbuffer_done done_gate 0 0 vdd vdd cal_done sky130_fd_sc_hd__buf_2
 
-* input differential on the selected read bitlines, precharge, sense enable, rounding
-rbl rbl_source rbl0 1k
-rblb rblb_source rblb0 1k
+* input differential on every read bitline pair, precharge, sense enable, rounding
+rbl0 rbl_source rbl0 1k
+rblb0 rblb_source rblb0 1k
+rbl1 rbl_source rbl1 1k
+rblb1 rblb_source rblb1 1k
+rbl2 rbl_source rbl2 1k
+rblb2 rblb_source rblb2 1k
+rbl3 rbl_source rbl3 1k
+rblb3 rblb_source rblb3 1k
 rprecharge pre_source pre_n 500
 rsae sae_source sae 200
 rround round_source round_en 500

@@ -211,6 +211,7 @@ def sources(cycles):
         "sbl rbl_preset rbl_source hold 0 preset_switch",
         "sblb rblb_preset rblb_source hold 0 preset_switch",
         ".model preset_switch sw vt=0.5 vh=0 ron=1 roff=1e12",
+        *trim.select_sources([0]),
         "",
         "* trim zero through the same buffers",
     ]

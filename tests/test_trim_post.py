@@ -226,6 +226,68 @@ def test_measurement_cycles_carry_code_and_differential():
     assert stop > reads[-1]
 
 
+def test_measurement_cycles_select_their_columns():
+    print("cycles through columns 0, 3 and 0, then a cycle with no column given")
+    sources, _, _ = trim.measurement_sources([(0, 0, 0, 1.0, 0), (0, 0, 0, 1.0, 3), (0, 0, 0, 1.0, 0),
+                                              (0, 0, 0, 1.0)])
+    lines = {line.split()[0]: line for line in sources if line.startswith("vcsel")}
+    assert sorted(lines) == sorted([f"vcsel{k}" for k in range(4)] + [f"vcsel_n{k}" for k in range(4)])
+    assert lines["vcsel1"].endswith("{vdd*0}") and lines["vcsel_n2"].endswith("{vdd*1}")
+    levels = lines["vcsel3"].split("pwl(")[1].rstrip(")").split()[1::2]
+    assert levels == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}"]
+    levels = lines["vcsel_n0"].split("pwl(")[1].rstrip(")").split()[1::2]
+    assert levels == ["{vdd*0}", "{vdd*0}", "{vdd*1}", "{vdd*1}", "{vdd*0}"]
+    times = [float(value.rstrip("n")) for value in lines["vcsel3"].split("pwl(")[1].split()[0::2]]
+    assert times[1] == pytest.approx(trim.MEASURE_START_NS + trim.MEASURE_PERIOD_NS)
+    assert times[3] == pytest.approx(trim.MEASURE_START_NS + 2 * trim.MEASURE_PERIOD_NS)
+
+
+def test_select_sources_reject_other_columns():
+    for columns in ([4], [-1], [], [0, "1"]):
+        print(f"columns {columns}")
+        with pytest.raises(trim.BenchError):
+            trim.select_sources(columns)
+
+
+def test_calibration_columns_setting():
+    assert trim.calibration_columns(None) == [0] * trim.CALIBRATION_CYCLES
+    assert trim.calibration_columns("") == [0] * trim.CALIBRATION_CYCLES
+    assert trim.calibration_columns("3") == [3] * trim.CALIBRATION_CYCLES
+    assert trim.calibration_columns("0123") == [0, 1, 2, 3, 0, 1, 2, 3, 0][:trim.CALIBRATION_CYCLES]
+    for text in ("4", "0a", " 1", "-1", "1.0"):
+        print(f"setting {text!r}")
+        with pytest.raises(trim.BenchError):
+            trim.calibration_columns(text)
+
+
+def test_calibration_sources_follow_the_columns():
+    columns = trim.calibration_columns("30")
+    sources, _, _ = trim.calibration_sources(columns)
+    line = next(line for line in sources if line.startswith("vcsel3 "))
+    levels = line.split("pwl(")[1].rstrip(")").split()[1::2]
+    assert levels[0] == "{vdd*1}" and levels[-1] == "{vdd*1}" and "{vdd*0}" in levels
+    edge = float(line.split("pwl(")[1].split()[2].rstrip("n"))
+    assert edge == pytest.approx(trim.FIRST_RISE_NS + trim.PERIOD_NS + trim.SELECT_DELAY_NS)
+    with pytest.raises(trim.BenchError):
+        trim.calibration_sources([0] * (trim.CALIBRATION_CYCLES - 1))
+
+
+def test_worst_column_in_both_orders():
+    assert trim.worst_column({0: 1.2, 1: 4.5, 2: 0.3, 3: 2.0}) == (1, 4.5)
+    assert trim.worst_column({0: 4.5, 1: 1.2, 2: 0.3, 3: 2.0}) == (0, 4.5)
+    assert trim.worst_column({0: 0.3, 3: 6.9}) == (3, 6.9)
+    for bad in ({}, {0: 1.0, 1: float("nan")}):
+        print(f"residues {bad}")
+        with pytest.raises(trim.BenchError):
+            trim.worst_column(bad)
+
+
+def test_search_takes_only_a_mux_column():
+    assert trim.Search("case", 0, 0, 0, -1.0, 1.0, column=3).column == 3
+    with pytest.raises(trim.BenchError):
+        trim.Search("case", 0, 0, 0, -1.0, 1.0, column=4)
+
+
 def make_runner(tmp_path):
     header = tmp_path / "header.spice"
     netlist = tmp_path / "cells.spice"
@@ -279,8 +341,40 @@ def test_measure_reads_decisions(tmp_path, monkeypatch):
             outp[near], outn[near], dout[near] = VDD * decided, VDD * (1 - decided), VDD * decided
     nodes = dict(zip(runner.latch_nodes, (outp, outn)))
     monkeypatch.setattr(trim.Runner, "run",
-                        lambda self, name, sources, stop_ns, names: {"time": time, "dout": dout, **nodes})
+                        lambda self, name, sources, stop_ns, names, loaded=(0,): {"time": time, "dout": dout, **nodes})
     assert runner.measure("case", cycles) == [0, 1, 1, None]
+
+
+def test_measure_runs_each_column_alone_and_keeps_the_order(tmp_path, monkeypatch):
+    print("cycles through columns 2, 0, 2 and 3, decided by a comparator whose offset follows the column")
+    runner = make_runner(tmp_path)
+    shifts = {0: 0.0, 2: 5.0, 3: -5.0}
+    runs = []
+
+    def measure_column(self, name, column, cycles):
+        runs.append((name, column, len(cycles)))
+        assert all(cycle[4] == column for cycle in cycles)
+        return [int(cycle[3] > shifts[column]) for cycle in cycles]
+
+    monkeypatch.setattr(trim.Runner, "measure_column", measure_column)
+    cycles = [(0, 0, 0, 1.0, 2), (0, 0, 0, 1.0, 0), (0, 0, 0, 6.0, 2), (0, 0, 0, -4.0, 3)]
+    assert runner.measure("case", cycles) == [0, 1, 1, 1]
+    assert runs == [("case_column0", 0, 1), ("case_column2", 2, 2), ("case_column3", 3, 1)]
+
+
+def test_deck_loads_only_the_columns_asked(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    text = trim.deck("* case", header, netlist, True, [], 10.0, "case.raw", loaded=(2,))
+    cells = re.findall(r"(?m)^xcell_c(\d)_r(\d+) (\S+) (\S+) (\S+) (\S+) ", text)
+    assert len(cells) == trim.ROWS
+    assert all(column == "2" and line[:3] == "wbl" and line[3:] == "2" for column, _, line, *_ in cells)
+    assert all(rbl == "rbl2" and rblb == "rblb2" for *_, rbl, rblb in cells)
+    for loaded in ((), (4,), (1, 1)):
+        print(f"loaded {loaded}")
+        with pytest.raises(trim.BenchError):
+            trim.deck("* case", header, netlist, True, [], 10.0, "case.raw", loaded=loaded)
 
 
 def test_mismatch_header_sets_switch_and_seed(tmp_path):
@@ -320,15 +414,17 @@ def test_widening_survives_a_retried_end_that_flips():
 
 OFFSET_MV = -10.3
 STEP_MV = 3.1
+# the untrimmed offset through each read-mux column less that through column 0
+FLAT_COLUMNS = (0.0, 0.0, 0.0, 0.0)
 
 
-def comparator_threshold(sign, magnitude, round_en):
+def comparator_threshold(sign, magnitude, round_en, column=0, shifts=FLAT_COLUMNS):
     """A comparator whose every trim code moves the threshold by exactly one step."""
     rounding = 0.5 * STEP_MV * (1 if sign else -1) if round_en else 0.0
-    return OFFSET_MV + STEP_MV * trim.signed_code(sign, magnitude) + rounding
+    return OFFSET_MV + shifts[column] + STEP_MV * trim.signed_code(sign, magnitude) + rounding
 
 
-def run_bench(tmp_path, monkeypatch, capsys, header, steps=None):
+def run_bench(tmp_path, monkeypatch, capsys, header, steps=None, shifts=FLAT_COLUMNS, calibration=None):
     """trim.main on a header from tests/cases, with the simulations replaced by the comparator."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     netlist = tmp_path / "cells.spice"
@@ -341,21 +437,32 @@ def run_bench(tmp_path, monkeypatch, capsys, header, steps=None):
         monkeypatch.delenv(trim.SAMPLE_STEPS, raising=False)
     else:
         monkeypatch.setenv(trim.SAMPLE_STEPS, steps)
+    if calibration is None:
+        monkeypatch.delenv(trim.CALIBRATION_COLUMNS, raising=False)
+    else:
+        monkeypatch.setenv(trim.CALIBRATION_COLUMNS, calibration)
     monkeypatch.setattr(trim, "CONTROLLER", netlist)
-    monkeypatch.setattr(trim.Runner, "calibrate", lambda self: ((1, 3), 1))
+    calibrated = []
+
+    def calibrate(self, columns=None):
+        calibrated.append(columns)
+        return (1, 3), 1
+
+    monkeypatch.setattr(trim.Runner, "calibrate", calibrate)
     runs = []
 
     def measure(self, name, cycles):
         runs.append(name)
-        return [int(value > comparator_threshold(sign, magnitude, round_en))
-                for sign, magnitude, round_en, value in cycles]
+        return [int(value > comparator_threshold(sign, magnitude, round_en, column, shifts))
+                for sign, magnitude, round_en, value, column in cycles]
 
     monkeypatch.setattr(trim.Runner, "measure", measure)
     status = trim.main()
     output = capsys.readouterr()
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)=(\S+)$", output.out)}
     with capsys.disabled():
-        print(f"{header}, {trim.SAMPLE_STEPS}={steps}: exit {status}, runs {runs}, {figures}")
+        print(f"{header}, {trim.SAMPLE_STEPS}={steps}, columns {shifts}: exit {status}, runs {runs}, {figures}")
+    run_bench.calibrated = calibrated
     return status, runs, figures, output.err
 
 
@@ -412,3 +519,33 @@ def test_run_that_cannot_tell_fails(tmp_path, monkeypatch, capsys):
         assert status == 1
         assert not runs and not figures
         assert "trim: " in errors
+
+
+def test_offset_after_trim_is_the_worst_column_in_both_orders(tmp_path, monkeypatch, capsys):
+    for shifts, column in (((0.0, 1.0, -0.5, 6.0), 3), ((6.0, 1.0, -0.5, 0.0), 0)):
+        status, _, figures, errors = run_bench(tmp_path / str(column), monkeypatch, capsys,
+                                               "trim_header_sample.spice", shifts=shifts)
+        assert status == 0
+        residues = [abs(comparator_threshold(1, 3, 1, index, shifts)) for index in range(trim.COLUMNS)]
+        assert figures["offset_after_mv"] == pytest.approx(max(residues), abs=trim.AFTER_RESOLUTION_MV)
+        assert figures["offset_after_mv"] > 6.0
+        assert f"largest offset after trim through column {column}" in errors
+        assert len(re.findall(r"(?m)^threshold after trim through column \d:", errors)) == trim.COLUMNS
+
+
+def test_thresholds_before_trim_follow_the_first_decision_column(tmp_path, monkeypatch, capsys):
+    shifts = (0.0, 1.0, -0.5, 6.0)
+    status, _, figures, _ = run_bench(tmp_path, monkeypatch, capsys, "trim_header_sample.spice",
+                                      shifts=shifts, calibration="0123")
+    assert status == 0
+    assert run_bench.calibrated == [[0, 1, 2, 3, 0, 1, 2, 3, 0]]
+    column = trim.calibration_columns("0123")[trim.FIRST_DECISION_CYCLE]
+    assert figures["offset_before_mv"] == pytest.approx(abs(OFFSET_MV + shifts[column]), abs=trim.RESOLUTION_MV)
+
+
+def test_bad_calibration_columns_fail(tmp_path, monkeypatch, capsys):
+    status, runs, figures, errors = run_bench(tmp_path, monkeypatch, capsys, "trim_header_sample.spice",
+                                              calibration="04")
+    assert status == 1
+    assert not runs and not figures
+    assert trim.CALIBRATION_COLUMNS in errors
