@@ -6,7 +6,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/kabru_bank.toml
 CORNER ?= tt
 
-.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-drift trim-drift-window plots crossings crossing kickback noise trim-noise layout-picture clean
+.PHONY: setup all generated cosim layout check-generated test signoff check macro-tt macro-short bench dr5 dr5-mismatch trim-mismatch trim-calibration-address trim-drift trim-drift-window plots crossings crossing kickback noise trim-noise layout-picture clean
 
 all: generated cosim layout
 
@@ -152,6 +152,24 @@ dr5-mismatch: all
 
 plots:
 	$(PYTHON) scripts/plots.py build/signoff/kabru_bank/spec
+
+# The trim bench at tt over the first CALIBRATION_SAMPLES samples with the calibration address
+# on each column in turn, and changing every cycle (0123), outside CI. Each sample's code and
+# offset after trim through every column should come out the same under every setting.
+CALIBRATION_SETTINGS ?= 0 1 2 3 0123
+CALIBRATION_SAMPLES ?= 5
+trim-calibration-address: all
+	@mkdir -p build/trim_address; status=0; \
+	for setting in $(CALIBRATION_SETTINGS); do \
+		echo "== calibration through columns $$setting"; \
+		TRIM_CALIBRATION_COLUMNS=$$setting $(SIGNOFF) sim $(CONFIG) trim --corner tt --samples $(CALIBRATION_SAMPLES) \
+			--out build/trim_address/$$setting -j $(TRIM_JOBS) > build/trim_address/$$setting.log 2>&1 || status=1; \
+		for sample in $$(seq 1 $(CALIBRATION_SAMPLES)); do \
+			log=build/trim_address/$$setting/spec/trim/tt_sample_$$sample/command.log; \
+			code=$$(grep -h '^controller code' $$log) && after=$$(grep -h '^offset_after_mv' $$log) \
+				&& echo "sample $$sample: $$code, $$after" || { echo "sample $$sample: no code or offset in $$log"; status=1; }; \
+		done; \
+	done; exit $$status
 
 # trim code frozen from the opposite supply and temperature extreme, outside CI
 trim-drift: all

@@ -73,6 +73,7 @@ SPLIT_FRACTION = 0.5
 # A threshold taken from an unresolved band is not a measurement once the decided ends lie
 # further apart than two steps.
 MAX_BAND_MV = 2 * STEP_GUESS_MV
+UNDECIDED_FIRST_MV = 2.0
 
 # The rows judge a mismatch sample on its offsets and cover alone, and trim_step on the nominal
 # run, so a sample skips the inner trim positions unless this variable is 1.
@@ -229,6 +230,22 @@ class Search:
         if not self.done:
             raise BenchError(f"{self.name}: search not finished")
         return 0.5 * (self.low + self.high)
+
+
+def check_first_decision(first, threshold_mv, margin_mv):
+    """The calibration's first decision, at trim zero, against the threshold found there.
+
+    At the cold corners an input within about 2 mV of the threshold may still be resolving when
+    dout is read, so an undecided first decision is accepted only that near the threshold.
+    """
+    if first is None:
+        if abs(threshold_mv) > UNDECIDED_FIRST_MV:
+            raise BenchError(f"first decision undecided with the threshold {threshold_mv:.2f} mV away")
+        print(f"first decision still resolving when read, threshold {threshold_mv:.2f} mV", file=sys.stderr)
+        return
+    if abs(threshold_mv) > margin_mv and (threshold_mv < 0) != (first == 1):
+        raise BenchError(f"first decision {first} disagrees with threshold {threshold_mv:.2f} mV; "
+                         "the runs do not share one mismatch draw")
 
 
 def signed_code(sign, magnitude):
@@ -632,7 +649,7 @@ class Runner:
             raise BenchError("cal_done never rose")
         levels = [sample(time, vectors[f"trim{bit}"], read_ns * 1e-9) for bit in (3, 2, 1, 0)]
         first_ns = FIRST_RISE_NS + PERIOD_NS * FIRST_DECISION_CYCLE + PERIOD_NS / 2 - 0.1
-        first = decision(sample(time, vectors["dout"], first_ns * 1e-9), self.vdd)
+        first = decision(sample(time, vectors["dout"], first_ns * 1e-9), self.vdd, allow_undecided=True)
         return code_bits(levels, self.vdd), first
 
     def measure(self, name, cycles):
@@ -740,9 +757,7 @@ def main():
         # the first decision at zero input must agree with the sign of the offset
         # Calibration noise may turn the first decision near threshold, so allow four sigma of it.
         margin_mv = 0.0 if noise_uv is None else 4e-3 * noise_uv
-        if abs(before.threshold) > 1.0 + margin_mv and (before.threshold < 0) != (first == 1):
-            raise BenchError(f"first decision {first} disagrees with threshold {before.threshold:.2f} mV; "
-                             "the runs do not share one mismatch draw")
+        check_first_decision(first, before.threshold, 1.0 + margin_mv)
 
         # bisect the other trim positions from the average step, on the runs that judge the step
         average = (ends[MAGNITUDE_MAX].threshold - ends[-MAGNITUDE_MAX].threshold) / (2 * MAGNITUDE_MAX)

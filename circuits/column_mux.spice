@@ -2,9 +2,8 @@
 
 .subckt column_mux rbl0 rbl1 rbl2 rbl3 rblb0 rblb1 rblb2 rblb3 wbl0 wbl1 wbl2 wbl3 wblb0 wblb1 wblb2 wblb3 csel0 csel1 csel2 csel3 csel_n0 csel_n1 csel_n2 csel_n3 sa_in sa_inb wd wdb vdd vss
 * read pass, PMOS so the precharged high side passes at full level. The falling side
-* bottoms out near the PMOS threshold, after the amplifier has decided. 2 um, because the
-* selected pair's threshold mismatch turns the input pair's kickback into offset: at 1 um
-* it was the second share of the untrimmed spread at ss_cold
+* bottoms out near the PMOS threshold, after the amplifier has decided. 2 um, so the
+* differential reaches the amplifier's hold capacitors through the isolation pfets before SAE
 xrp0 rbl0  csel_n0 sa_in  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrn0 rblb0 csel_n0 sa_inb vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrp1 rbl1  csel_n1 sa_in  vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

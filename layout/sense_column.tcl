@@ -658,7 +658,7 @@ vw metal2 9.2 0.0 4.8
 # net: vss for the fixed load, the group's steering node for a trim weight. Gate contacts
 # alternate above and below each multi-finger device, so each row has an intp (intn) bar on
 # both sides, both tied to the integrating node's spine.
-set fixed_fingers 8
+set fixed_fingers 11
 set spine 7.5
 set passing_spine 3.9
 set y_fixed 14.45
@@ -844,7 +844,58 @@ hw metal3 $sa_1_low 6.835 9.165 0.33
 vw metal3 9.0 $sa_1_low $sa_1_high 0.33
 via2 9.0 $sa_1_high
 
-set lift [expr {$steer_height + 1.9}]
+# Input tracks of the amplifier, each side's own input on its upper track
+foreach side {L R} {
+    hw metal2 $sa_1_high 1.15 7.73
+    hw metal2 $sa_1_low 2.73 7.1
+}
+
+# Input isolation and hold capacitors
+
+# Each side's isolation pfet joins that side's mux output track above to its own input track
+# below, with its gate on the sae strap, and the hold capacitor hangs from the input track.
+# The capacitor's source and drain reach vss on metal3, which crosses the pfet's metal2 risers.
+set iso_height 4.4
+set y_iso [expr {$sa_1_high + 1.9}]
+set iso_x 2.4
+set iso_gate [top_pad pfet 2.0 $y_iso]
+set hold_x 5.5
+set hold_w 2.4
+set hold_l 3.0
+set hold_pitch [pitch $hold_l]
+set mux_1_high [expr {$sa_1_high + $iso_height}]
+foreach side {L R} {
+    device isolation pfet 2.0 0.15 1 $iso_x $y_iso botc 0
+    via1 [expr {$iso_x - 0.24}] [expr {$y_iso + 0.55}]
+    vw metal2 [expr {$iso_x - 0.24}] [expr {$y_iso + 0.55}] $mux_1_high
+    via1 [expr {$iso_x + 0.24}] [expr {$y_iso - 0.55}]
+    vw metal2 [expr {$iso_x + 0.24}] $sa_1_high [expr {$y_iso - 0.55}]
+    hw metal1 $iso_gate 1.55 $iso_x 0.23
+    stack 1.55 $iso_gate
+    tap ntap 1.2 [expr {$y_iso - 0.95}]
+    stack 0.875 [expr {$y_iso - 0.95}]
+    mrect metal1 0.745 [expr {$y_iso - 1.11}] 1.345 [expr {$y_iso - 0.79}]
+    mrect nwell 0.75 [expr {$y_iso - 1.4}] 3.09 [expr {$y_iso + 1.18}]
+
+    device hold nfet $hold_w $hold_l 1 $hold_x $y_iso topc 0
+    vw metal1 $hold_x [expr {$sa_1_high - 0.115}] [expr {[bottom_pad nfet $hold_w $y_iso] + 0.115}] 0.29
+    via1p $hold_x $sa_1_high
+    foreach k {0 1} {
+        set x [expr {$hold_x + ($k - 0.5) * $hold_pitch}]
+        via1 $x $y_iso
+        via2 $x $y_iso
+    }
+    hw metal3 $y_iso 0.06 [expr {$hold_x + 0.5 * $hold_pitch + 0.165}] 0.3
+    drop 0.225 $y_iso
+}
+# substrate tap on the axis, tied to both capacitors' vss line
+set side L
+tap ptap 8.0 $y_iso
+via1 8.0 $y_iso
+via2 8.0 $y_iso
+hw metal3 $y_iso [expr {$hold_x + 0.5 * $hold_pitch}] [expr {16.0 - $hold_x - 0.5 * $hold_pitch}] 0.3
+
+set lift [expr {$steer_height + 1.9 + $iso_height}]
 set side L
 
 # Read mux, write path and precharge
@@ -897,6 +948,17 @@ foreach side {L R} {
 set side L
 foreach y $csel_n_lines { hw metal2 $y 0.0 16.0 }
 rect nwell 0.15 [expr {$y_mux - 0.85}] 15.85 [expr {$y_mux + 0.55 + $mux_w}]
+# join the isolation wells to the mux well, since the gap between them was under the spacing
+foreach side {L R} { mrect nwell 0.75 [expr {$y_iso - 1.9 - $iso_height}] 3.09 [expr {$y_mux - 0.85}] }
+set side L
+
+# Swap of the mux output tracks at the axis, as for the amplifier's input tracks
+vw metal2 7.6 [expr {$sa_low - 0.13}] [expr {$sa_high + 0.13}]
+hw metal2 $sa_low 7.47 8.9
+via2 7.0 $sa_low
+hw metal3 $sa_low 6.835 9.165 0.33
+vw metal3 9.0 $sa_low $sa_high 0.33
+via2 9.0 $sa_high
 
 # Write driver: din = 1 pulls wdb low, din = 0 pulls wd low, each through a series pair whose
 # two gate contacts alternate (wen below, data above). The data inverter's pfet has a well of
@@ -1032,13 +1094,13 @@ rect nwell 0.0 39.95 16.0 43.95
 
 # Straps, steering outputs, dout and ports
 
-set height [expr {$steer_height + 1.9 + $y_top}]
+set height [expr {$steer_height + 1.9 + $iso_height + $y_top}]
 set lift 0.0
-# sae stops at its highest use, the tails, so that it passes over no bitline
+# sae stops at its highest use, the isolation gates, so that it passes over no bitline
 foreach side {L R} {
     vw metal4 0.2 0.0 $height 0.4
     vw metal4 0.875 0.0 $height 0.35
-    vw metal4 1.55 0.0 [expr {$steer_height + $sae_line + 0.4}] 0.35
+    vw metal4 1.55 0.0 [expr {$steer_height + $iso_gate + 0.4}] 0.35
 }
 
 set lift $steer_height
@@ -1069,7 +1131,7 @@ foreach group {{rbl 1.5} {rblb 2.5} {wbl 0.5} {wblb 3.5}} {
     lassign $group name offset
     foreach c {0 1 2 3} { port_label $name$c metal3 [expr {4.0 * $c + $offset}] [expr {$top - 0.2}] [incr index] }
 }
-set base [expr {$steer_height + 1.9}]
+set base [expr {$steer_height + 1.9 + $iso_height}]
 foreach c {0 1 2 3} y $csel_lines { port_label csel$c metal2 0.4 [expr {$base + $y}] [incr index] }
 foreach c {0 1 2 3} y $csel_n_lines { port_label csel_n$c metal2 0.4 [expr {$base + $y}] [incr index] }
 port_label pre_n metal2 0.4 [expr {$base + $pre_low}] [incr index]

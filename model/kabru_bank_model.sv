@@ -2,35 +2,35 @@
 
 `timescale 1ns / 1ps
 
-// Defaults are tt figures of the extracted sense column: the trim step and the amplifier
-// input at SAE of the results table, and the model bench's block runs for the rest.
+// Defaults are tt figures of the model bench's block runs on the extracted sense column, with
+// the trim weights at exact multiples of its step.
 module kabru_bank_model #(
     // clock buffer and register, clock edge to registered address
     parameter real CLOCK_REGISTER_NS    = 0.28,
     // predecode, row decode and RWL rise, registered address to RWL at half supply
-    parameter real DECODE_WORDLINE_NS   = 0.96,
+    parameter real DECODE_WORDLINE_NS   = 0.93,
     // SAE replica, clock edge to SAE at half supply, in a read and in a calibration cycle
     parameter real SENSE_ENABLE_NS      = 1.66,
-    parameter real CALIBRATION_SENSE_ENABLE_NS = 1.28,
-    // read bitline, one cell's read current into the bitline with its 16 cells, and the
-    // largest differential that the PMOS read mux passes to the amplifier
-    parameter real READ_CURRENT_UA      = 253.0,
-    parameter real BITLINE_CAPACITANCE_FF = 58.7,
-    parameter real SWING_LIMIT_MV       = 348.0,
+    parameter real CALIBRATION_SENSE_ENABLE_NS = 1.31,
+    // read bitline, one cell's read current into the bitline with its 16 cells and the
+    // amplifier's held inputs, and the largest differential that the PMOS read mux passes
+    parameter real READ_CURRENT_UA      = 389.0,
+    parameter real BITLINE_CAPACITANCE_FF = 104.0,
+    parameter real SWING_LIMIT_MV       = 766.0,
     // StrongARM resolve time at 100 mV and its time constant
-    parameter real RESOLVE_NS           = 0.32,
-    parameter real TAU_NS               = 0.053,
+    parameter real RESOLVE_NS           = 0.33,
+    parameter real TAU_NS               = 0.036,
     // SR latch and output driver into 20 fF
-    parameter real LATCH_OUTPUT_NS      = 0.63,
+    parameter real LATCH_OUTPUT_NS      = 0.45,
     // amplifier offsets and trim weights
     parameter real OFFSET0_MV           = 0.0,
     parameter real OFFSET1_MV           = 0.0,
     parameter real OFFSET2_MV           = 0.0,
     parameter real OFFSET3_MV           = 0.0,
-    parameter real BIT0_MV              = 3.06,
-    parameter real BIT1_MV              = 6.12,
-    parameter real BIT2_MV              = 12.24,
-    parameter real ROUND_MV             = 1.53
+    parameter real BIT0_MV              = 3.93,
+    parameter real BIT1_MV              = 7.86,
+    parameter real BIT2_MV              = 15.72,
+    parameter real ROUND_MV             = 1.97
 ) (
     input  logic       clk,
     input  logic       rst_n,

@@ -34,7 +34,7 @@ FEED_TOLERANCE_V = 1e-3
 HOLD_TOLERANCE_V = 0.01
 AGREEMENT = 0.02
 
-NODES = ("xsa_intp", "xsa_intn", "xsa_outp", "xsa_outn")
+NODES = ("xsa_intp", "xsa_intn", "xsa_outp", "xsa_outn", "mux_out", "mux_outb", "sa_in", "sa_inb")
 BIAS = ("xcolumn.xsa_intp", "xcolumn.xsa_intn", "xcolumn.xsa_outp", "xcolumn.xsa_outn", "xcolumn.xsa_tail",
         "xcolumn.sa_in", "xcolumn.sa_inb")
 
@@ -158,8 +158,8 @@ def read_bias(log_text, names):
 # Deck writing
 
 def held_netlist(text, feed_v):
-    """The netlist with the extracted column's latch outputs held at VDD and its integrating
-    nodes fed their common mode."""
+    """The netlist with the extracted column's latch outputs held at VDD, its integrating
+    nodes fed their common mode, and its isolation pfets bridged."""
     match = re.search(r"(?ims)^\.subckt\s+sense_column\b.*?^\.ends\b", text)
     if not match:
         raise NoiseError("the netlist holds no extracted sense_column")
@@ -173,6 +173,9 @@ def held_netlist(text, feed_v):
         f"vnoise_feed xsa_noise_feed vss {feed_v:.4f}",
         f"lnoise_feed_intp xsa_intp xsa_noise_feed {FEED_HENRY:g}",
         f"lnoise_feed_intn xsa_intn xsa_noise_feed {FEED_HENRY:g}",
+        # SAE high holds the isolation pfets off, so these carry the bench's input past them
+        "vnoise_bridge_in mux_out sa_in 0",
+        "vnoise_bridge_inb mux_outb sa_inb 0",
     ]
     held = re.sub(r"(?im)^\.ends\b", "\n".join(lines) + "\n.ends", body, count=1)
     return text[:match.start()] + held + text[match.end():]

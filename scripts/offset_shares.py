@@ -28,8 +28,8 @@ KIT_DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 QUIET_MULT = "1e8"
 
 # Each group names its subcircuit, because write_driver has its own xinp and xinn. The read
-# mux group is the selected column's pair (column 0), whose threshold mismatch turns the
-# input pair's kickback into offset.
+# mux group is the selected column's pair (column 0). While SAE is high the isolation pfets
+# keep the input pair's kickback out of it.
 GROUPS = {
     "input_pair": (AMPLIFIER, ["xinp", "xinn"]),
     "nfet_latch": (AMPLIFIER, ["xlnp", "xlnn"]),

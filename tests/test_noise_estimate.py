@@ -161,7 +161,8 @@ def test_holds_go_inside_the_column():
     column = text.split(".ends sense_column")[0]
     for line in ("rnoise_hold_outp xsa_outp vdd 10", "rnoise_hold_outn xsa_outn vdd 10",
                  "vnoise_feed xsa_noise_feed vss 1.5000", "lnoise_feed_intp xsa_intp xsa_noise_feed 1000",
-                 "lnoise_feed_intn xsa_intn xsa_noise_feed 1000"):
+                 "lnoise_feed_intn xsa_intn xsa_noise_feed 1000", "vnoise_bridge_in mux_out sa_in 0",
+                 "vnoise_bridge_inb mux_outb sa_inb 0"):
         assert line in column
     assert "noise" not in text.split(".ends sense_column")[1]
 

@@ -549,3 +549,15 @@ def test_bad_calibration_columns_fail(tmp_path, monkeypatch, capsys):
     assert status == 1
     assert not runs and not figures
     assert trim.CALIBRATION_COLUMNS in errors
+
+
+def test_first_decision_against_the_threshold(capsys):
+    trim.check_first_decision(1, -3.0, 1.0)
+    trim.check_first_decision(0, 3.0, 1.0)
+    trim.check_first_decision(0, -0.5, 1.0)
+    trim.check_first_decision(None, 1.5, 1.0)
+    assert "still resolving" in capsys.readouterr().err
+    for first, threshold in ((0, -3.0), (1, 3.0), (None, -2.5), (None, 4.0)):
+        print(f"first decision {first} at {threshold} mV")
+        with pytest.raises(trim.BenchError):
+            trim.check_first_decision(first, threshold, 1.0)
