@@ -29,6 +29,8 @@ SWEEP = "dec 50 1e5 1e11"
 # The deck therefore also feeds the integrating nodes their common mode at the middle of t_int
 # through inductors that are open over the whole band.
 HOLD_OHMS = 10
+# a passive path from the source to the held inputs gains nothing
+HELD_MAX = 1.01
 FEED_HENRY = 1e3
 FEED_TOLERANCE_V = 1e-3
 HOLD_TOLERANCE_V = 0.01
@@ -237,7 +239,8 @@ set wr_vecnames
 wrdata noise.txt inoise_spectrum onoise_spectrum
 ac {SWEEP}
 let gain = mag(v(xcolumn.xsa_intp)-v(xcolumn.xsa_intn))
-wrdata gain.txt gain
+let held = mag(v(xcolumn.sa_in)-v(xcolumn.sa_inb))
+wrdata gain.txt gain held
 .endc
 .end
 """
@@ -293,7 +296,7 @@ def measure_noise(folder, corner, header, netlist, feed_v, vdd):
 
     # check input noise against output noise over the gain
     noise = read_table(folder / "noise.txt", ["frequency", "inoise_spectrum", "onoise_spectrum"])
-    gain = read_table(folder / "gain.txt", ["frequency", "gain"])
+    gain = read_table(folder / "gain.txt", ["frequency", "gain", "held"])
     if noise["frequency"].shape != gain["frequency"].shape or not np.allclose(noise["frequency"], gain["frequency"]):
         raise NoiseError("noise and gain sweeps differ")
     expected = noise["onoise_spectrum"] / gain["gain"]
@@ -303,7 +306,23 @@ def measure_noise(folder, corner, header, netlist, feed_v, vdd):
     low_gain = float(np.interp(LOW_HZ, gain["frequency"], gain["gain"]))
     print(f"  gain to v(xsa_intp, xsa_intn) {low_gain:.2f} at {LOW_HZ / 1e6:g} MHz, input noise within "
           f"{100 * worst:.2f} % of output noise over the gain", flush=True)
-    return noise["frequency"], noise["inoise_spectrum"]
+    return noise["frequency"], held_density(noise["inoise_spectrum"], gain["held"])
+
+
+def held_density(density, held):
+    """Density referred to sa_in - sa_inb from that referred to the bench's source.
+
+    The read mux and the hold capacitors filter the source on its way to the amplifier's
+    inputs, which in a decision hold their differential, so the source-referred density grows
+    past that pole with no noise of the amplifier's own.
+    """
+    density = np.asarray(density, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if density.shape != held.shape or not density.size:
+        raise NoiseError("density and held transfer differ in length")
+    if not (np.all(np.isfinite(held)) and np.all(held > 0) and np.all(held <= HELD_MAX)):
+        raise NoiseError(f"the transfer to sa_in - sa_inb runs from {np.min(held):.3g} to {np.max(held):.3g}")
+    return density * held
 
 
 def estimate(folder, out):

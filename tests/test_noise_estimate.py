@@ -187,3 +187,13 @@ def test_deck_keeps_the_sparse_solver_and_one_thread():
 def test_missing_trim_run_fails(tmp_path, capsys):
     assert noise_estimate.main([str(tmp_path / "tt"), "--out", str(tmp_path / "out")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_density_referred_to_the_held_inputs():
+    density = np.array([20e-9, 10e-9, 30e-9])
+    held = np.array([1.0, 0.9, 0.25])
+    assert noise_estimate.held_density(density, held) == pytest.approx([20e-9, 9e-9, 7.5e-9])
+    for bad in ([1.0, 0.9], [1.0, 0.0, 0.5], [1.0, float("nan"), 0.5], [1.0, 1.5, 0.5]):
+        print(f"held transfer {bad}")
+        with pytest.raises(noise_estimate.NoiseError):
+            noise_estimate.held_density(density, np.array(bad))
