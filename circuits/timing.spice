@@ -95,8 +95,6 @@ xrdg  round_en ncal nwe  read_n  vdd vss gate_nand3
 xrd   read_n  read  vdd vss gate_inv wn=0.5 wp=1.0
 xwrg  round_en ncal we_q write_n vdd vss gate_nand3
 xwr   write_n write vdd vss gate_inv wn=0.5 wp=1.0
-xsng  round_en nwe sense_x vdd vss gate_nand2
-xsn   sense_x ncal sense vdd vss gate_nand2
 
 * decode-ready replica
 xrep  clkb clkn ready vdd vss timing_replica_decode
@@ -134,11 +132,22 @@ xrpr  rep_en rep_rwl vdd vss timing_replica_row
 
 * margin for bitline development and the read mux
 xsd0  rep_rwl sd0 vdd vss gate_inv wn=0.5 wp=1.0
-xsd1  sd0     sd1 vdd vss gate_inv wn=0.5 wp=1.0
+xsd1  sd0     sd1 vdd vss gate_inv wn=1.0 wp=2.0
 xsd2  sd1     hold_n vdd vss gate_inv wn=0.5 wp=1.0
 
+* Reads take SAE six stages later than calibration, so the bitline differential has reached
+* the amplifiers' held inputs through the mux and isolation pfets. Calibration keeps its
+* decision window.
+xsd3  sd1 sd3 vdd vss gate_inv wn=0.5 wp=1.0
+xsd4  sd3 sd4 vdd vss gate_inv wn=0.5 wp=1.0
+xsd5  sd4 sd5 vdd vss gate_inv wn=0.5 wp=1.0
+xsd6  sd5 sd6 vdd vss gate_inv wn=0.5 wp=1.0
+xsd7  sd6 sd7 vdd vss gate_inv wn=0.5 wp=1.0
+xsd8  sd7 sd_read vdd vss gate_inv wn=0.5 wp=1.0
+
 * sense enable in reads and calibration only, ends at the falling clock edge
-xsag  sd1 clkb sense sae_gate vdd vss gate_nand3
-* 4 amplifiers, 12 um of NMOS tail and 16 um of PMOS precharge gate
-xsae  sae_gate sae vdd vss gate_inv wn=3.0 wp=6.0
+xsrg  sd_read clkb read  read_sense_n vdd vss gate_nand3 wn=3.0 wp=3.0
+xscg  sd1     clkb cal_q cal_sense_n  vdd vss gate_nand3 wn=3.0 wp=3.0
+* 4 amplifiers, 12 um of NMOS tail, 16 um of PMOS precharge gate and 16 um of isolation pfet
+xsae  read_sense_n cal_sense_n sae vdd vss gate_nand2 wn=4.0 wp=6.0
 .ends
