@@ -29,9 +29,11 @@ def all_crossings(time, values, level, start, stop):
     window = np.nonzero((time >= start) & (time <= stop))[0]
     if window.size < 2:
         return []
+    # take one point past each end, so a crossing in the step that holds an end is kept
     first = max(window[0] - 1, 0)
-    segment_time = time[first:window[-1] + 1]
-    segment = values[first:window[-1] + 1] - level
+    last = min(window[-1] + 2, time.size)
+    segment_time = time[first:last]
+    segment = values[first:last] - level
     before, after = segment[:-1], segment[1:]
     hits = np.nonzero(((before < 0) & (after >= 0)) | ((before > 0) & (after <= 0)))[0]
     moments = []

@@ -246,3 +246,12 @@ def test_probes_added(tmp_path):
     deck.write_text("* macro\ntran 100p 10n\n")
     with pytest.raises(sa_out_arrival.ArrivalError):
         sa_out_arrival.add_probes(deck)
+
+
+def test_crossing_in_the_step_past_the_window_end_is_kept():
+    print("a fall from 1.5 V to 0.3 V between 1.0 and 2.0 ns, window ending at 1.6 ns")
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * 1e-9
+    values = np.array([1.5, 1.5, 0.3, 0.3])
+    moments = sa_out_arrival.all_crossings(time, values, 0.9, 0.0, 1.6e-9)
+    assert moments == pytest.approx([1.5e-9])
+    assert sa_out_arrival.all_crossings(time, values, 0.9, 0.0, 1.4e-9) == []
