@@ -15,12 +15,11 @@ set_timing_derate -late 1.05
 # limit. The controller samples it on the falling edge at 5 ns. The slow Liberty corner is
 # at 100 C, so it takes the macro's arrival at ss, 1.62 V and 105 C: in a 12-cycle macro run
 # with the latch outputs saved (flow/arrival.sh 105, first drawing of the sense column,
-# 2026-12-25) dout changed 3.64 ns after the clock edge in a calibration cycle. The compact
-# column's run (2026-12-26) gave 2.98 ns, so 3.65 ns keeps 0.67 ns in hand. The fast corner
-# (ff, 1.95 V, -40 C) gets the same figure, because no arrival was measured at ff. At ss,
-# 1.62 V and -40 C (flow/arrival.sh -40, compact column) resolved decisions reach dout at
-# 3.76 ns, but the sign decision and the last one stay unresolved, which no input delay
-# bounds.
+# 2026-12-25) dout changed 3.64 ns after the clock edge in a calibration cycle. The column
+# with isolated amplifier inputs gives 3.26 ns (2026-12-27), so 3.65 ns keeps 0.39 ns in
+# hand. The fast corner (ff, 1.95 V, -40 C) gets the same figure, because no arrival was
+# measured at ff. At ss, 1.62 V and -40 C (flow/arrival.sh -40) resolved decisions reach dout
+# at 4.09 ns, but the third decision stays unresolved, which no input delay bounds.
 set sa_out_latest 3.65
 set_input_delay -clock clk -max $sa_out_latest [get_ports {sa_out[*]}]
 set_input_delay -clock clk -min 0.0 [get_ports {sa_out[*]}]

@@ -6,11 +6,11 @@
 // the trim weights at exact multiples of its step.
 module kabru_bank_model #(
     // clock buffer and register, clock edge to registered address
-    parameter real CLOCK_REGISTER_NS    = 0.28,
+    parameter real CLOCK_REGISTER_NS    = 0.30,
     // predecode, row decode and RWL rise, registered address to RWL at half supply
     parameter real DECODE_WORDLINE_NS   = 0.93,
     // SAE replica, clock edge to SAE at half supply, in a read and in a calibration cycle
-    parameter real SENSE_ENABLE_NS      = 1.66,
+    parameter real SENSE_ENABLE_NS      = 1.85,
     parameter real CALIBRATION_SENSE_ENABLE_NS = 1.31,
     // read bitline, one cell's read current into the bitline with its 16 cells and the
     // amplifier's held inputs, and the largest differential that the PMOS read mux passes
