@@ -44,15 +44,17 @@ EARLY_READS = 9
 SETTLE_READS = 1
 
 # Bitline run (ns): precharge off, a current drawn from the bitline for its capacitance,
-# precharge again, then RWL of row 0, whose cell drives rbl0 low.
+# precharge again, then RWL of row 0, whose cell drives rbl0 low. The precharge recharges
+# the selected column's held amplifier input with the bitline, so it lasts 4.5 ns, about the
+# clock's low half in the macro: 1.5 ns left rbl0 61 mV low at ss_cold.
 PRECHARGE_OFF_NS = 1.0
 PULL_START_NS = 1.5
 PULL_STOP_NS = 4.0
 PULL_UA = 20.0
 RECHARGE_NS = 4.5
-SECOND_RELEASE_NS = 6.0
-WORDLINE_NS = 6.5
-BITLINE_STOP_NS = 9.0
+SECOND_RELEASE_NS = 9.0
+WORDLINE_NS = 9.5
+BITLINE_STOP_NS = 12.0
 SLOPE_FROM_MV = 50.0
 SLOPE_TO_MV = 250.0
 BITLINE_NODES = ["rbl0", "rwl0", "xcolumn.sa_in", "xcolumn.sa_inb"]
