@@ -255,7 +255,7 @@ noise: cosim layout
 # Calibration at tt over the mismatch samples, without and then with the estimated amplifier
 # noise, outside CI. NOISE_UV is the rms at the amplifier input, by default the tt estimate of
 # make noise.
-NOISE_UV ?= 677.8
+NOISE_UV ?= 437.6
 NOISE_JOBS ?= 4
 trim-noise: cosim layout
 	@mkdir -p build/trim_noise; status=0; \

@@ -47,19 +47,19 @@ Layout and area
 ---------------
 
 The sense column is drawn in Magic (layout/sense_column.tcl) as one placed cell, 16.0 um
-wide (four bit-cell pitches) and 54.8 um tall, or 876 um2. Every figure marked "extracted"
+wide (four bit-cell pitches) and 59.2 um tall, or 947 um2. Every figure marked "extracted"
 below comes from its extracted netlist, capacitance only, inside a macro that is otherwise
 schematic.
 
 .. image:: figures/sense_column_layout.png
-   :alt: The sense column, 16.0 um by 54.8 um, turned a quarter turn with the array edge on the left
+   :alt: The sense column, 16.0 um by 59.2 um, turned a quarter turn with the array edge on the left
 
 The bit cell, the decoders and the timing block are not drawn, so the macro's footprint is
 an estimate: the array on its planned 4 um by 3 um cell pitch takes 64 um by 48 um
-(3,072 um2), the four sense columns beside each other 64 um by 54.8 um (3,507 um2), and the
+(3,072 um2), the four sense columns beside each other 64 um by 59.2 um (3,789 um2), and the
 routed controller a die of 3,882 um2, floorplanned at 30% utilisation (1,465 um2 of cells
 after timing repair, 43% of the core, stock OpenROAD flow on sky130hd in the CI run named
-under Results). That is about 10,460 um2, or 0.0105 mm2, before the decoders and the timing
+under Results). That is about 10,740 um2, or 0.0107 mm2, before the decoders and the timing
 block.
 
 No block has feedback around an amplifier or biases itself: the sense amplifier is a
@@ -129,8 +129,9 @@ Operating range
 
 The macro is characterised at five corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C), ff_hot (ff, 1.98 V, 105 C), sf_cold (sf, 1.62 V, -40 C) and fs_hot (fs, 1.98 V,
-105 C). At 1.5 V and tt the pattern still reads back without error, outside the
-guaranteed range.
+105 C). At 1.5 V and tt, outside the guaranteed range, the macro bench read the pattern with
+60 bit errors, all through read-mux column 2, which a run at finer time steps did not repeat
+(see Known limitations, Simulated read figures).
 
 Operation
 ---------
@@ -138,8 +139,9 @@ Operation
 Every access takes one clock cycle. The rising edge captures addr, din and we. In a read,
 the row's read word line (RWL) rises, every column of the row discharges one of its read
 bitlines, the 4:1 mux passes the addressed word's four columns to the amplifiers, and SAE
-fires from a replica of the decode path. dout changes within the read access time and is
-held by an SR latch until the next read. In a write, WL rises on the row and WWL on the
+fires from a replica of the decode path. While SAE is high, a pfet on each amplifier input
+cuts it from the mux, and a hold capacitor keeps the differential that it decides on. dout
+changes within the read access time and is held by an SR latch until the next read. In a write, WL rises on the row and WWL on the
 written word's four columns, and only the cells with both raised are written. The falling
 edge ends the word lines and SAE and starts the precharge of every bitline.
 
@@ -152,8 +154,11 @@ Reset and calibration
    after rst_n is released, and the rising edge after it captures the first access. When
    cal_done rises, a half-step unit joins the trim on the trimmed side, so the offset left
    is within half a step of zero. Writes and reads presented before cal_done are ignored,
-   and the array keeps its contents. dout follows the amplifiers' calibration decisions
-   until cal_done rises and holds no read data before the first read.
+   and the array keeps its contents. The address presented in the calibration cycles does
+   not matter: each amplifier's inputs are cut from the read mux while it decides, so the
+   code found holds for reads through all four columns of its sense column. dout follows
+   the amplifiers' calibration decisions until cal_done rises and holds no read data before
+   the first read.
 
 Recalibration
    A trim code holds the amplifier's offset within 6 mV only near the supply and
@@ -206,47 +211,47 @@ positive at every corner.
      - sf_cold
      - fs_hot
    * - Clock to input register output (slowest of 13)
-     - 345
-     - 501
-     - 274
-     - 432
-     - 326
+     - 350
+     - 512
+     - 277
+     - 445
+     - 328
    * - Clock to WL, write
-     - 1,274
-     - 1,875
-     - 1,014
-     - 1,635
-     - 1,164
+     - 1,288
+     - 1,897
+     - 1,025
+     - 1,656
+     - 1,177
    * - Clock to RWL, read
-     - 1,214
-     - 1,791
-     - 965
-     - 1,560
-     - 1,109
+     - 1,228
+     - 1,811
+     - 976
+     - 1,580
+     - 1,121
    * - Clock to SAE, read
-     - 1,623
-     - 2,402
-     - 1,290
-     - 2,098
-     - 1,478
+     - 1,850
+     - 2,751
+     - 1,470
+     - 2,417
+     - 1,673
    * - Clock to SAE, calibration
-     - 1,270
-     - 1,864
-     - 1,011
-     - 1,635
-     - 1,159
+     - 1,305
+     - 1,921
+     - 1,038
+     - 1,708
+     - 1,171
    * - RWL to 100 mV on the read bitline
-     - 75
-     - 125
-     - 51
-     - 81
-     - 78
+     - 65
+     - 113
+     - 42
+     - 72
+     - 67
    * - SAE after RWL (hazard row)
-     - 407
-     - 609
-     - 324
-     - 535
-     - 368
+     - 620
+     - 935
+     - 492
+     - 832
+     - 549
    * - Precharge released before the word line rises (hazard row)
      - 330
      - 517
@@ -254,14 +259,15 @@ positive at every corner.
      - 405
      - 303
    * - Word line off before precharge starts (hazard row)
-     - 176
-     - 272
-     - 128
-     - 226
-     - 154
+     - 196
+     - 297
+     - 146
+     - 256
+     - 170
 
-The figures are from the timing bench at each corner in the CI run of 2026-12-26 named
-under Results (``bash .ci/run`` on a clean clone, compact sense column). Thresholds are at 50% of the supply except the hazard rows,
+The figures are from the timing bench at each corner in the CI run of 2026-12-27 named
+under Results (``bash .ci/run`` on a clean clone, amplifier inputs isolated while SAE is
+high). Thresholds are at 50% of the supply except the hazard rows,
 which take pre_n at 90% and the word line at 10%. The benches present addr, din and we
 2.5 ns ahead of the rising edge and hold them to the next one. The input registers' setup
 and hold were not characterised beyond that, so keep to that window.
@@ -271,7 +277,8 @@ Results
 
 Each row gives the figure from three sources: the first cut with every block as a
 schematic (bash .ci/run on a clean clone, 2026-12-25), the macro with the compact sense
-column extracted (bash .ci/run on a clean clone, 2026-12-26, 69 minutes on 8 cores), and
+column extracted and its amplifier inputs isolated while SAE is high (bash .ci/run on a
+clean clone, 2026-12-27, 69 minutes on 8 cores), and
 the real-number model (model/kabru_bank_model.sv, run by the model bench in the same run,
 with parameters from block simulations at the same corner on the extracted column).
 
@@ -309,25 +316,25 @@ with parameters from block simulations at the same corner on the extracted colum
      - 1.98
    * - 
      - extracted
-     - 2.75
-     - 3.90
-     - 2.14
-     - 3.39
-     - 2.34
+     - 2.77
+     - 4.17
+     - 2.10
+     - 3.51
+     - 2.40
    * - 
      - model
-     - 2.34
-     - 3.49
-     - 1.86
-     - 3.02
-     - 2.14
+     - 2.55
+     - 3.82
+     - 2.02
+     - 3.32
+     - 2.32
    * - Model against transistors (%, at most 15)
      - model
-     - 7.8
-     - 7.8
-     - 12.6
-     - 9.5
-     - 7.2
+     - 7.7
+     - 4.0
+     - 2.6
+     - 8.2
+     - 0.1
    * - Amplifier input at SAE, least (mV)
      - schematic
      - 584
@@ -337,11 +344,11 @@ with parameters from block simulations at the same corner on the extracted colum
      - 668
    * - 
      - extracted
-     - 455
-     - 346
-     - 570
-     - 331
-     - 541
+     - 151
+     - 101
+     - 232
+     - 101
+     - 171
    * - Supply current, reads and writes alternating (mA, at most 0.5 at tt)
      - schematic
      - 0.216
@@ -351,11 +358,11 @@ with parameters from block simulations at the same corner on the extracted colum
      - 0.267
    * - 
      - extracted
-     - 0.284
-     - 0.246
-     - 0.361
-     - 0.246
-     - 0.345
+     - 0.327
+     - 0.280
+     - 0.412
+     - 0.276
+     - 0.396
    * - Read static noise margin (mV, at least 180)
      - schematic
      - 655
@@ -378,12 +385,13 @@ with parameters from block simulations at the same corner on the extracted colum
      - 25.6
      - 59.1
 
-The model's access time is shorter than the transistors' at every corner, by 7 to 13%,
-mostly because SAE fires 0.11 to 0.27 ns later in the macro than in the timing block from
-which the model takes it (the model bench's macro read runs in the same CI run). Over 30 mismatch samples each at their own corners (sf_cold,
+The model's access time is shorter than the transistors' at four corners, by 2.6% at ff_hot
+to 8.2% at sf_cold, and 0.1% longer at fs_hot. The gap comes mostly from SAE, which fires up
+to 0.22 ns later in the macro than in the
+timing block from which the model takes it (the model bench's macro read runs in the same
+CI run, with the macro bench's settings). Over 30 mismatch samples each at their own corners (sf_cold,
 ss_cold and fs_hot), the bit cell's least read SNM was 428 mV, its least write margin
-589 mV and its largest disturb 72 mV, on the schematic. At 1.5 V and tt the pattern read
-back without error in both runs.
+589 mV and its largest disturb 72 mV, on the schematic.
 
 .. image:: figures/access_corners.png
    :alt: Read access time over corners, schematic, extracted and model
@@ -426,20 +434,24 @@ the codes must stay under 6 mV.
      - 2.88
      - 4.87
    * - extracted
-     - 3.92
-     - 4.71 (bound)
-     - 5.46
-     - 4.61 (bound)
-     - 4.95
+     - 4.03
+     - 5.16 (bound)
+     - 5.31
+     - 5.39 (bound)
+     - 4.71
 
-Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset before trim
-was at most 9.43 mV and after trim at most 1.95 mV, against a limit of 6 mV, and the trim
-range exceeded the untrimmed offset by at least 18.3 mV (CI run named under Results). The
-same 30 samples at the four extreme corners were run with ``signoff sim
+Every read passes one of the four read-mux columns of its sense column, while the trim is
+found through whichever column the calibration cycles select. The amplifier's inputs are
+cut from the mux while it decides, so the offset after trim is the same through every
+column to within 0.12 mV at tt and 0.14 mV at ff_hot, and the figures below are the worst
+over the four columns. Over 30 fixed-seed mismatch samples at tt on the extracted column, the offset
+before trim was at most 9.08 mV and after trim at most 1.83 mV, against a limit of
+6 mV, and the trim range exceeded the untrimmed offset by at least 19.02 mV (CI run named
+under Results). The same 30 samples at the extreme corners were run with ``signoff sim
 signoff/kabru_bank.toml trim --corner CORNER --samples 30`` on the extracted column
-(2026-12-26), and the range covered every sample at each of them:
+(2026-12-27), and the range covered every sample at each of them:
 
-.. list-table:: Trim over 30 mismatch samples, extracted (mV)
+.. list-table:: Trim over 30 mismatch samples, extracted, worst over the four columns (mV)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -449,35 +461,37 @@ signoff/kabru_bank.toml trim --corner CORNER --samples 30`` on the extracted col
      - ff_hot
      - fs_hot
    * - Offset before trim, worst
-     - 8.91
-     - 8.82
-     - 9.90
-     - 10.14
-   * - Offset after trim, worst (limit 6)
+     - 8.32
+     - 8.44
+     - 9.67
+     - 9.55
+   * - Offset after trim through any column, worst (limit 6)
      - 3.75
-     - 2.34
-     - 2.94
-     - 2.62
+     - 3.75
+     - 2.15
+     - 2.42
    * - Range less untrimmed offset, least
-     - 5.16
-     - 8.36
-     - 29.0
-     - 25.24
+     - 7.37
+     - 12.97
+     - 27.92
+     - 24.33
    * - Samples not covered
      - 0
      - 0
      - 0
      - 0
 
-At ff_hot every sample's step was bisected as well (TRIM_SAMPLE_STEPS=1), and the largest
-was 5.66 mV. On the schematic, before the column was drawn, the same corners left at most
-2.80 mV after trim (``make trim-mismatch``, 2026-12-25).
+With the calibration address on each column in turn, and changing every
+cycle, samples 1 to 5 at tt found the same codes, and their offsets after trim agreed within
+0.06 mV (``make trim-calibration-address``, 2026-12-27).
 
 The amplifier's input-referred noise is an estimate from a .noise analysis, integrated over
-the integration window's noise bandwidth, because ngspice has no periodic noise analysis:
-678 uV rms at tt and 595 uV at ss_cold (``make noise``, extracted, 2026-12-26). With that
-noise in the calibration cycles, the code found at tt changed on 6 of the 30 samples and the
-worst offset after trim rose from 1.95 mV to 2.68 mV (``make trim-noise``).
+the integration window's noise bandwidth and referred to the held inputs, because ngspice
+has no periodic noise analysis: 438 uV rms at tt and 364 uV at ss_cold (``make noise``,
+extracted, 2026-12-27). On the column before its inputs were isolated, with the estimate of
+then (678 uV) in the calibration cycles, the code found at tt changed on 6 of the 30 samples
+and the worst offset after trim rose from 1.95 mV to 2.68 mV (``make trim-noise``,
+2026-12-26); that run was not repeated.
 
 At ss_cold and sf_cold the amplifier leaves inputs within about 1 to 2 mV of its threshold
 unresolved in the 3 ns that SAE stays high, so the thresholds there are known only as
@@ -495,8 +509,8 @@ another. The table gives the largest offset left over five mismatch samples when
 found at one point (the column heading) is kept at another (the row), from
 scripts/trim_drift.py with --window and --at set to each calibration point (what
 ``make trim-drift-window`` runs, each point with its own output folder), tt process,
-schematic sense column with the compact column's devices (8 um by 0.5 um input pair, 2 um
-read mux), seeds 11 to 15, 2026-12-26. Figures over the 6 mV limit are marked with an
+schematic sense column with the compact column's devices before its inputs were isolated
+(8 um by 0.5 um input pair, 2 um read mux), seeds 11 to 15, 2026-12-26, not rerun since. Figures over the 6 mV limit are marked with an
 asterisk.
 
 .. list-table:: Offset left with a frozen code (mV), worst of five samples
@@ -603,8 +617,9 @@ Compile it with its two sources:
 
    iverilog -g2012 model/kabru_bank_model.sv model/sense_amp_model.sv rtl/calibration_controller.sv your_testbench.sv
 
-Its parameter defaults are tt figures of the first drawing of the sense column, so take
-the parameters of the corner you simulate from the table below. Set the offsets
+Its parameter defaults are tt figures of the extracted column from development runs of
+2026-12-27: READ_CURRENT_UA is 389 against 355 in the table below, and the others are
+within 6% of it. Take the parameters of the corner you simulate from the table below. Set the offsets
 (OFFSET0_MV to OFFSET3_MV) to study calibration. LATCH_OUTPUT_NS is the SR latch and driver
 term of a read, taken from the timing block's reads, so the model's read matches the
 timing block's SAE to dout.
@@ -620,99 +635,99 @@ timing block's SAE to dout.
      - sf_cold
      - fs_hot
    * - CLOCK_REGISTER_NS
-     - 0.281
-     - 0.421
-     - 0.219
-     - 0.361
-     - 0.261
+     - 0.296
+     - 0.445
+     - 0.232
+     - 0.384
+     - 0.274
    * - DECODE_WORDLINE_NS
-     - 0.934
-     - 1.369
-     - 0.745
-     - 1.199
-     - 0.848
+     - 0.931
+     - 1.366
+     - 0.744
+     - 1.196
+     - 0.846
    * - SENSE_ENABLE_NS
-     - 1.623
-     - 2.402
-     - 1.290
-     - 2.097
-     - 1.478
+     - 1.850
+     - 2.751
+     - 1.470
+     - 2.417
+     - 1.672
    * - CALIBRATION_SENSE_ENABLE_NS
-     - 1.270
-     - 1.863
-     - 1.009
-     - 1.635
-     - 1.159
+     - 1.305
+     - 1.921
+     - 1.038
+     - 1.706
+     - 1.175
    * - READ_CURRENT_UA
-     - 147
-     - 100
-     - 198
-     - 174
-     - 129
+     - 355
+     - 214
+     - 503
+     - 402
+     - 289
    * - BITLINE_CAPACITANCE_FF
-     - 42.5
-     - 42.5
-     - 42.4
-     - 41.2
-     - 43.2
+     - 104.0
+     - 94.5
+     - 107.5
+     - 91.7
+     - 107.9
    * - SWING_LIMIT_MV
-     - 933
-     - 606
-     - 1,271
-     - 594
-     - 1,268
+     - 775
+     - 474
+     - 1,106
+     - 450
+     - 1,087
    * - RESOLVE_NS
-     - 0.303
-     - 0.402
-     - 0.254
-     - 0.324
-     - 0.313
+     - 0.325
+     - 0.443
+     - 0.270
+     - 0.360
+     - 0.333
    * - TAU_NS
-     - 0.0391
-     - 0.0541
-     - 0.0271
-     - 0.0446
-     - 0.0306
+     - 0.037
+     - 0.052
+     - 0.027
+     - 0.044
+     - 0.031
    * - LATCH_OUTPUT_NS
-     - 0.504
-     - 0.782
-     - 0.382
-     - 0.679
-     - 0.423
+     - 0.449
+     - 0.702
+     - 0.340
+     - 0.613
+     - 0.383
    * - BIT0_MV
-     - 3.90
-     - 2.42
-     - 5.41
-     - 2.90
-     - 4.87
+     - 3.93
+     - 2.67
+     - 5.25
+     - 3.41
+     - 4.68
    * - BIT1_MV
-     - 7.61
+     - 7.59
      - 4.77
-     - 10.54
-     - 5.39
-     - 9.61
+     - 10.28
+     - 6.24
+     - 9.22
    * - BIT2_MV
-     - 15.03
-     - 9.06
-     - 20.99
-     - 10.49
-     - 19.13
+     - 15.16
+     - 9.84
+     - 20.34
+     - 12.49
+     - 18.35
    * - ROUND_MV
-     - 1.94
+     - 1.88
      - 1.25
-     - 2.63
-     - 1.48
+     - 2.57
+     - 1.55
      - 2.33
    * - trim_step_mv (printed)
-     - 3.90
-     - 2.42
-     - 5.41
-     - 2.90
-     - 4.87
+     - 3.93
+     - 2.67
+     - 5.25
+     - 3.41
+     - 4.68
 
 Note that the trim weights at ss_cold and sf_cold are known only to 1 to 2 mV, because
 decisions within about 1 mV of a threshold do not resolve there while SAE is high (the
-bench counted 40 and 47 such decisions). The access time does not depend on them.
+bench counted 39 and 38 such decisions). The access time does not depend on them.
 
 Known limitations
 -----------------
@@ -721,34 +736,58 @@ Calibration at the cold corner
    On the extracted column at ss, 1.62 V and -40 C, the amplifier leaves small inputs
    unresolved while SAE is high, and the SR latch then keeps the previous decision. In the
    trim bench, inputs within about 1 to 2 mV of the threshold stayed unresolved 2.95 ns
-   after SAE. Reads are not affected, since the amplifier sees at least 346 mV when SAE fires
-   (macro bench at ss_cold in the CI run named under Results). In a 12-cycle macro run at ss_cold (flow/arrival.sh -40, 2026-12-26, nominal
-   sample) two of the four decisions of every amplifier resolved 2.66 and 2.72 ns after the
-   clock edge and reached dout 3.76 ns after it. The sign decision, made at code 0 on the
-   column's own offset of about 0.5 mV, and the last decision did not resolve by the falling
-   edge. An unresolved decision happens only for inputs that small, so it is expected to
-   cost no more than about 2 mV of residue, which was not measured. For the smallest
-   residue, calibrate near 1.8 V and 27 C. A code found there held within 5.04 mV at 1.62 V
-   and -40 C on the schematic (see Trim drift).
+   after SAE. Reads are not affected, since the amplifier sees at least 101 mV when SAE
+   fires (macro bench at ss_cold in the CI run named under Results). In a 12-cycle macro run
+   at ss, 1.62 V and -40 C (flow/arrival.sh -40, 2026-12-27, nominal sample) three of the
+   four decisions of every amplifier resolved 2.51 to 2.72 ns after the clock edge and
+   reached dout by 4.09 ns, and the third did not resolve by the falling edge. An
+   unresolved decision happens only for inputs that small, so it is expected to cost no
+   more than about 2 mV of residue, which was not measured. For the smallest residue,
+   calibrate near 1.8 V and 27 C. A code found there held within 5.04 mV at 1.62 V and
+   -40 C on the schematic of the column before its inputs were isolated (see Trim drift).
+
+Read margin at the cold corner
+   At ss_cold the amplifier sees at least 101 mV when SAE fires (macro bench in the CI run
+   named under Results, a figure of the bench's settings, see Simulated read figures),
+   against at least 346 mV before its inputs were isolated. At that
+   corner the latch nfets' thresholds add to more than the supply, so both integrating nodes
+   fall most of the way before the latch engages, and a read with 120 to 135 mV at SAE was
+   once decided the wrong way on three amplifiers, before reads took SAE six stages later
+   (see the design notes, Read sense enable after isolation). The pattern now reads without
+   error at every corner, but no mismatch run of the full read path at ss_cold was made, so
+   treat the cold read margin as the thinnest figure of the macro.
+
+Simulated read figures
+   The macro bench steps 0.2 to 0.5 ns through SAE and the amplifier's decision (0.5 ns
+   maximum step, truncation tolerance 7, device bypass), which does not resolve the read.
+   At tt and 1.5 V its run of the pattern had 60 bit errors, all on reads through read-mux
+   column 2 with about 100 mV at the amplifier when SAE rose (CI run named under Results). A
+   22-cycle run at 1.5 V with a 50 ps maximum step, truncation tolerance 1 and neither the
+   bench's reltol nor its bypass read every word right, with 253 mV at the amplifier where
+   the bench's settings gave 105 mV, and SAE 0.11 ns earlier (2026-12-27). So the access
+   times and least differentials at SAE in the tables above are figures of the bench's
+   settings, and were not repeated at finer steps; the 1.5 V errors are not taken as the
+   circuit's.
 
 Trim range at the cold corner
    Over 30 mismatch samples the trim range covered every untrimmed offset at ss_cold (by at
-   least 5.16 mV) and at sf_cold (by at least 8.36 mV), extracted, 2026-12-26. At ss_cold
-   one sample kept 3.75 mV after trim, within the 6 mV limit but over the 3 mV stretch
-   figure, with thresholds from unresolved bands counted at their far edges.
+   least 7.37 mV) and at sf_cold (by at least 12.97 mV), extracted, 2026-12-27. At both,
+   the worst sample kept 3.75 mV after trim through its worst column, within the 6 mV limit
+   but over the 3 mV stretch figure, with thresholds from unresolved bands counted at their
+   far edges.
 
 Controller timing at the cold corner
    The routed controller meets 100 MHz at the slow (ss, 1.60 V, 100 C) and fast (ff,
    1.95 V, -40 C) library corners with the amplifier's arrival at the matching
-   temperature. With the ss library at -40 C, which pairs with the cold corner, and the
-   3.76 ns at which the resolved decisions reach dout there, it misses setup by 0.13 ns (a
-   run outside CI, 2026-12-26). Keep the cold corner in mind if you close the controller's
-   timing in your own flow.
+   temperature. With the ss library at -40 C, which pairs with the cold corner, it missed
+   setup by 0.13 ns for an arrival of 3.76 ns (a run outside CI, 2026-12-26), and the
+   resolved decisions now reach dout at 4.09 ns there, for which the flow was not rerun.
+   Keep the cold corner in mind if you close the controller's timing in your own flow.
 
 Offset with mismatch off
-   The drawn column has a systematic offset of 0.65 mV at tt, 0.47 mV at ss_cold, 0.76 mV
-   at ff_hot, 0.70 mV at sf_cold and 0.65 mV at fs_hot (trim bench, nominal sample,
-   extracted, 2026-12-26; the cold figures are middles of unresolved bands), which the trim
+   The drawn column has a systematic offset of 0.65 mV at tt, 0.47 mV at ss_cold, 0.65 mV
+   at ff_hot, 0.56 mV at sf_cold and 0.65 mV at fs_hot (trim bench, nominal sample,
+   extracted, 2026-12-27; the cold figures are middles of unresolved bands), which the trim
    removes like any other offset.
 
 Trim drift

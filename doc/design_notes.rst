@@ -847,6 +847,186 @@ Trim under mismatch at the cold corners
    4.95 mV. The signs of the worst samples at ss_cold, sf_cold and ff_hot were not kept
    from those runs, whose folders were not saved.
 
+Offset through the other read-mux columns
+-----------------------------------------
+
+Every read passes one of the four read-mux columns of a sense column, but the trim bench
+calibrated and measured through column 0 alone. Measured through each column after
+calibration, on the extracted column of the landing before (30 samples at tt, 2026-12-27),
+the offset after trim reached 7.66 mV (sample 17, column 3), 7.16 mV (sample 4, column 1)
+and 6.37 mV (sample 16, column 2), so 3 samples missed the 6 mV limit, while through column 0
+the worst was 1.92 mV. The selected column's read-mux pfets carried the input pair's kickback
+while the amplifier decided, and their threshold mismatch turned it into an offset of that
+column alone, which the one trim code found through column 0 did not null. The offset shares
+above had already put that pair second after the input pair.
+
+The bench now finds the threshold at the calibrated code through each column, and
+offset_after_mv is the worst of the four. Each run carries the 16 cells of the column it
+reads through only, because cells on all four columns doubled the CPU time a decision.
+TRIM_CALIBRATION_COLUMNS sets the column of each calibration cycle.
+
+The mend cuts the mux from the amplifier while SAE is high. A pfet on each input, gated by
+sae, isolates sa_in and sa_inb, which then hold the differential that the bitlines gave
+them, and an nfet gate capacitor on each input holds it against the kickback. The attempts,
+on the schematic with mismatch sample 2 (``TRIM_MISMATCH_SEED=2 signoff sim
+signoff/kabru_bank.toml trim --corner CORNER --samples 0 --schematic``, 2026-12-27):
+
+.. list-table:: Attempts, schematic, sample 2 (mV)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - Thresholds after trim, columns 0 to 3, tt
+     - Largest step, tt and ff_hot
+     - Span from code -7 to +7, ss_cold
+   * - Mux on while deciding, eight fixed units a side
+     - -0.86, -2.21, -0.89, +2.36
+     - 4.56, not run
+     - not run
+   * - Isolation pfets alone
+     - +0.92, +0.98, +0.92, +0.75
+     - 2.54, 3.18
+     - 19.8
+   * - Isolation pfets, sense enable two inverters behind them
+     - +0.83, +0.89, +0.83, +0.69
+     - 2.65, 3.56
+     - 19.8
+   * - Isolation and 60 fF hold capacitors
+     - -1.86, -1.83, -1.83, -1.89
+     - 5.48, 7.09
+     - 47.6
+   * - Isolation and 100 fF hold capacitors
+     - -1.80, -1.77, -1.80, -1.86
+     - 5.71, 7.30
+     - not run
+   * - 60 fF, eleven fixed units a side
+     - not run
+     - not run, 6.10
+     - 41.8
+   * - 60 fF, twelve fixed units a side
+     - not run
+     - not run, 5.76
+     - 40.2
+
+The mismatch draws follow the devices, so sample 2 is a different die in each row, and only
+the agreement of the columns and the steps compare. With the isolation pfets alone, the
+floating inputs fell about 0.8 V when the tail pulled the common source down, a 5 mV
+decision at tt took about 1 ns longer, and the lower overdrive shrank the trim span at
+ss_cold to less than half, under the worst untrimmed offsets seen there. With 60 fF held on
+each input they fell about 0.35 V and decided as fast as with the mux on. The overdrive that
+the capacitors keep also raised the step, so the fixed load went from eight units a side to
+eleven, which put the schematic step at ff_hot at 6.10 mV and the extracted one under 5.4 mV.
+A larger capacitor gained little speed for a larger step.
+
+The drawn column has a row of 4.4 um for the isolation pfets and the hold capacitors (2.4 um
+by 3 um) between the input pair and the read mux, and is 16.0 um by 59.2 um. Each side's
+pfet joins its own mux output track to its own input track, the mux output tracks swap at the
+axis as the input tracks do, and the sae straps reach the isolation gates, still below every
+bitline. The extracted wiring is 20.8 fF on intp, 20.9 fF on intn, 16.8 fF and 17.0 fF on
+outp and outn with 6.1 fF between them, 7.3 fF and 7.5 fF on sa_in and sa_inb and 5.9 fF and
+6.0 fF on the mux outputs (``signoff extract signoff/sense_column.toml sense_column``); sae
+couples 0.19 fF into each input and 0.18 fF into each mux output.
+
+Results on the extracted column (trim bench, 2026-12-27, ``signoff sim
+signoff/kabru_bank.toml trim --corner CORNER --samples 30``, TRIM_SAMPLE_STEPS unset):
+
+.. list-table:: Trim over 30 mismatch samples, extracted, offset after trim through every column (mV)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - ss_cold
+     - sf_cold
+     - ff_hot
+     - fs_hot
+   * - Offset before trim, worst
+     - 8.32
+     - 8.44
+     - 9.67
+     - 9.55
+   * - Offset after trim, worst over the four columns (limit 6, stretch 3)
+     - 3.75
+     - 3.75
+     - 2.15
+     - 2.42
+   * - Range less untrimmed offset, least
+     - 7.37
+     - 12.97
+     - 27.92
+     - 24.33
+   * - Largest step, nominal sample (limit 6)
+     - 5.16 (bound)
+     - 5.39 (bound)
+     - 5.31
+     - 4.71
+
+At the cold corners the worst offsets after trim are thresholds from unresolved bands counted
+at their far edges, and the column that gave the worst figure was column 0 on most samples,
+since the four columns agree to within the bisection's resolution there. At sf_cold sample 26
+first ended with an error, because dout was still resolving the first calibration decision
+(made on 0.82 mV) when the bench read it. The bench now accepts a first decision still
+resolving within 2 mV of the threshold and says so; the sample was rerun alone with
+TRIM_MISMATCH_SEED=26 and gave 1.88 mV after trim.
+
+``make trim-calibration-address`` (2026-12-27) ran samples 1 to 5 at tt with the calibration
+address on column 0, 1, 2 and 3 and on a changing column (0123). Every sample found the same
+code under every setting, and the offsets after trim agreed within 0.06 mV, the bisection's
+resolution.
+
+Read sense enable after isolation
+   The first full macro run with the isolated inputs (``signoff sim signoff/kabru_bank.toml
+   macro --corner ss_cold``, 2026-12-27) had 3 bit errors. On the last read of the pattern
+   three amplifiers decided 1 with 120 to 135 mV at their inputs for a 0. The bitline
+   differential now reaches the amplifier through the mux and the isolation pfets into
+   about 100 fF, against about 40 fF before, so at SAE the amplifier saw 90 to 135 mV there,
+   against at least 346 mV before. Both integrating nodes then fell most of the way before
+   the latch nfets, whose thresholds at ss_cold add to more than the supply, turned on, and
+   the coupling of each integrating node into the output that gates its latch nfet, through
+   that nfet's gate capacitance, decided the read the wrong way. At tt the run had no error, 145 mV at SAE
+   and an access time of 2.54 ns.
+
+   A wider isolation pfet (6 um against 2 um) raised the amplifier input at SAE only from
+   188 mV to 235 mV in the timing bench at ss_cold on the schematic, because the charge that
+   the cell moves into the held inputs, not the pfet, sets it. Reads therefore take SAE six
+   inverters later than calibration cycles do, which gives 309 mV there (2.56 ns after the
+   clock against 2.27 ns), and calibration keeps its timing within 6 ps (1.80 ns), since the
+   first margin inverter was widened for its larger fan-out.
+
+Reads at 1.5 V through column 2
+   The macro at tt and 1.5 V, a stretch row outside the guaranteed supply range, read the
+   pattern with 60 bit errors (``bash .ci/run`` on a clean clone of the commit before the
+   model bench's longer precharge, 2026-12-27), against none on the column before its
+   inputs were isolated. Every error is a read through read-mux column 2, with all four
+   amplifiers wrong together: 15 of the 33 reads through that column kept the previous
+   data, each a read that had to change dout, with 95 to 105 mV at the amplifier inputs
+   when SAE rose and of the right sign. Reads through that column that changed dout with
+   107 to 111 mV, the inverse phase's reads from 0 to 1 with 95 mV, the reads with 190 mV
+   and every read through columns 0, 1 and 3 were right. A 22-cycle macro run at 1.5 V
+   with the amplifier's nodes saved (calibration, then the alternating reads and writes of
+   row 0) repeated it on the first read through column 2 that had to change dout: intn,
+   under the higher input, fell the faster, as it should, yet outn fell first and the latch
+   settled on the wrong side. The extracted wiring couples column 2's bitlines into the
+   amplifier inputs by 0.012 fF, as much as column 1's, so the coupling list gives no
+   cause.
+
+   In that run the simulator took time steps of 0.3 ns through the SAE edge and the
+   decision (0.2 to 0.5 ns around SAE in the macro bench's runs at every corner, whose
+   tran maximum step is 0.5 ns, with ngspice's truncation tolerance raised to 7 by its
+   XSPICE devices). With four or eight more inverters before the read SAE gate the same
+   run gave SAE within 1 ps of the same instant, while four more moved it by 110 ps in
+   the timing check deck, so in the macro bench delays shorter than a step are not
+   resolved. The same 22-cycle run with a 50 ps maximum step, truncation tolerance 1
+   (ngspice's own for XSPICE devices), the default reltol and no device bypass read every
+   word right (2026-12-27): through column 2 the amplifier saw 253 mV when SAE rose, against
+   105 mV with the bench's settings, SAE rose 2.63 ns after the clock against 2.74 ns, and
+   the integrating node under the higher input led the decision. The errors come from the
+   macro bench's settings, not from the circuit. Its access times and least differentials
+   at SAE at the other corners were made with the same settings and may carry an error of
+   the same kind, which was not measured. Those settings, or the least of them that
+   resolves the read, were not run on the full pattern, and their CPU time is not known.
+
+   The miss stays in signoff/pending (macro_bench_time_step) with these figures.
+
 Amplifier noise
 ---------------
 
@@ -1470,7 +1650,7 @@ model, 5 corners                 about 1,720    file times (transistor read 139 
 timing_check, 5 corners          952            ngspice analysis time
 bit-cell benches and mismatch    about 450      file times of the 105 runs
 faults (3)                       about 800      618 s of wall time on up to 5 cores
-sense_column configuration       about 300      140 s of wall time for its trim rows
+sense_column configuration       about 300      152 s of wall time for its trim rows   about +20
 flow and logic                   about 80       development runs
 ================================ ============== ======================================
 
@@ -1545,6 +1725,33 @@ minutes, with the spec check at 3,252 s and the faults at 619 s.
 
 The sum, 290 CPU minutes (281 in the second run), is a miss of the budget of 190, and a
 2-core machine would need about 145 minutes, past CI's 120. The six macro runs alone take 182 CPU minutes in this run.
+
+The final CI run of the column with isolated amplifier inputs (``bash .ci/run`` on a clean
+clone, 2026-12-27, 8 cores, JOBS=5) took 16,536 CPU s in all (16,125 s user and 410 s
+system, ``/usr/bin/time -v`` around the whole command) and 69 minutes of wall time, of
+which the spec check took 3,120 s and the faults 808 s. Its logs give:
+
+================================ ============== ====================================== ==============
+Bench                            CPU s          Source                                 Change
+================================ ============== ====================================== ==============
+macro, 5 corners and 1.5 V       8,964          ngspice elapsed time (1,284 to         -1,944
+                                                1,637 s a run)
+trim, 35 runs                    about 3,770    file times of each run folder          +1,610
+model, 5 corners                 about 1,430    file times (254 to 334 s a corner)     -500
+timing_check, 5 corners          571            ngspice elapsed time                   -274
+bit-cell benches and mismatch    about 410      file times of the 105 runs             -40
+faults (3)                       about 1,480    file times of their 11 runs            not comparable
+sense_column configuration       about 300      152 s of wall time for its trim rows   about +20
+flow and logic                   about 85       file times                             none
+================================ ============== ====================================== ==============
+
+The change is against the final CI run of the compact column above. The trim bench now
+measures the offset after trim through each of the four read-mux columns, one run each
+with that column's 16 cells, so a sample takes about twice as long; every column is judged
+by offset_after_trim. The macro runs took less time than in that run on a machine with
+fewer other runs, and a CI run of this design earlier that day, with other simulations on
+the machine, took 1,753 to 1,900 s a macro run. The sum is a miss of the budget of 190
+CPU minutes: 276 CPU minutes.
 
 Controller bench and reset test
 -------------------------------
@@ -1801,6 +2008,34 @@ fs_hot     2.141        2.307        7.19             0.323              0.423
 
 The model still reads early at every corner, by the later SAE of the full array described
 above (0.12 to 0.18 ns at ff_hot), which stays the largest part of the gap at ff_hot.
+
+With the amplifier inputs isolated and held, the bench stopped at ss_cold and sf_cold
+(``bash .ci/run`` on a clean clone, 2026-12-27): its bitline run released the precharge
+again 1.5 ns after recharging the bitline, and rbl0 was still 61 mV below the supply at
+ss_cold when RWL rose, because the precharge now also refills the selected column's held
+input. The recharge now lasts 4.5 ns, about the clock's low half in the macro.
+BITLINE_CAPACITANCE_FF now holds the bitline with the held input, and READ_CURRENT_UA is
+the current that gives rbl0's slope on that capacitance. rbl0 falls ahead of the held
+input, which follows through the mux and the isolation pfet, so READ_CURRENT_UA is above
+the cell's own current: it is a fitted parameter of the model's linear bitline, not a
+measure of the cell. The CI run of the final design (``bash .ci/run`` on a clean clone,
+2026-12-27, extracted sense column, nominal sample) gave:
+
+========== ============ ============ ================ ================ ===============
+Corner     Model (ns)   Transistors  access_error_pct READ_CURRENT_UA  BITLINE_CAP. FF
+                        (ns)
+========== ============ ============ ================ ================ ===============
+tt         2.549        2.762        7.72             355              104.0
+ss_cold    3.815        3.972        3.96             214              94.5
+ff_hot     2.015        2.068        2.58             503              107.5
+sf_cold    3.324        3.623        8.25             402              91.7
+fs_hot     2.315        2.312        0.14             289              107.9
+========== ============ ============ ================ ================ ===============
+
+The model now reads early at four corners and 0.003 ns late at fs_hot. In the same runs
+the timing check deck saw 228 to 351 mV at the amplifier when SAE fired, and the model's
+linear bitline reached 450 to 1,106 mV, while the macro read runs, with the macro bench's
+settings, fired SAE up to 0.22 ns after the timing block.
 
 The bench costs about 6 CPU minutes a corner, of which the macro read run (13 cycles,
 130 ns) takes about 190 s and the timing check deck about 120 s. The macro read run at tt

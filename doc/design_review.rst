@@ -296,10 +296,12 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
        the trim bench at ss_cold, flow/arrival.sh -40.
      - Done for the size and the latch: 16.0 um by 54.8 um, 20.0 fF of wiring on each
        integrating node and 16.8 fF on each output, and 2 mV resolved in 1.75 to 2.26 ns at
-       ss_cold (4.77 ns before). The plan's wiring targets (15 fF and 10 fF) are missed and
-       stand in signoff/pending (sense_column_wiring). In the macro at ss_cold and -40 C two
-       of the four calibration decisions still stay unresolved in the 3 ns window
-       (calibration_cold_unresolved), which the chip-enable work addresses.
+       ss_cold (4.77 ns before), on the compact column before its inputs were isolated
+       (CR-8), which made it 59.2 um tall with 20.8 fF on each integrating node. The plan's
+       wiring targets (15 fF and 10 fF) are missed and stand in signoff/pending
+       (sense_column_wiring). In the macro at ss_cold and -40 C one of the four calibration
+       decisions still stays unresolved in the 3 ns window (calibration_cold_unresolved),
+       which the chip-enable work addresses.
    * - CR-2
      - serious
      - layout/sense_column.tcl assigned metal3 tracks and metal4 trunks by program.
@@ -307,7 +309,7 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - Reading the script, and the column's height.
      - Done: the script places every device and wire at coordinates written in it, and draws
        the right half of the amplifier from the left half's coordinates mirrored. The column
-       is 54.8 um tall.
+       is 59.2 um tall.
    * - CR-3
      - serious
      - The range missed the untrimmed offset on 4 of 30 samples at ss_cold and on 1 at
@@ -316,20 +318,21 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
        to the ff_hot step.
      - 30 mismatch samples of the trim bench at ss_cold, sf_cold, ff_hot and fs_hot on the
        compact column.
-     - Done: on the compact column the range covered all 30 samples at ss_cold (least
-       cover 5.16 mV, worst untrimmed 8.91 mV, at most 3.75 mV after trim), at sf_cold
-       (8.36 mV, 8.82 mV, 2.34 mV), at ff_hot (29.0 mV, 9.90 mV, 2.94 mV) and at fs_hot
-       (25.24 mV, 10.14 mV, 2.62 mV), signoff sim trim with --samples 30, extracted,
-       2026-12-26.
+     - Done: with the inputs isolated the range covered all 30 samples at ss_cold (least
+       cover 7.37 mV, worst untrimmed 8.32 mV, at most 3.75 mV after trim through every
+       column), at sf_cold (12.97 mV, 8.44 mV, 3.75 mV) and at fs_hot (24.33 mV, 9.55 mV,
+       2.42 mV) and at ff_hot (27.92 mV, 9.67 mV, 2.15 mV), signoff sim trim with --samples
+       30, extracted, 2026-12-27.
    * - CR-4
      - serious
      - No noise figure exists for the amplifier.
      - The Noise plan of the architecture.
      - .noise estimate at tt and ss_cold, and a noisy trim run over 30 samples at tt.
-     - Done as an estimate: 678 uV rms at tt and 595 uV at ss_cold (make noise). With that
-       noise in the calibration cycles the code changed on 6 of 30 samples at tt and the
-       worst offset after trim went from 1.95 mV to 2.68 mV (make trim-noise), extracted,
-       2026-12-26.
+     - Done as an estimate: 438 uV rms at tt and 364 uV at ss_cold, referred to the
+       amplifier's held inputs (make noise, extracted, 2026-12-27). The noisy trim run was
+       made on the column before its inputs were isolated, with the estimate of then
+       (678 uV): the code changed on 6 of 30 samples at tt and the worst offset after trim
+       went from 1.95 mV to 2.68 mV (make trim-noise, 2026-12-26). It was not rerun.
    * - CR-5
      - serious
      - Every cycle after cal_done is an access, so a tracking mode has no cycle to run in.
@@ -343,9 +346,9 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - Drop only work that no row judges, give every new bench a line in the budget, and
        record the sum as a miss while it stays over.
      - The CPU table of each final CI run.
-     - Open, recorded as a miss: the final CI run took 17,394 CPU s (290 CPU minutes), of
-       which the six macro runs took 10,908 s. Trim samples without the inner positions
-       saved about 1,670 s. The design notes' CPU time section gives the table, and
+     - Open, recorded as a miss: the final CI run took 16,536 CPU s (276 CPU minutes), of
+       which the six macro runs took 8,964 s and the trim bench, now through every read-mux
+       column, about 3,770 s. The design notes' CPU time section gives the table, and
        ci_cpu_budget stands in signoff/pending.
    * - CR-7
      - minor
@@ -447,6 +450,12 @@ the cold corners, Noise, Idle cycles and background tracking and CI budget hold 
      - A tracking point from the code found at 1.62 V and -40 C.
      - The tracking bench.
      - Open: part of the tracking work, not built.
+   * - CR-8
+     - serious
+     - Offset after trim reached 7.66 mV through read-mux columns not used in calibration.
+     - Amplifier inputs isolated and held while SAE is high.
+     - Trim bench through every column.
+     - Done: at most 3.75 mV, every corner.
 
 CPU time
 --------

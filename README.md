@@ -68,15 +68,15 @@ Two runs give the figures below, both `bash .ci/run` on a clean clone, nominal s
 unless a sample count is given:
 
 - schematic: the first cut's run of 2026-12-25, with every block as a schematic;
-- extracted: the run of 2026-12-26 with the compact sense column (69 minutes on 8 cores),
-  whose extracted netlist (capacitance only) stands in the macro, trim, model and timing
+- extracted: the run of 2026-12-27 with the sense column whose amplifier inputs are
+  isolated while SAE is high (69 minutes on 8 cores), whose extracted netlist (capacitance only) stands in the macro, trim, model and timing
   benches inside a macro that is otherwise schematic. The bit-cell rows do not involve the
   sense column and are the same in both.
 - model: the real-number model in the extracted run's model bench, with parameters from
   block runs at the same corner.
 
-The extracted run ended `SIGNOFF PASS` on both configurations: every row was met and every
-planted fault was caught. What stays open is listed in `signoff/pending` (see below).
+The extracted run ended `SIGNOFF PASS` on both configurations: every row was met except
+the 1.5 V stretch row (below), and every planted fault was caught. What stays open is listed in `signoff/pending` (see below).
 
 | Row | Limit | Netlist | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
@@ -85,61 +85,72 @@ planted fault was caught. What stays open is listed in `signoff/pending` (see be
 | Cells changed before calibration is done | 0 | schematic | 0 | 0 | 0 | 0 | 0 |
 | | | extracted | 0 | 0 | 0 | 0 | 0 |
 | Read access time (ns) | at most 6 | schematic | 2.18 | 3.34 | 1.72 | 2.75 | 1.98 |
-| | | extracted | 2.75 | 3.90 | 2.14 | 3.39 | 2.34 |
-| | | model | 2.34 | 3.49 | 1.86 | 3.02 | 2.14 |
-| Model against transistors (%) | at most 15 | model | 7.8 | 7.8 | 12.6 | 9.5 | 7.2 |
+| | | extracted | 2.77 | 4.17 | 2.10 | 3.51 | 2.40 |
+| | | model | 2.55 | 3.82 | 2.02 | 3.32 | 2.32 |
+| Model against transistors (%) | at most 15 | model | 7.7 | 4.0 | 2.6 | 8.2 | 0.1 |
 | Amplifier input at SAE, least (mV) | none | schematic | 584 | 428 | 761 | 402 | 668 |
-| | | extracted | 455 | 346 | 570 | 331 | 541 |
+| | | extracted | 151 | 101 | 232 | 101 | 171 |
 | Supply current, alternating reads and writes (mA) | at most 0.5 at tt | schematic | 0.216 | 0.188 | 0.279 | 0.185 | 0.267 |
-| | | extracted | 0.284 | 0.246 | 0.361 | 0.246 | 0.345 |
+| | | extracted | 0.327 | 0.280 | 0.412 | 0.276 | 0.396 |
 | Trim step, largest (mV) | at most 6 | schematic | 3.91 | 2.19 | 5.28 | 2.88 | 4.87 |
-| | | extracted | 3.92 | 4.71 (bound) | 5.46 | 4.61 (bound) | 4.95 |
+| | | extracted | 4.03 | 5.16 (bound) | 5.31 | 5.39 (bound) | 4.71 |
 | Read static noise margin (mV) | at least 180 | schematic | 655 | 621 | 631 | 516 | 746 |
 | Write margin (mV) | at least 500 | schematic | 844 | 658 | 1029 | 791 | 889 |
 | Half-select disturb (mV) | at most 300 | schematic | 37.6 | 25.9 | 44.4 | 25.6 | 59.1 |
 | Precharge off before the word line (ps) | at least 0 | extracted | 330 | 517 | 236 | 405 | 303 |
-| SAE after RWL (ps) | at least 0 | extracted | 407 | 609 | 324 | 535 | 368 |
-| Word line off before precharge (ps) | at least 0 | extracted | 176 | 272 | 128 | 226 | 154 |
+| SAE after RWL (ps) | at least 0 | extracted | 620 | 935 | 492 | 832 | 549 |
+| Word line off before precharge (ps) | at least 0 | extracted | 196 | 297 | 146 | 256 | 170 |
 
-Over 30 mismatch samples at tt, extracted, the offset before trim was at most 9.43 mV, the
-offset after trim at most 1.95 mV (limit 6 mV, stretch 3 mV) and the trim range exceeded
-the untrimmed offset by at least 18.3 mV (schematic: 15.5 mV, 1.98 mV and 12.9 mV). At 1.5 V
-and tt the pattern ran with zero bit errors in both runs (stretch row), with an access time
-of 4.05 ns on the extracted run. The bit cell's mismatch rows (30 samples each at its
+Over 30 mismatch samples at tt, extracted, the offset before trim was at most 9.08 mV, the
+offset after trim at most 1.83 mV through the worst of the four read-mux columns (limit
+6 mV, stretch 3 mV) and the trim range exceeded the untrimmed offset by at least 19.02 mV
+(schematic: 15.5 mV, 1.98 mV through column 0 and 12.9 mV). At 1.5 V and tt (stretch row)
+the macro bench read the pattern with 60 bit errors, every one through read-mux column 2;
+a 22-cycle run at 1.5 V with a 50 ps maximum step, truncation tolerance 1 and neither the
+bench's reltol nor its bypass read every word right, so the errors are the bench's time
+step, which does not resolve the read (design notes, Reads at 1.5 V through column 2). The
+access times and least differentials at SAE in the table come from that bench. The bit cell's mismatch rows (30 samples each at its
 binding corner) were met, with the figures in the design notes (Crossings and bit-cell
 mismatch). The controller's bench had no failure and its reset test no unknown output, and
 the routed controller had no route violation, a worst setup slack of 0.143 ns and a worst
 hold slack of 0.143 ns. Every planted fault was caught: the pull-up sized like the write
 path by the write margin (263 mV at fs_hot), the 2-weight trim unit by the trim step at
-every corner (7.62 mV at tt, 6.80 mV at ss_cold, 10.60 mV at ff_hot, 6.84 mV at sf_cold and
-9.74 mV at fs_hot), the controller's wrong-decision fault by the
+every corner (7.65 mV at tt, 7.26 mV at ss_cold, 10.15 mV at ff_hot, 8.31 mV at sf_cold and
+9.27 mV at fs_hot), the controller's wrong-decision fault by the
 logic bench (56 failures) and the input-pair dummy on sa_in by LVS.
 
-The sense column is a placed cell of 16.0 um by 54.8 um (876 um2, against 3,171 um2 for
-its first drawing), with its extracted wiring at 20 fF on each integrating node and 17 fF on
-each output node (38 fF and 37 fF before). At ss_cold a 2 mV input now resolves within
-2.26 ns (4.77 ns before), the trim range covered the untrimmed offset on every one of 30
-mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot (the first drawing missed 4 at
-ss_cold and 1 at sf_cold), and the column's offset with mismatch off is 0.47 to 0.76 mV (1.6 to
-2.4 mV before). These figures are from development runs of 2026-12-26 on the extracted
-column, named in the design notes (Compact sense column), which also give the attempts.
+The sense column is a placed cell of 16.0 um by 59.2 um (947 um2, against 3,171 um2 for
+its first drawing), with its extracted wiring at 21 fF on each integrating node and 17 fF on
+each output node (38 fF and 37 fF in the first drawing). While SAE is high, a pfet on each
+amplifier input cuts it from the read mux and a 60 fF gate capacitor holds it, so the trim
+found through one column holds through all four: measured through every column, the offset
+after trim over 30 mismatch samples was at most 3.75 mV at ss_cold and at sf_cold,
+2.15 mV at ff_hot and 2.42 mV at fs_hot, and the range covered the untrimmed offset on every sample
+(by at least 7.37 mV at ss_cold). Calibrated through each column in turn, or through a
+changing one, five samples at tt found the same codes. The column's offset with mismatch
+off is 0.47 to 0.65 mV at the five corners. These figures are from development runs of
+2026-12-27 on the extracted column, named in the design notes (Offset through the other
+read-mux columns), which also give the attempts.
 
 The amplifier's input-referred noise is an estimate, because ngspice has no periodic noise
-analysis: 678 uV rms at tt and 595 uV at ss_cold (`make noise`, extracted column). With
-that noise added to the calibration cycles, 6 of the 30 samples at tt found another code and
-the worst offset after trim rose from 1.95 mV to 2.68 mV (`make trim-noise`, 2026-12-26).
+analysis: 438 uV rms at tt and 364 uV at ss_cold, referred to its held inputs (`make noise`,
+extracted column, 2026-12-27). `make trim-noise`, which adds that noise to the calibration
+cycles, was last run on the column before its inputs were isolated, with the estimate of
+then (678 uV): 6 of the 30 samples at tt found another code and the worst offset after trim
+rose from 1.95 mV to 2.68 mV.
 
 Not yet met, each in `signoff/pending` with its figures: the trim code holding only near
 the supply and temperature at which it was found (the datasheet gives the recalibration
-window); two of the four calibration decisions at ss_cold and -40 C, which stay unresolved
+window); one of the four calibration decisions at ss_cold and -40 C, which stays unresolved
 in the macro because SAE stays high only 3 ns; the controller's setup at the ss Liberty
-corner at -40 C, which no row holds; the offset with floating inputs at ss_cold, known
-only as a band; the plan's wiring targets for the compact column, and its 5.4 mV trim step
-at ff_hot (5.46 mV, within the 6 mV limit); the trim step at ss_cold and sf_cold, still a
+corner at -40 C, which no row holds; the offset at ss_cold, known only as a band; the
+plan's wiring targets for the compact column; the trim step at ss_cold and sf_cold, still a
 bound from unresolved bands; a reversed trim bit order caught by the trim
-step but not by the offset after trim; and the CPU budget of a 2-core CI machine.
+step but not by the offset after trim; the macro bench's time step, which does not resolve
+the read (at 1.5 V its errors are the bench's, see below); and the CPU budget of a 2-core
+CI machine.
 
-![The sense column, 16.0 um by 54.8 um, turned a quarter turn](doc/figures/sense_column_layout.png)
+![The sense column, 16.0 um by 59.2 um, turned a quarter turn](doc/figures/sense_column_layout.png)
 
 The plots below are from the extracted run, written by `make plots` from its results.
 
@@ -186,6 +197,7 @@ Other targets run outside CI and record their results in `build/`:
 | `make trim-drift` | trim codes calibrated at one supply and temperature extreme, measured at the other |
 | `make trim-drift-window` | a trim code calibrated at DRIFT_AT (default 1.8 V, 27 C), measured at 13 supply and temperature points over five samples, for the datasheet's drift window |
 | `make trim-mismatch` | the trim bench over 30 mismatch samples at ss_cold, sf_cold, ff_hot and fs_hot, on the extracted column (`TRIM_VIEW=--schematic` for the schematic one) |
+| `make trim-calibration-address` | the trim bench at tt over five samples with the calibration address on each read-mux column in turn and changing every cycle, with each sample's code and offset after trim |
 | `make dr5-mismatch` | both trim wiring patches over the 30 samples at tt, on the schematic |
 | `make crossings` | every block's shortest bench and the macro at the three supply and temperature crossings |
 | `make kickback` | kickback and floating-input offset of the extracted sense column at tt and ss_cold |
