@@ -753,7 +753,8 @@ Read margin at the cold corner
    corner the latch nfets' thresholds add to more than the supply, so both integrating nodes
    fall most of the way before the latch engages, and a read with 120 to 135 mV at SAE was
    once decided the wrong way on three amplifiers, before reads took SAE six stages later
-   (see the design notes, Read sense enable after isolation). The pattern now reads without
+   (see the design notes, Read sense enable after isolation); both runs were made with the
+   macro bench's settings, so that failure may have been the bench's. The pattern now reads without
    error at every corner, but no mismatch run of the full read path at ss_cold was made, so
    treat the cold read margin as the thinnest figure of the macro.
 

@@ -992,6 +992,12 @@ Read sense enable after isolation
    clock against 2.27 ns), and calibration keeps its timing within 6 ps (1.80 ns), since the
    first margin inverter was widened for its larger fan-out.
 
+   Those figures are from the timing bench. The macro run that failed, and the macro runs
+   since, were made with the macro bench's settings, which do not resolve the SAE chain (Reads
+   at 1.5 V through column 2, below), so whether the three errors at ss_cold were the
+   circuit's or the bench's, and whether the later SAE or only a changed time-step sequence
+   removed them, was not found. The fix is kept for the timing bench's margin.
+
 Reads at 1.5 V through column 2
    The macro at tt and 1.5 V, a stretch row outside the guaranteed supply range, read the
    pattern with 60 bit errors (``bash .ci/run`` on a clean clone of the commit before the
