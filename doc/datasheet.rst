@@ -740,7 +740,8 @@ Calibration at the cold corner
    fires (macro bench at ss_cold in the CI run named under Results). In a 12-cycle macro run
    at ss, 1.62 V and -40 C (flow/arrival.sh -40, 2026-12-27, nominal sample) three of the
    four decisions of every amplifier resolved 2.51 to 2.72 ns after the clock edge and
-   reached dout by 4.09 ns, and the third did not resolve by the falling edge. An
+   reached dout by 4.09 ns, and the third did not resolve by the falling edge (a macro bench
+   deck, whose time steps do not resolve the decision, see Simulated read figures). An
    unresolved decision happens only for inputs that small, so it is expected to cost no
    more than about 2 mV of residue, which was not measured. For the smallest residue,
    calibrate near 1.8 V and 27 C. A code found there held within 5.04 mV at 1.62 V and
